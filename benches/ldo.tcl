@@ -1,0 +1,71 @@
+# LDO loop gain from the multi-tone injection: T = -FB/FBIN at each tone
+# over the last 2 us of each run, phase margin at the unity crossing
+source [file join [file dirname [file normalize [info script]]] post.tcl]
+
+set tones {1e6 2e6 4e6 7e6 10e6 14e6 20e6 28e6 40e6 56e6}
+set pi [expr {acos(-1)}]
+
+# magnitude and unwrapped phase in degrees of T at each tone
+proc loop_gain {raw} {
+    global tones pi
+    set times [extract::vector $raw time]
+    set window [extract::window $raw [expr {[lindex $times end] - 2e-6}] [lindex $times end]]
+    set times [extract::vector $window time]
+    set result {}
+    set previous {}
+    foreach tone $tones {
+        lassign [extract::fourier $times [extract::vector $window fb] $tone] fbre fbim
+        lassign [extract::fourier $times [extract::vector $window fbin] $tone] inre inim
+        set denominator [expr {$inre * $inre + $inim * $inim}]
+        if {$denominator == 0} { error "no injection seen at [expr {$tone / 1e6}] MHz" }
+        set re [expr {-($fbre * $inre + $fbim * $inim) / $denominator}]
+        set im [expr {-($fbim * $inre - $fbre * $inim) / $denominator}]
+        set phase [expr {atan2($im, $re) * 180 / $pi}]
+        if {$previous ne ""} {
+            while {$phase - $previous > 180} { set phase [expr {$phase - 360}] }
+            while {$phase - $previous < -180} { set phase [expr {$phase + 360}] }
+        }
+        set previous $phase
+        lappend result [expr {hypot($re, $im)}] $phase
+    }
+    return $result
+}
+
+# unity crossing by interpolation in log frequency
+proc crossing {gains} {
+    global tones
+    set index 0
+    foreach {magnitude phase} $gains {
+        if {$index > 0 && $before >= 1 && $magnitude < 1} {
+            set fraction [expr {log($before) / (log($before) - log($magnitude))}]
+            set low [lindex $tones $index-1]
+            set frequency [expr {$low * pow([lindex $tones $index] / $low, $fraction)}]
+            set margin [expr {180 + $phasebefore + $fraction * ($phase - $phasebefore)}]
+            return [list $frequency $margin]
+        }
+        set before $magnitude
+        set phasebefore $phase
+        incr index
+    }
+    error "loop gain does not cross unity between 1 MHz and 56 MHz"
+}
+
+post {
+    set folder [lindex $argv 0]
+    set margins {}
+    set unity {}
+    foreach load {20 250} index {0 1} {
+        set raw [extract::read_raw [file join $folder ring$index.raw]]
+        set figures [extract::figures $raw {cycles 10} {freq}]
+        set gains [loop_gain $raw]
+        lassign [crossing $gains] frequency margin
+        report f_ring_${load}_mhz [dict get $figures freq_mhz]
+        report gain_1mhz_${load}_db [expr {20 * log10([lindex $gains 0])}]
+        report ugf_${load}_mhz [expr {$frequency / 1e6}]
+        report pm_${load}_deg $margin
+        lappend margins $margin
+        lappend unity [expr {$frequency / 1e6}]
+    }
+    report ugf_mhz [tcl::mathfunc::min {*}$unity]
+    report pm_deg [tcl::mathfunc::min {*}$margins]
+}

@@ -1,0 +1,94 @@
+* runs each point of point_range and point_vtune from EN and writes
+* ringK.raw. The deck sets tstep, tsettle, ncycles, tspan, the two point
+* vectors and the levels before the first point (start_range and
+* start_vtune), and drives RANGE from vrange and VTUNE from vvtune, both
+* pwl. Each point steps RANGE and VTUNE from the previous point's levels to
+* its own at tstep while the ring runs. With the variable supply_points
+* set, point_vdda sets vvdda too, and extra_vectors names more vectors
+* for the raw file. A point's
+* transient lasts tsettle plus ncycles ring cycles (and at least tspan);
+* the first pass takes the period from a rough tuning curve and later
+* passes from the cycles seen, four passes at most.
+.control
+if $?extra_vectors
+else
+  set extra_vectors = ( )
+end
+let npoints = length(point_vtune)
+let k = 0
+let vprevious = start_vtune
+let rprevious = start_range*vddc
+let tedge = tstep + 10n
+while k < npoints
+  let vnow = point_vtune[k]
+  let rnow = point_range[k]
+  let rangelevel = rnow*vddc
+  alter @vrange[pwl] = [ 0 $&rprevious $&tstep $&rprevious $&tedge $&rangelevel ]
+  alter @vvtune[pwl] = [ 0 $&vprevious $&tstep $&vprevious $&tedge $&vnow ]
+  if $?supply_points
+    let vsupply = point_vdda[k]
+    alter vvdda dc = $&vsupply
+  end
+
+  * rough tuning curve
+  let period = 1/(rnow*(150e6 + 2.2e8*(vnow - 0.4)) + (1 - rnow)*1e6*exp(5*(vnow - 0.4)))
+  let found = 0
+  let pass = 0
+  let nlast = ncycles - 1
+  while found = 0
+    let tstop = tsettle + (ncycles + 1)*period
+    if tstop < tsettle + tspan
+      let tstop = tsettle + tspan
+    end
+    let tmax = period/64
+    if tmax > 10n
+      let tmax = 10n
+    end
+    tran $&tmax $&tstop 0 $&tmax
+    let probe_a = -1
+    let probe_b = -1
+    let probe_last = -1
+    meas tran probe_a when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=1 td=$&tsettle
+    meas tran probe_b when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=2 td=$&tsettle
+    meas tran probe_last when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=$&nlast td=$&tsettle
+    if probe_last > 0
+      let found = 1
+    else
+      if probe_b > 0
+        let period = 1.2*(probe_b - probe_a)
+      else
+        let period = 8*period
+      end
+    end
+    let pass = pass + 1
+    if pass > 3
+      let found = 2
+    end
+  end
+
+  * named vectors for tools/extract.tcl
+  let p1 = v(xdut.xcore.p1)
+  let n1 = v(xdut.xcore.n1)
+  let p2 = v(xdut.xcore.p2)
+  let n2 = v(xdut.xcore.n2)
+  let p3 = v(xdut.xcore.p3)
+  let n3 = v(xdut.xcore.n3)
+  let p4 = v(xdut.xcore.p4)
+  let n4 = v(xdut.xcore.n4)
+  let vring = v(xdut.xcore.vring)
+  let clk = v(clk_out)
+  let vdda = v(vdda)
+  let en = v(en)
+  let range = v(range)
+  let vtune = v(vtune)
+  let idd = v(vdda_src) - v(vdda)
+  settype notype p1 n1 p2 n2 p3 n3 p4 n4 vring clk vdda en range vtune idd
+  set index = "$&k"
+  set rawfile = "ring$index"
+  write {$rawfile}.raw p1 n1 p2 n2 p3 n3 p4 n4 vring clk vdda en range vtune idd $extra_vectors
+
+  let vprevious = vnow
+  let rprevious = rangelevel
+  let k = k + 1
+end
+.endc

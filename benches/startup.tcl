@@ -1,0 +1,60 @@
+# t_ns: from EN to the first ring cycle after which every cycle swings
+# 90 % of the settled VRING or more on all eight outputs
+source [file join [file dirname [file normalize [info script]]] post.tcl]
+
+# peak-to-peak of one output in each cycle between consecutive edges
+proc cycle_swings {times values edges} {
+    set swings {}
+    set next 1
+    set high {}
+    foreach time $times value $values {
+        if {$time < [lindex $edges 0]} continue
+        if {$next < [llength $edges] && $time >= [lindex $edges $next]} {
+            lappend swings [expr {$high - $low}]
+            set high {}
+            incr next
+        }
+        if {$next >= [llength $edges]} break
+        if {$high eq ""} {
+            set high $value
+            set low $value
+        }
+        set high [expr {max($high, $value)}]
+        set low [expr {min($low, $value)}]
+    }
+    return $swings
+}
+
+post {
+    set raw [extract::read_raw [lindex $argv 0]]
+    set enable [pin_rise $raw en]
+    set edges [ring_edges $raw]
+    set count [expr {[llength $edges] - 1}]
+    if {$count < 12} { error "only $count ring cycles in the run" }
+    extract::figures $raw {cycles 10} {clk}
+
+    set window [extract::window $raw [lindex $edges end-10] [lindex $edges end]]
+    set rail [extract::mean [extract::vector $window vring] [extract::vector $window time]]
+
+    set times [extract::vector $raw time]
+    set swings {}
+    foreach name {p1 n1 p2 n2 p3 n3 p4 n4} {
+        set output [cycle_swings $times [extract::vector $raw $name] $edges]
+        if {$swings eq ""} {
+            set swings $output
+        } else {
+            set swings [lmap a $swings b $output { expr {min($a, $b)} }]
+        }
+    }
+
+    # the last cycle below 90 % ends the start-up
+    set first {}
+    for {set index [expr {[llength $swings] - 1}]} {$index >= 0} {incr index -1} {
+        if {[lindex $swings $index] < 0.9 * $rail} break
+        set first $index
+    }
+    if {$first eq "" || $first > [llength $swings] - 5} { error "the ring does not settle at full swing" }
+
+    report vring_v $rail
+    report t_ns [expr {1e9 * ([lindex $edges $first] - $enable)}]
+}
