@@ -1,14 +1,14 @@
 * runs each point of point_range and point_vtune from EN and writes
-* ringK.raw. The deck sets tstep, tsettle, ncycles, tspan, the two point
+* ringK.raw. The deck sets tstep, tsettle, ncycles, tspan, the point
 * vectors and the levels before the first point (start_range and
 * start_vtune), and drives RANGE from vrange and VTUNE from vvtune, both
-* pwl. Each point steps RANGE and VTUNE from the previous point's levels to
-* its own at tstep while the ring runs. With the variable supply_points
-* set, point_vdda sets vvdda too, and extra_vectors names more vectors
-* for the raw file. A point's
-* transient lasts tsettle plus ncycles ring cycles (and at least tspan);
-* the first pass takes the period from a rough tuning curve and later
-* passes from the cycles seen, four passes at most.
+* pwl. Each point steps RANGE and VTUNE from the previous point's levels
+* to its own at tstep while the ring runs. With the variable supply_points
+* set, point_vdda sets VDDA and the logic levels too, and the variable
+* extra_vectors names more vectors for the raw file. A point's transient
+* lasts tsettle plus ncycles ring cycles (and at least tspan). The first
+* pass takes the period from a rough tuning curve and later passes from
+* the cycles seen, four passes at most.
 .control
 if $?extra_vectors
 else
@@ -18,17 +18,27 @@ let npoints = length(point_vtune)
 let k = 0
 let vprevious = start_vtune
 let rprevious = start_range*vddc
+if $?supply_points
+  let rprevious = start_range*point_vdda[0]
+end
 let tedge = tstep + 10n
 while k < npoints
-  let vnow = point_vtune[k]
-  let rnow = point_range[k]
-  let rangelevel = rnow*vddc
+  * ngspice will not index a vector of length one
+  let vnow = point_vtune
+  let rnow = point_range
+  if npoints > 1
+    let vnow = point_vtune[k]
+    let rnow = point_range[k]
+  end
+  let level = vddc
+  if $?supply_points
+    let level = point_vdda[k]
+    alter vvdda dc = $&level
+    alter @ven[pwl] = [ 0 0 20n 0 21n $&level ]
+  end
+  let rangelevel = rnow*level
   alter @vrange[pwl] = [ 0 $&rprevious $&tstep $&rprevious $&tedge $&rangelevel ]
   alter @vvtune[pwl] = [ 0 $&vprevious $&tstep $&vprevious $&tedge $&vnow ]
-  if $?supply_points
-    let vsupply = point_vdda[k]
-    alter vvdda dc = $&vsupply
-  end
 
   * rough tuning curve
   let period = 1/(rnow*(150e6 + 2.2e8*(vnow - 0.4)) + (1 - rnow)*1e6*exp(5*(vnow - 0.4)))
@@ -40,7 +50,7 @@ while k < npoints
     if tstop < tsettle + tspan
       let tstop = tsettle + tspan
     end
-    let tmax = period/64
+    let tmax = period/48
     if tmax > 10n
       let tmax = 10n
     end

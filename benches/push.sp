@@ -11,7 +11,6 @@ vvtune vtune_src 0 pwl(0 0.85)
 .include spice/oliro.spice
 .include benches/fixture.sp
 
-* EN and RANGE stay at the low supply's level, which is valid CMOS at both
 .control
 compose point_range values $&rangec $&rangec
 compose point_vtune values $&vtunec $&vtunec
@@ -20,7 +19,6 @@ let start_vtune = vtunec
 let tstep = 300n
 compose point_vdda values 1.62 1.98
 set supply_points
-let vddc = 1.62
 let tsettle = 1.5u
 let tspan = 0
 let ncycles = 14
