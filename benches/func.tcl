@@ -9,12 +9,7 @@ post {
     foreach label $labels index {0 1 2 3 4 5 6 7} {
         # a point that does not run full swing with a clock at CLK_OUT counts as no rise
         if {[catch {
-            set raw [extract::read_raw [file join $folder ring$index.raw]]
-            set figures [extract::figures $raw {cycles 10} {freq clk swing}]
-            if {[dict get $figures swing_pct] < 90} {
-                error "swing [format %.1f [dict get $figures swing_pct]] % of VRING"
-            }
-            set frequency [dict get $figures freq_mhz]
+            set frequency [dict get [running_figures [file join $folder ring$index.raw]] freq_mhz]
         } message]} {
             puts stderr "func: $label: $message"
             set frequency {}

@@ -14,26 +14,29 @@ vvtune vtune_src 0 pwl(0 0.85)
 .include spice/oliro.spice
 .include benches/fixture.sp
 
-* multi-tone injection in series with the amplifier's feedback gate; the
+* multi-tone injection in series with the amplifier's feedback gate. The
 * tones are whole multiples of 1 MHz, so a 2 us window holds whole periods
-* of each (benches/ldo.tcl has the same list)
+* of each, and they keep 3 MHz from 20 MHz and its harmonics, where the ring
+* itself disturbs the rail (benches/ldo.tcl has the same list)
 vinj1 fbin tone1 sin(0 2m 1meg)
 vinj2 tone1 tone2 sin(0 2m 2meg)
-vinj3 tone2 tone3 sin(0 2m 4meg)
-vinj4 tone3 tone4 sin(0 2m 7meg)
-vinj5 tone4 tone5 sin(0 2m 10meg)
-vinj6 tone5 tone6 sin(0 2m 14meg)
-vinj7 tone6 tone7 sin(0 2m 20meg)
-vinj8 tone7 tone8 sin(0 2m 28meg)
-vinj9 tone8 tone9 sin(0 2m 40meg)
-vinj10 tone9 fb sin(0 2m 56meg)
-.save v(fb) v(fbin)
+vinj3 tone2 tone3 sin(0 2m 3meg)
+vinj4 tone3 tone4 sin(0 2m 5meg)
+vinj5 tone4 tone5 sin(0 2m 7meg)
+vinj6 tone5 tone6 sin(0 2m 11meg)
+vinj7 tone6 tone7 sin(0 2m 13meg)
+vinj8 tone7 tone8 sin(0 2m 17meg)
+vinj9 tone8 tone9 sin(0 2m 23meg)
+vinj10 tone9 tone10 sin(0 2m 29meg)
+vinj11 tone10 tone11 sin(0 2m 37meg)
+vinj12 tone11 fb sin(0 2m 47meg)
+.save v(fb) v(fbin) v(xdut.xcore.xldo.gate)
 
 .control
 let bisect_range = 0
 let ftarget = 20e6
 let ftolerance = 0.02
-let tsettle = 1u
+let tsettle = 0.4u
 .endc
 .include benches/bisect.sp
 
@@ -53,7 +56,7 @@ let tstep = 300n
 let tsettle = 2u
 let tspan = 2.2u
 let ncycles = 14
-set extra_vectors = ( v(fb) v(fbin) )
+set extra_vectors = ( v(fb) v(fbin) v(xdut.xcore.xldo.gate) )
 .endc
 .include benches/points.sp
 .end

@@ -2,7 +2,7 @@
 # over the last 2 us of each run, phase margin at the unity crossing
 source [file join [file dirname [file normalize [info script]]] post.tcl]
 
-set tones {1e6 2e6 4e6 7e6 10e6 14e6 20e6 28e6 40e6 56e6}
+set tones {1e6 2e6 3e6 5e6 7e6 11e6 13e6 17e6 23e6 29e6 37e6 47e6}
 set pi [expr {acos(-1)}]
 
 # magnitude and unwrapped phase in degrees of T at each tone
@@ -11,11 +11,20 @@ proc loop_gain {raw} {
     set times [extract::vector $raw time]
     set window [extract::window $raw [expr {[lindex $times end] - 2e-6}] [lindex $times end]]
     set times [extract::vector $window time]
+
+    # a Hann window keeps the ring's own lines out of the tone bins
+    set start [lindex $times 0]
+    set span [expr {[lindex $times end] - $start}]
+    set weights [lmap time $times { expr {0.5 * (1 - cos(2 * $pi * ($time - $start) / $span))} }]
+    foreach name {fb fbin} {
+        set $name [lmap value [extract::vector $window $name] weight $weights { expr {$value * $weight} }]
+    }
+
     set result {}
     set previous {}
     foreach tone $tones {
-        lassign [extract::fourier $times [extract::vector $window fb] $tone] fbre fbim
-        lassign [extract::fourier $times [extract::vector $window fbin] $tone] inre inim
+        lassign [extract::fourier $times $fb $tone] fbre fbim
+        lassign [extract::fourier $times $fbin $tone] inre inim
         set denominator [expr {$inre * $inre + $inim * $inim}]
         if {$denominator == 0} { error "no injection seen at [expr {$tone / 1e6}] MHz" }
         set re [expr {-($fbre * $inre + $fbim * $inim) / $denominator}]
@@ -47,7 +56,7 @@ proc crossing {gains} {
         set phasebefore $phase
         incr index
     }
-    error "loop gain does not cross unity between 1 MHz and 56 MHz"
+    error "loop gain does not cross unity between 1 MHz and 47 MHz"
 }
 
 post {
@@ -63,6 +72,15 @@ post {
         report gain_1mhz_${load}_db [expr {20 * log10([lindex $gains 0])}]
         report ugf_${load}_mhz [expr {$frequency / 1e6}]
         report pm_${load}_deg $margin
+
+        # the pass device stays saturated while its drain sits less than a
+        # threshold above its gate
+        set window [extract::window $raw [expr {[lindex [extract::vector $raw time] end] - 2e-6}] {}]
+        set times [extract::vector $window time]
+        set drain [extract::mean [extract::vector $window vring] $times]
+        set gate [extract::mean [extract::vector $window xdut.xcore.xldo.gate] $times]
+        report pass_vdg_${load}_v [expr {$drain - $gate}]
+        report vring_${load}_v $drain
         lappend margins $margin
         lappend unity [expr {$frequency / 1e6}]
     }

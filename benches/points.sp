@@ -10,6 +10,9 @@
 * pass takes the period from a rough tuning curve and later passes from
 * the cycles seen, four passes at most.
 .control
+* loop state lives in the const plot, because every tran opens a new plot
+* and hides what was set in the one before
+setplot const
 if $?extra_vectors
 else
   set extra_vectors = ( )
@@ -61,6 +64,14 @@ while k < npoints
     meas tran probe_a when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=1 td=$&tsettle
     meas tran probe_b when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=2 td=$&tsettle
     meas tran probe_last when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=$&nlast td=$&tsettle
+    set runplot = "$curplot"
+    set value_a = "$&probe_a"
+    set value_b = "$&probe_b"
+    set value_last = "$&probe_last"
+    setplot const
+    let probe_a = $value_a
+    let probe_b = $value_b
+    let probe_last = $value_last
     if probe_last > 0
       let found = 1
     else
@@ -77,6 +88,7 @@ while k < npoints
   end
 
   * named vectors for tools/extract.tcl
+  setplot $runplot
   let p1 = v(xdut.xcore.p1)
   let n1 = v(xdut.xcore.n1)
   let p2 = v(xdut.xcore.p2)
@@ -96,6 +108,7 @@ while k < npoints
   set index = "$&k"
   set rawfile = "ring$index"
   write {$rawfile}.raw p1 n1 p2 n2 p3 n3 p4 n4 vring clk vdda en range vtune idd $extra_vectors
+  setplot const
 
   let vprevious = vnow
   let rprevious = rangelevel

@@ -13,7 +13,7 @@ vvtune vtune_src 0 pwl(0 0.85)
 let bisect_range = 1
 let ftarget = 250e6
 let ftolerance = 0.005
-let tsettle = 1u
+let tsettle = 0.4u
 .endc
 .include benches/bisect.sp
 

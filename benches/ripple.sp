@@ -18,8 +18,8 @@ let point_vtune = vtunec
 let start_range = rangec
 let start_vtune = vtunec
 let tstep = 300n
-let tsettle = 2u
-let tspan = 4u
+let tsettle = 1u
+let tspan = 3.2u
 let ncycles = 4
 .endc
 .include benches/points.sp

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work began,
+and again for the cases below that arrived later. Each finding gives the
+failing case, its severity, the fix taken into the design or the reason for
+none, and the bench, row or test that covers it. Rows are those of
+signoff/oliro.toml and its limits, tests those of ``tclsh tests/run.tcl``.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Low range at VTUNE 0.4 V at ss_cold and ff_cold runs near 0.1 MHz or
+       below, so a fixed 1 us ripple window holds no cycle and a few
+       periods average the ripple away.
+     - blocks ripple at two corners
+     - Every bench window is counted in ring cycles, with stop time and
+       largest step taken from the period seen (benches/points.sp). The
+       ripple deviation is fitted as the 1 MHz phase modulation of the
+       rising edges of all eight outputs, dev = 2 pi f_r dt_peak.
+     - rows ripple and push at range 0, VTUNE 0.4 V, ss_cold and ff_cold;
+       tests ripple-300khz and ripple-250mhz
+   * - 2
+     - High range at VTUNE 1.3 V, ss_cold: a standard pfet_01v8 has almost
+       no overdrive at 1.3 V and -40 C, so the top falls below 250 MHz.
+     - risks high_top
+     - The secondary PMOS devices, the control PMOS and the SB diode are
+       pfet_01v8_lvt.
+     - rows high_top and high_top_mm; osc at ss_cold
+   * - 3
+     - The ring's rail sensitivity S reaches about 3.6 at ss_cold, so a
+       slow LDO lets 1 % of deviation through.
+     - risks ripple and push
+     - VRING budget of 0.5 %/S with S measured on the ring; LDO
+       unity-gain frequency of 10 MHz or more.
+     - rows ripple and push at ss_cold; the VRING step run of the
+       datasheet, section Supply sensitivity
+   * - 4
+     - VDDA 1.62 V, ss_cold, largest load: with standard PMOS mirror and
+       pass devices the amplifier's input pair drops into triode.
+     - risks push, ripple, high_top
+     - Pass device and mirror load are pfet_01v8_lvt.
+     - ldo bench (pass device headroom and loop gain); rows push and
+       ripple at ss_cold
+   * - 5
+     - EN at ss_cold: a Miller-compensated amplifier at its normal tail
+       slews too slowly for 500 ns, and a fixed RC release spreads over
+       the corners.
+     - blocks startup
+     - A 60 uA tail boost while HOLD is asserted; HOLD and the boost are
+       released by a comparator on the rail-good tap.
+     - row startup at every corner, both ranges
+   * - 6
+     - The ring's DC state draws microamperes where the running ring draws
+       hundreds, so an .ac margin does not stand for the running ring,
+       and a failed .op falls back silently.
+     - blocks ldo_pm
+     - Loop gain is measured in transient with the ring running, by a
+       series multi-tone injection between FB and FBIN, at the VTUNE found
+       by bisection for 20 MHz and 250 MHz.
+     - row ldo_pm at every corner
+   * - 7
+     - Model at ss_cold, low range: evenly spaced fit points miss the
+       midpoint near 0.46 V by 7 % to 11 %.
+     - blocks model
+     - Fit points crowd towards 0.4 V.
+     - row model (the model is not built yet and stands in
+       signoff/pending)
+   * - 8
+     - Only the primary wrap-around pair crossed: the secondary drive has
+       the wrong sign and the ring latches.
+     - blocks function
+     - All three wrap-around pairs are crossed.
+     - row function_tt with the planted fault
+       tests/faults/secondary_uncrossed.patch; phase_err_deg from osc
+   * - 9
+     - CI time: about 140 runs, long on two cores.
+     - risks CI time
+     - Windows follow the ring period, faults aim at short benches.
+     - CI wall time in README.md, Results
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - No binding row looks at CLK_OUT, so a converter that drops pulses
+       at ss_cold passes.
+     - risks the product function
+     - The converter's PMOS inputs are pfet_01v8_lvt. The extractor's clk
+       figure voids a bench whose CLK_OUT misses a ring cycle or swings
+       less than 90 % of VDDA, and every frequency bench asks for it.
+     - osc, func, overlap, push, ripple, startup and power; tests
+       clk-drop-fifth and clk-stuck-low
+   * - 11
+     - RANGE is switched only from VTUNE 1.3 V, so a stall when switching
+       from a starved low range is missed.
+     - risks function
+     - The overlap bench switches from the low range while the ring runs.
+     - ring runs at tt and ss_cold (see failures); both directions at
+       every corner stand in signoff/pending
+   * - 12
+     - The VTUNE transmission gate is nearly off in mid-range at ss_cold
+       and 1.62 V, so PD lags VTUNE.
+     - risks the later PLL
+     - The VTUNE gate uses nfet_01v8_lvt and pfet_01v8_lvt.
+     - settling row stands in signoff/pending
+   * - 13
+     - A planted fault checked only against a fixed model table cannot
+       show that circuit slips reach the model.
+     - risks model
+     - The model's fault is to be planted in a circuit leaf and the table
+       regenerated from it.
+     - stands in signoff/pending with the model
