@@ -11,7 +11,8 @@ vvtune vtune_src 0 pwl(0 0.85)
 .include spice/oliro.spice
 .include benches/fixture.sp
 
-* the fit window opens at tsettle and spans four ripple periods or more
+* the fit window opens at tsettle and spans at least three ripple periods
+* and four ring cycles
 .control
 let point_range = rangec
 let point_vtune = vtunec
@@ -19,8 +20,8 @@ let start_range = rangec
 let start_vtune = vtunec
 let tstep = 300n
 let tsettle = 1u
-let tspan = 3.2u
-let ncycles = 4
+let tspan = 4u
+let ncycles = 5
 .endc
 .include benches/points.sp
 .end

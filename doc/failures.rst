@@ -31,3 +31,99 @@ Ripple fit under frequency drift
 With a 1 % chirp over 1000 cycles, numbering edges from the first edge by
 the mean period slipped by five cycles and spoiled the fit. Cycles are now
 counted edge to edge.
+
+Net names that differ only in case
+----------------------------------
+
+The first delay cell named its internal secondary nodes secn and secp, which
+SPICE reads as the ports SECN and SECP. The control PMOS then tied the
+outputs of other cells to VRING and the ring sat at a 1.19 V common mode.
+The internal nodes were renamed stackn and stackp.
+
+Common-mode lock of the ring
+----------------------------
+
+With a weak latch (lvt, 1 um) and the secondary path off, the ring settled
+with cells 1 and 3 both low and cells 2 and 4 both high. HOLD cannot break
+that state, because P1 low fits it. The latch was made stronger than the
+primary pair with M9, so the secondary path does the flipping.
+
+Leakage at ff_hot in the low range
+----------------------------------
+
+At VTUNE 0.4 V and ff_hot the off lvt devices at L 0.35 um leaked more than
+the starved M9 carried, and the ring stuck at a 1.28 V common mode. The latch
+went to standard-threshold devices, the secondary inputs to L 0.5 um and M9
+to W 8 um, L 1 um. The long M9 also narrows the spread of the low-range
+bottom over the corners.
+
+Partial swing in the low range
+------------------------------
+
+A fixed weak SB bias of 1.5 uA per secondary branch outran the starved M9 at
+tt, so the secondary path fired early and cut each fall short (51 % swing at
+11.8 MHz). A replica of M9 (1/16, gate on VTUNE) was put in series with the
+NBIAS mirror, so each secondary branch carries about a quarter of its cell's
+pull-down current, and the mirror still limits it from about 0.5 V upward.
+This replaces the fixed weak bias of the first plan.
+
+Supply pushing at the low-range bottom
+--------------------------------------
+
+At ss_cold, low range and VTUNE 0.4 V the frequency moved 2.18 % between VDDA
+1.62 V and 1.98 V (push bench), although VRING moved by 0.1 mV. The switch
+above the weak-bias replica had its gate on the VDDA-level RANGE inverter, so
+at 1.62 V it limited the replica's drain as a source follower. The drain
+moved by 90 mV with VDDA, and drain-induced barrier lowering changed the
+subthreshold weak bias, and so SB, by about 1 mV. The switch now takes its
+gate from a second RANGE inverter on VRING and works as a cascode whose
+level does not follow VDDA. The same run then gives 0.72 %.
+
+Mirror load of the error amplifier
+----------------------------------
+
+With a 4 um by 1 um lvt mirror the load was in strong inversion (0.35 V of
+saturation voltage at ff_hot), so its output device went into triode when
+the pass gate had to rise near VDDA. Loop gain collapsed and VRING rose to
+1.37 V at light load. The mirror was widened to 24 um by 1 um.
+
+Pass device leakage at ff_hot
+-----------------------------
+
+At a source-gate voltage of 0.09 V the 200 um lvt pass device leaks more than
+a 10 uA divider draws, so the loop lost regulation with no load. The divider
+was raised to 15 uA and the mirror widened. VRING still sits at 1.321 V with
+no external load at ff_hot, and 5.6 uA flows through the rail clamp while
+disabled.
+
+Nulling resistor
+----------------
+
+A 6.2 kohm nulling resistor moved the zero so low that the heavy-load loop
+gain lay flat near 0 dB up to 150 MHz (gain margin 8 dB at ss_cold), and
+2.9 kohm left 35 degrees at the lightest load. 4.8 kohm was chosen.
+
+Series-source loop break at high frequency
+------------------------------------------
+
+The FBIN gate capacitance loads the divider's FB node, about 6 kohm, so a
+series-source break read the loop gain rising as j omega C Z above a few
+hundred MHz. The LDO's own .ac runs use an inductor and capacitor break. The
+whole-circuit ldo bench keeps its series injection, because its tones stay
+below 50 MHz, where both methods agreed within 0.3 MHz and 0.1 degree.
+
+EN below VDDA in a line-regulation run
+--------------------------------------
+
+With EN held at 1.62 V while VDDA swept to 1.98 V, the lvt pull-up on the
+pass gate turned on at ff_hot and gave a false 35 mV of line regulation. Every
+bench drives EN and RANGE from the supply that it applies.
+
+Load step at HOLD release
+-------------------------
+
+For the pass current to rise from 15 uA to 540 uA its gate must fall about
+0.2 V, and only the Miller capacitor acts quickly, so an instant full-load
+step at release dips VRING by about 0.4 V, recovering in 32 ns to 46 ns. The
+running ring's current builds up over several cycles, and the startup bench
+shows full swing at 61 ns (tt) to 102 ns (ss_cold) after EN.

@@ -7,15 +7,18 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 80 {}
+B 4 -80 -20 80 100 {}
 T {@symname} -70 -40 0 0 0.25 0.25 {}
 T {@name} -70 -60 0 0 0.25 0.25 {}
 B 5 97.5 -2.5 102.5 2.5 {name=VDDA dir=inout}
 L 4 80 0 100 0 {}
 T {VDDA} 75 -6 0 1 0.15 0.15 {}
-B 5 97.5 17.5 102.5 22.5 {name=VSS dir=inout}
+B 5 97.5 17.5 102.5 22.5 {name=VRING dir=inout}
 L 4 80 20 100 20 {}
-T {VSS} 75 14 0 1 0.15 0.15 {}
+T {VRING} 75 14 0 1 0.15 0.15 {}
+B 5 97.5 37.5 102.5 42.5 {name=VSS dir=inout}
+L 4 80 40 100 40 {}
+T {VSS} 75 34 0 1 0.15 0.15 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=EN dir=in}
 L 4 -100 0 -80 0 {}
 T {EN} -75 -6 0 0 0.15 0.15 {}
@@ -25,6 +28,6 @@ T {INP} -75 14 0 0 0.15 0.15 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=INN dir=in}
 L 4 -100 40 -80 40 {}
 T {INN} -75 34 0 0 0.15 0.15 {}
-B 5 97.5 37.5 102.5 42.5 {name=CLK_OUT dir=out}
-L 4 80 40 100 40 {}
-T {CLK_OUT} 75 34 0 1 0.15 0.15 {}
+B 5 97.5 57.5 102.5 62.5 {name=CLK_OUT dir=out}
+L 4 80 60 100 60 {}
+T {CLK_OUT} 75 54 0 1 0.15 0.15 {}

@@ -1,10 +1,17 @@
-cell oliro_d2s {VDDA inout VSS inout EN in INP in INN in CLK_OUT out}
+cell oliro_d2s {VDDA inout VRING inout VSS inout EN in INP in INN in CLK_OUT out}
+
+# input buffers on the ring rail; they keep the amplifier's vdda-dependent
+# gate charge off the ring, which otherwise pushes the frequency by 1.5 %
+dev MB1 sky130_fd_pr/nfet_01v8.sym {D bufn G INP S VSS B VSS} {W 1 L 0.15 nf 1} {same load as the ring's dummy inverters}
+dev MB2 sky130_fd_pr/pfet_01v8_lvt.sym {D bufn G INP S VRING B VRING} {W 1 L 0.35 nf 1} {as mb1}
+dev MB3 sky130_fd_pr/nfet_01v8.sym {D bufp G INN S VSS B VSS} {W 1 L 0.15 nf 1} {as mb1}
+dev MB4 sky130_fd_pr/pfet_01v8_lvt.sym {D bufp G INN S VRING B VRING} {W 1 L 0.35 nf 1} {as mb1}
 
 # self-biased complementary pair
-dev M1 sky130_fd_pr/nfet_01v8.sym {D bias G INP S ntail B VSS} {W 1 L 0.15 nf 1} {largest nmos gate a ring output may carry}
-dev M2 sky130_fd_pr/nfet_01v8.sym {D amp G INN S ntail B VSS} {W 1 L 0.15 nf 1} {matches m1}
-dev M3 sky130_fd_pr/pfet_01v8_lvt.sym {D bias G INP S ptail B VDDA} {W 1 L 0.35 nf 1} {largest pmos gate a ring output may carry, lvt because the inputs stop at 1.3 v}
-dev M4 sky130_fd_pr/pfet_01v8_lvt.sym {D amp G INN S ptail B VDDA} {W 1 L 0.35 nf 1} {matches m3}
+dev M1 sky130_fd_pr/nfet_01v8.sym {D bias G bufp S ntail B VSS} {W 1 L 0.15 nf 1} {buffer load kept small}
+dev M2 sky130_fd_pr/nfet_01v8.sym {D amp G bufn S ntail B VSS} {W 1 L 0.15 nf 1} {matches m1}
+dev M3 sky130_fd_pr/pfet_01v8_lvt.sym {D bias G bufp S ptail B VDDA} {W 1 L 0.35 nf 1} {lvt because the buffered inputs stop at 1.3 v}
+dev M4 sky130_fd_pr/pfet_01v8_lvt.sym {D amp G bufn S ptail B VDDA} {W 1 L 0.35 nf 1} {matches m3}
 dev M5 sky130_fd_pr/nfet_01v8.sym {D ntail G bias S foot B VSS} {W 2 L 0.15 nf 1} {twice the pair, so the tail barely limits the pull-down}
 dev M6 sky130_fd_pr/pfet_01v8_lvt.sym {D ptail G bias S VDDA B VDDA} {W 8 L 0.35 nf 1} {bias sits near 1.2 v while amp is low, so this tail is wide to match rise to fall at ss_cold}
 dev M7 sky130_fd_pr/nfet_01v8.sym {D foot G EN S VSS B VSS} {W 2 L 0.15 nf 1} {as wide as m5 to add little drop, cuts all current while disabled}

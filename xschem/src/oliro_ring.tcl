@@ -17,18 +17,18 @@ dev MH7 sky130_fd_pr/nfet_01v8.sym {D P4 G VSS S VSS B VSS} {W 1 L 0.15 nf 1} {m
 dev MH8 sky130_fd_pr/nfet_01v8.sym {D N4 G VSS S VSS B VSS} {W 1 L 0.15 nf 1} {matches the hold device}
 
 # converter input copies
-dev MLN1 sky130_fd_pr/nfet_01v8.sym {D VSS G P1 S VSS B VSS} {W 1 L 0.15 nf 1} {same gate as the converter input on p4 and n4}
-dev MLN2 sky130_fd_pr/nfet_01v8.sym {D VSS G N1 S VSS B VSS} {W 1 L 0.15 nf 1} {same gate as the converter input on p4 and n4}
-dev MLN3 sky130_fd_pr/nfet_01v8.sym {D VSS G P2 S VSS B VSS} {W 1 L 0.15 nf 1} {same gate as the converter input on p4 and n4}
-dev MLN4 sky130_fd_pr/nfet_01v8.sym {D VSS G N2 S VSS B VSS} {W 1 L 0.15 nf 1} {same gate as the converter input on p4 and n4}
-dev MLN5 sky130_fd_pr/nfet_01v8.sym {D VSS G P3 S VSS B VSS} {W 1 L 0.15 nf 1} {same gate as the converter input on p4 and n4}
-dev MLN6 sky130_fd_pr/nfet_01v8.sym {D VSS G N3 S VSS B VSS} {W 1 L 0.15 nf 1} {same gate as the converter input on p4 and n4}
-dev MLP1 sky130_fd_pr/pfet_01v8_lvt.sym {D VRING G P1 S VRING B VRING} {W 1 L 0.35 nf 1} {same gate as the converter input on p4 and n4}
-dev MLP2 sky130_fd_pr/pfet_01v8_lvt.sym {D VRING G N1 S VRING B VRING} {W 1 L 0.35 nf 1} {same gate as the converter input on p4 and n4}
-dev MLP3 sky130_fd_pr/pfet_01v8_lvt.sym {D VRING G P2 S VRING B VRING} {W 1 L 0.35 nf 1} {same gate as the converter input on p4 and n4}
-dev MLP4 sky130_fd_pr/pfet_01v8_lvt.sym {D VRING G N2 S VRING B VRING} {W 1 L 0.35 nf 1} {same gate as the converter input on p4 and n4}
-dev MLP5 sky130_fd_pr/pfet_01v8_lvt.sym {D VRING G P3 S VRING B VRING} {W 1 L 0.35 nf 1} {same gate as the converter input on p4 and n4}
-dev MLP6 sky130_fd_pr/pfet_01v8_lvt.sym {D VRING G N3 S VRING B VRING} {W 1 L 0.35 nf 1} {same gate as the converter input on p4 and n4}
+dev MLN1 sky130_fd_pr/nfet_01v8.sym {D dummy1 G P1 S VSS B VSS} {W 1 L 0.15 nf 1} {copy of the converter input buffer on p4 and n4}
+dev MLN2 sky130_fd_pr/nfet_01v8.sym {D dummy2 G N1 S VSS B VSS} {W 1 L 0.15 nf 1} {copy of the converter input buffer on p4 and n4}
+dev MLN3 sky130_fd_pr/nfet_01v8.sym {D dummy3 G P2 S VSS B VSS} {W 1 L 0.15 nf 1} {copy of the converter input buffer on p4 and n4}
+dev MLN4 sky130_fd_pr/nfet_01v8.sym {D dummy4 G N2 S VSS B VSS} {W 1 L 0.15 nf 1} {copy of the converter input buffer on p4 and n4}
+dev MLN5 sky130_fd_pr/nfet_01v8.sym {D dummy5 G P3 S VSS B VSS} {W 1 L 0.15 nf 1} {copy of the converter input buffer on p4 and n4}
+dev MLN6 sky130_fd_pr/nfet_01v8.sym {D dummy6 G N3 S VSS B VSS} {W 1 L 0.15 nf 1} {copy of the converter input buffer on p4 and n4}
+dev MLP1 sky130_fd_pr/pfet_01v8_lvt.sym {D dummy1 G P1 S VRING B VRING} {W 1 L 0.35 nf 1} {copy of the converter input buffer on p4 and n4}
+dev MLP2 sky130_fd_pr/pfet_01v8_lvt.sym {D dummy2 G N1 S VRING B VRING} {W 1 L 0.35 nf 1} {copy of the converter input buffer on p4 and n4}
+dev MLP3 sky130_fd_pr/pfet_01v8_lvt.sym {D dummy3 G P2 S VRING B VRING} {W 1 L 0.35 nf 1} {copy of the converter input buffer on p4 and n4}
+dev MLP4 sky130_fd_pr/pfet_01v8_lvt.sym {D dummy4 G N2 S VRING B VRING} {W 1 L 0.35 nf 1} {copy of the converter input buffer on p4 and n4}
+dev MLP5 sky130_fd_pr/pfet_01v8_lvt.sym {D dummy5 G P3 S VRING B VRING} {W 1 L 0.35 nf 1} {copy of the converter input buffer on p4 and n4}
+dev MLP6 sky130_fd_pr/pfet_01v8_lvt.sym {D dummy6 G N3 S VRING B VRING} {W 1 L 0.35 nf 1} {copy of the converter input buffer on p4 and n4}
 
 # wire load estimates
 dev C1 capa.sym {p P1 m VSS} {value 3f} {about 30 um of metal to the next cell and the cell two on}

@@ -4,6 +4,10 @@ cell oliro_tune {VDDA inout VRING inout VSS inout EN in RANGE in VTUNE in NBIAS 
 dev MI1 sky130_fd_pr/pfet_01v8.sym {D rangeb G RANGE S VDDA B VDDA} {W 1 L 0.15 nf 1} {drives three small gates}
 dev MI2 sky130_fd_pr/nfet_01v8.sym {D rangeb G RANGE S VSS B VSS} {W 0.5 L 0.15 nf 1} {drives three small gates}
 
+# range inverter on the ring rail, for the weak-bias cascode
+dev MI3 sky130_fd_pr/pfet_01v8.sym {D rangeb_ring G RANGE S VRING B VRING} {W 1 L 0.15 nf 1} {one gate load}
+dev MI4 sky130_fd_pr/nfet_01v8.sym {D rangeb_ring G RANGE S VSS B VSS} {W 0.5 L 0.15 nf 1} {one gate load}
+
 # pd follows vtune in the low range
 dev MP1 sky130_fd_pr/nfet_01v8_lvt.sym {D PD G rangeb S VTUNE B VSS} {W 1 L 0.15 nf 1} {lvt, a standard gate is nearly off near 0.9 V at ss_cold}
 dev MP2 sky130_fd_pr/pfet_01v8_lvt.sym {D PD G RANGE S VTUNE B VDDA} {W 1 L 0.35 nf 1} {lvt for the same reason}
@@ -22,6 +26,6 @@ dev MT sky130_fd_pr/nfet_01v8.sym {D high G VTUNE S degen B VSS} {W 2 L 2 nf 1} 
 dev RT sky130_fd_pr/res_high_po.sym {P degen M VSS B VSS} {W 0.35 L 22} {about 20 kohm, 11 uA to 16 uA at 1.3 V over corners}
 
 # weak bias, low range
-dev MRL sky130_fd_pr/nfet_01v8.sym {D sink G rangeb S low B VSS} {W 1 L 0.15 nf 1} {switch, carries under 1 uA}
+dev MRL sky130_fd_pr/nfet_01v8.sym {D sink G rangeb_ring S low B VSS} {W 1 L 0.15 nf 1} {switch and cascode, gate on the ring rail so the replica drain does not follow vdda}
 dev MR sky130_fd_pr/nfet_01v8_lvt.sym {D low G VTUNE S floor B VSS} {W 0.5 L 1 nf 1} {1/16 of one m9, so a secondary branch never outruns the starved pull-down}
 dev MW sky130_fd_pr/nfet_01v8.sym {D floor G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {about 0.35 uA from the 10 uA nbias diode}
