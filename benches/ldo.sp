@@ -17,7 +17,7 @@ vvtune vtune_src 0 pwl(0 0.85)
 * multi-tone injection in series with the amplifier's feedback gate. The
 * tones are whole multiples of 1 MHz, so a 2 us window holds whole periods
 * of each, and they keep 3 MHz from 20 MHz and its harmonics, where the ring
-* itself disturbs the rail (benches/ldo.tcl has the same list)
+* itself disturbs the rail (benches/loop.tcl has the same list)
 vinj1 fbin tone1 sin(0 2m 1meg)
 vinj2 tone1 tone2 sin(0 2m 2meg)
 vinj3 tone2 tone3 sin(0 2m 3meg)

@@ -43,7 +43,7 @@ Findings of the plan review
      - risks ripple and push
      - VRING budget of 0.5 %/S with S measured on the ring; LDO
        unity-gain frequency of 10 MHz or more.
-     - rows ripple and push at ss_cold; the VRING step run of the
+     - rows ripple and push at ss_cold; the VRING step run in the
        datasheet, section Supply sensitivity
    * - 4
      - VDDA 1.62 V, ss_cold, largest load: with standard PMOS mirror and
@@ -87,7 +87,7 @@ Findings of the plan review
      - CI time: about 140 runs, long on two cores.
      - risks CI time
      - Windows follow the ring period, faults aim at short benches.
-     - CI wall time in README.md, Results
+     - CI wall time in the README, section Results
 
 Cases of the second review
 --------------------------
@@ -114,15 +114,17 @@ Cases of the second review
      - RANGE is switched only from VTUNE 1.3 V, so a stall when switching
        from a starved low range is missed.
      - risks function
-     - The overlap bench switches from the low range while the ring runs.
-     - ring runs at tt and ss_cold (see failures); both directions at
-       every corner stand in signoff/pending
+     - The switch bench changes RANGE both ways at VTUNE 0.4 V and 1.3 V
+       while the ring runs, starting from the starved low range.
+     - row range_switch at every corner (project row)
    * - 12
      - The VTUNE transmission gate is nearly off in mid-range at ss_cold
        and 1.62 V, so PD lags VTUNE.
      - risks the later PLL
      - The VTUNE gate uses nfet_01v8_lvt and pfet_01v8_lvt.
-     - settling row stands in signoff/pending
+     - row tune_settle at every corner in both ranges (project row): PD
+       and SB settle within 200 ns after 0.25 V steps between 0.7 V and
+       1.2 V
    * - 13
      - A planted fault checked only against a fixed model table cannot
        show that circuit slips reach the model.
@@ -130,3 +132,38 @@ Cases of the second review
      - The model's fault is to be planted in a circuit leaf and the table
        regenerated from it.
      - stands in signoff/pending with the model
+
+Changes to the plan
+-------------------
+
+The changes below were made while the circuit was brought up. Each is
+checked the same way, by the case that it fixes and the row that holds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 34 26
+
+   * - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - Low range at tt with a fixed weak SB bias: the secondary path fires
+       early and the ring swings 51 % of VRING.
+     - blocks low_bottom_swing
+     - The weak bias flows through a 1/16 replica of the pull-down, gate on
+       VTUNE, in series with the IBIAS mirror.
+     - rows low_bottom_swing and overlap at every corner
+   * - Low range at VTUNE 0.4 V, ss_cold: the replica's switch, gated from
+       VDDA, limits the replica's drain, and the frequency moves 2.2 % with
+       VDDA.
+     - blocks push
+     - The switch takes its gate from an inverter on VRING and works as a
+       cascode.
+     - row push at range 0, VTUNE 0.4 V, every corner
+   * - Low range at 1.3 V and high range at 0.4 V, tt: the converter's
+       gate charge on P4 and N4 follows VDDA and pushes the frequency by
+       1.5 %.
+     - blocks push
+     - The converter takes P4 and N4 through inverters on VRING, and the
+       other six outputs carry equal dummy inverters.
+     - row push at every corner; phase_err_deg from osc

@@ -127,3 +127,16 @@ For the pass current to rise from 15 uA to 540 uA its gate must fall about
 step at release dips VRING by about 0.4 V, recovering in 32 ns to 46 ns. The
 running ring's current builds up over several cycles, and the startup bench
 shows full swing at 61 ns (tt) to 102 ns (ss_cold) after EN.
+
+Supply pushing through the converter
+------------------------------------
+
+With the weak bias fixed, the push bench still gave 1.46 % in the low range at
+VTUNE 1.3 V and 1.41 % in the high range at 0.4 V (tt). A run with the
+converter's inputs moved off the ring gave 0.002 %, so the cause was the
+converter itself: its input pair works between VDDA rails, and its gate
+charge and Miller kickback into P4 and N4 change with VDDA. The converter
+now takes P4 and N4 through a pair of inverters on VRING, of the same size as
+the dummy loads, and the dummies on the other six outputs became the same
+inverters. The push bench then gives 0.006 % and 0.61 % at tt, and 0.11 % at
+ss_cold in the low range at 0.4 V.

@@ -1,0 +1,187 @@
+OLIRO two-range clock VCO
+=========================
+
+OLIRO is a ring VCO for the system PLL of a SKY130 microcontroller. It runs
+from the shared 1.8 V rail VDDA, regulates its own 1.3 V ring rail VRING, and
+covers 20 MHz to 250 MHz in two ranges without trim. RANGE selects the range
+and VTUNE tunes within it, and the frequency rises with VTUNE in both ranges,
+so the PLL sees one gain sign. CLK_OUT is a CMOS clock on VDDA.
+
+Every figure in this datasheet comes from the schematic (transistor level,
+with junction areas and estimated wire loads) in ngspice, through
+``signoff sim signoff/oliro.toml BENCH --corner CORNER --samples 0`` on this
+revision, unless it says otherwise. No figure comes from an extracted layout
+or from a model yet.
+
+Ports
+-----
+
+The top level is ``.subckt oliro VDDA VSS EN RANGE VTUNE VREF IBIAS CLK_OUT``
+in spice/oliro.spice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Level
+     - Function
+   * - VDDA
+     - supply
+     - 1.62 V to 1.98 V
+     - shared rail
+   * - VSS
+     - ground
+     - 0 V
+     -
+   * - EN
+     - input
+     - CMOS on VDDA
+     - high enables the macro, low powers it down
+   * - RANGE
+     - input
+     - CMOS on VDDA
+     - 0 selects the low range, 1 the high range
+   * - VTUNE
+     - input
+     - 0.4 V to 1.3 V
+     - tuning voltage, gate load only
+   * - VREF
+     - input
+     - 1.2 V
+     - reference from a bandgap, gate load only
+   * - IBIAS
+     - input
+     - 10 uA into the pin
+     - bias current, sunk by an NMOS diode
+   * - CLK_OUT
+     - output
+     - CMOS on VDDA
+     - clock, rated for 50 fF
+
+Operation
+---------
+
+The ring has four differential delay cells. Cell k takes its primary inputs
+from cell k-1 and its secondary inputs from cell k-2, and the three pairs that
+wrap from cells 3 and 4 back to cells 1 and 2 are crossed. Each cell has an
+NMOS primary pair, PMOS secondary inputs in series with control PMOS devices
+biased by SB, a cross-coupled PMOS latch and a series nfet_01v8_lvt pull-down
+whose gate is PD. The eight outputs P1, P2, P3, P4, N1, N2, N3, N4 are
+45 degrees apart.
+
+In the high range the range selector parks PD at VRING, so every pull-down is
+fully on, and an NMOS-to-PMOS mirror turns VTUNE into SB. A higher VTUNE lowers
+SB, strengthens the secondary path and raises the frequency. In the low range
+PD follows VTUNE through a low-threshold transmission gate and starves every
+cell, while SB carries a weak bias. The weak bias flows through a replica of
+the pull-down (gate on VTUNE) in series with a mirror of IBIAS, so each
+secondary branch stays below its cell's pull-down current at the bottom of
+the range and is capped by the mirror above about 0.5 V. The replica's
+switch takes its gate from the ring rail, so its drain does not follow VDDA.
+
+The LDO makes VRING from VDDA with a five-transistor error amplifier
+(nfet_01v8 pair, pfet_01v8_lvt mirror), a pfet_01v8_lvt pass device and Miller
+compensation with a nulling resistor. Its feedback divider (res_high_po) sets
+1.3 V from VREF and has a second tap, VGOOD, that crosses VREF at 95 % of
+1.3 V. The converter takes P4 and N4 through inverters on VRING (the other six
+outputs carry equal dummy inverters), then a self-biased complementary
+amplifier and an output inverter on VDDA drive CLK_OUT.
+
+Enable and start-up
+-------------------
+
+With EN low the pass gate is pulled to VDDA, VRING is discharged, the bias and
+the converter are off, and HOLD pins P1 low. When EN rises, the bias and the
+LDO start and HOLD switches a 60 uA tail boost into the error amplifier. A
+comparator releases HOLD and the boost together when VGOOD passes VREF, and a
+latch keeps them released until EN falls, with the comparator switched off.
+Because cell 1 was held against the ring, the release starts a wave around
+the loop, and the even-stage ring cannot stay latched.
+
+.. list-table:: Start-up, EN to full-swing oscillation at VTUNE 0.85 V (startup bench)
+   :header-rows: 1
+
+   * - Corner
+     - Low range
+     - High range
+   * - tt
+     - 72 ns
+     - 61 ns
+   * - ss_cold
+     - 99 ns
+     - 102 ns
+   * - ff_hot
+     - 60 ns
+     - 54 ns
+
+Tuning
+------
+
+.. list-table:: Frequency in MHz against VTUNE (func bench)
+   :header-rows: 1
+
+   * - Corner
+     - Range
+     - 0.4 V
+     - 0.7 V
+     - 1.0 V
+     - 1.3 V
+   * - tt
+     - low
+     - 0.90
+     - 18.9
+     - 42.8
+     - 56.2
+   * - tt
+     - high
+     - 3.5
+     - 192
+     - 400
+     - 489
+   * - ss_cold
+     - low
+     - 0.065
+     - 19.4
+     - 127
+     - 153
+   * - ss_cold
+     - high
+     - 46.8
+     - 182
+     - 343
+     - 414
+   * - ff_hot
+     - low
+     - 5.8
+     - 25.5
+     - 50.3
+     - 64.5
+   * - ff_hot
+     - high
+     - 40.7
+     - 176
+     - 395
+     - 492
+
+The tt and ss_cold rows were run before the converter's input buffers were
+added (Design failures, section Supply pushing through the converter), which moved the low range at 1.3 V at tt from
+56.2 MHz to 57.7 MHz (osc bench). Below the threshold of the pull-down the low
+range rises exponentially with VTUNE, and its bottom spreads from 65 kHz
+(ss_cold) to 5.8 MHz (ff_hot).
+
+Supply sensitivity
+------------------
+
+S is the ring's frequency sensitivity to its rail, (df/f)/(dV/V). It was
+measured on the ring and the range selector alone, with an ideal VRING stepped
+from 1.3 V to 1.313 V, in the high range at VTUNE 1.3 V: S = 1.8 at tt and
+S = 2.85 at ss_cold (ring_tune runs of the ring block, not part of CI). The
+LDO's rail regulation is therefore sized so that the push and ripple rows
+keep their margin at ss_cold.
+
+Sign-off figures
+----------------
+
+The rows, their limits and their figures stand in the README, section Results,
+and signoff/pending lists every row that is not met yet.
