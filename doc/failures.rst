@@ -140,3 +140,24 @@ now takes P4 and N4 through a pair of inverters on VRING, of the same size as
 the dummy loads, and the dummies on the other six outputs became the same
 inverters. The push bench then gives 0.006 % and 0.61 % at tt, and 0.11 % at
 ss_cold in the low range at 0.4 V.
+
+Supply ripple at the range bottoms, not fixed
+---------------------------------------------
+
+At ss_cold the ripple bench gives 1.08 % in the low range at VTUNE 0.4 V and
+0.97 % in the high range at 0.4 V, against the specification's 1 %. VRING
+carries 1.05 mV of the 15 mV at 1 MHz, so the ring's sensitivity to its rail
+is about 13 at these points, where the latch with standard-threshold PMOS
+devices has little overdrive at -40 C. Two attempts were run, both at
+ss_cold. A 3.2 pF capacitor from VDDA to the pass gate, to make the gate
+follow the ripple, gave 1.26 % and 2.31 % and cut the phase margin at 60 uA
+to 79 degrees, so it was dropped. Doubling the error amplifier's tail to 40 uA
+gave 0.61 % in the low range, but the loop gain, which lies near 0 dB from
+25 MHz to 160 MHz at heavy load, then crossed at 224 MHz with 33 degrees of
+phase margin, so it was dropped too. A third attempt has to lower either the
+rail sensitivity of the cell at its bottom or the LDO's ripple at 1 MHz with
+its zero moved, and the row stands in signoff/pending until then.
+
+A cascode on VRING for the high-range switch (lvt, gate from an inverter on
+VRING) was tried against the 0.61 % push in the high range at 0.4 V (tt). It
+gave 1.75 % and 1.00 % of ripple at ss_cold, and was dropped.
