@@ -53,7 +53,7 @@ let start_vtune = vtune_low
 compose point_range values 0 1
 compose point_vtune values $&vtune_low $&vtune_found
 let tstep = 300n
-let tsettle = 2u
+let tsettle = 1.2u
 let tspan = 2.2u
 let ncycles = 14
 set extra_vectors = ( v(fb) v(fbin) v(xdut.xcore.xldo.gate) )

@@ -170,6 +170,47 @@ added (Design failures, section Supply pushing through the converter), which mov
 range rises exponentially with VTUNE, and its bottom spreads from 65 kHz
 (ss_cold) to 5.8 MHz (ff_hot).
 
+Ring supply regulator
+---------------------
+
+The LDO's loop gain is measured in transient with the ring running (ldo
+bench), by twelve 2 mV tones injected in series between the divider tap and
+the error amplifier's feedback gate, at the VTUNE that gives 20 MHz in the
+low range and 250 MHz in the high range.
+
+.. list-table:: LDO loop with the ring as load (ldo bench)
+   :header-rows: 1
+
+   * - Corner
+     - Ring
+     - VRING
+     - Unity-gain frequency
+     - Phase margin
+   * - tt
+     - 20 MHz
+     - 1.302 V
+     - 15.7 MHz
+     - 117 deg
+   * - tt
+     - 250 MHz
+     - 1.301 V
+     - 12.5 MHz
+     - 115 deg
+   * - ss_cold
+     - 20 MHz
+     - 1.302 V
+     - 19.4 MHz
+     - 128 deg
+   * - ss_cold
+     - 250 MHz
+     - 1.302 V
+     - 15.0 MHz
+     - 125 deg
+
+The same injection on the LDO alone, with resistive loads of 60 uA and
+540 uA, agrees with an .ac analysis of the opened loop within 0.08 degree of
+phase margin at tt and ss_cold (ldo_check bench).
+
 Supply sensitivity
 ------------------
 

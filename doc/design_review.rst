@@ -68,7 +68,9 @@ Findings of the plan review
      - Loop gain is measured in transient with the ring running, by a
        series multi-tone injection between FB and FBIN, at the VTUNE found
        by bisection for 20 MHz and 250 MHz.
-     - row ldo_pm at every corner
+     - row ldo_pm at every corner; row ldo_method, the transient method
+       against .ac on the LDO alone at tt (ldo_check bench), which agreed
+       within 0.08 degree at tt and ss_cold
    * - 7
      - Model at ss_cold, low range: evenly spaced fit points miss the
        midpoint near 0.46 V by 7 % to 11 %.
