@@ -8,10 +8,9 @@ and VTUNE tunes within it, and the frequency rises with VTUNE in both ranges,
 so the PLL sees one gain sign. CLK_OUT is a CMOS clock on VDDA.
 
 Every figure in this datasheet comes from the schematic (transistor level,
-with junction areas and estimated wire loads) in ngspice, through
-``signoff sim signoff/oliro.toml BENCH --corner CORNER --samples 0`` on this
-revision, unless it says otherwise. No figure comes from an extracted layout
-or from a model yet.
+with junction areas and estimated wire loads) in ngspice, in one whole run of
+``make check`` on a clean clone, unless it says otherwise. No figure comes
+from an extracted layout or from a model yet.
 
 Ports
 -----
@@ -109,10 +108,16 @@ the loop, and the even-stage ring cannot stay latched.
      - 72 ns
      - 61 ns
    * - ss_cold
-     - 99 ns
+     - 106 ns
      - 102 ns
+   * - ss_hot
+     - 87 ns
+     - 69 ns
+   * - ff_cold
+     - 58 ns
+     - 55 ns
    * - ff_hot
-     - 60 ns
+     - 61 ns
      - 54 ns
 
 Tuning
@@ -129,46 +134,76 @@ Tuning
      - 1.3 V
    * - tt
      - low
-     - 0.90
-     - 18.9
-     - 42.8
-     - 56.2
+     - 0.82
+     - 19.0
+     - 43.8
+     - 57.7
    * - tt
      - high
-     - 3.5
-     - 192
-     - 400
-     - 489
+     - 3.50
+     - 193
+     - 399
+     - 487
    * - ss_cold
      - low
-     - 0.065
-     - 19.4
+     - 0.059
+     - 19.3
      - 127
-     - 153
+     - 152
    * - ss_cold
      - high
-     - 46.8
+     - 63.0
      - 182
-     - 343
-     - 414
+     - 339
+     - 410
+   * - ss_hot
+     - low
+     - 1.38
+     - 15.0
+     - 26.5
+     - 30.8
+   * - ss_hot
+     - high
+     - 6.50
+     - 120
+     - 319
+     - 390
+   * - ff_cold
+     - low
+     - 0.37
+     - 24.2
+     - 143
+     - 193
+   * - ff_cold
+     - high
+     - 14.7
+     - 269
+     - 489
+     - 600
    * - ff_hot
      - low
-     - 5.8
-     - 25.5
-     - 50.3
-     - 64.5
+     - 5.69
+     - 25.9
+     - 51.3
+     - 65.6
    * - ff_hot
      - high
-     - 40.7
+     - 41.3
      - 176
-     - 395
-     - 492
+     - 394
+     - 490
 
-The tt and ss_cold rows were run before the converter's input buffers were
-added (Design failures, section Supply pushing through the converter), which moved the low range at 1.3 V at tt from
-56.2 MHz to 57.7 MHz (osc bench). Below the threshold of the pull-down the low
-range rises exponentially with VTUNE, and its bottom spreads from 65 kHz
-(ss_cold) to 5.8 MHz (ff_hot).
+.. figure:: tuning.png
+
+   Frequency against VTUNE at the five corners (func bench), drawn by
+   tools/plot_tuning.tcl from the bench's printed figures. The dotted lines
+   mark 20 MHz and 250 MHz.
+
+Below the threshold of the pull-down the low range rises exponentially with
+VTUNE, and its bottom spreads from 59 kHz (ss_cold) to 5.7 MHz (ff_hot). In
+the high range at 0.4 V the mirror gives SB almost no current, so the ring
+runs on its primary path alone. There it is slow and sensitive to its
+supply, and the push row is not met at ss_hot and ff_cold.
 
 Ring supply regulator
 ---------------------
@@ -182,34 +217,42 @@ low range and 250 MHz in the high range.
    :header-rows: 1
 
    * - Corner
-     - Ring
-     - VRING
-     - Unity-gain frequency
+     - UGF, ring at 20 MHz
+     - Phase margin
+     - UGF, ring at 250 MHz
      - Phase margin
    * - tt
-     - 20 MHz
-     - 1.302 V
      - 15.7 MHz
-     - 117 deg
-   * - tt
-     - 250 MHz
-     - 1.301 V
-     - 12.5 MHz
+     - 116 deg
+     - 12.6 MHz
      - 115 deg
    * - ss_cold
-     - 20 MHz
-     - 1.302 V
-     - 19.4 MHz
-     - 128 deg
-   * - ss_cold
-     - 250 MHz
-     - 1.302 V
-     - 15.0 MHz
+     - 18.9 MHz
+     - 127 deg
+     - 15.1 MHz
      - 125 deg
+   * - ss_hot
+     - 10.9 MHz
+     - 117 deg
+     - 9.9 MHz
+     - 116 deg
+   * - ff_cold
+     - 19.8 MHz
+     - 113 deg
+     - 15.9 MHz
+     - 114 deg
+   * - ff_hot
+     - 12.3 MHz
+     - 105 deg
+     - 10.6 MHz
+     - 106 deg
+
+VRING settles between 1.2997 V (ff_hot) and 1.3016 V (ff_cold) in the high-range runs.
 
 The same injection on the LDO alone, with resistive loads of 60 uA and
-540 uA, agrees with an .ac analysis of the opened loop within 0.08 degree of
-phase margin at tt and ss_cold (ldo_check bench).
+540 uA, agrees with an .ac analysis of the opened loop within 0.06 degree of
+phase margin at tt (ldo_check bench, whole run) and within 0.08 degree at
+ss_cold (one run of the same bench).
 
 Supply sensitivity
 ------------------
@@ -225,4 +268,4 @@ Sign-off figures
 ----------------
 
 The rows, their limits and their figures stand in the README, section Results,
-and signoff/pending lists every row that is not met yet.
+and the pending list (signoff/pending) holds every row that is not met yet.

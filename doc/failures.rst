@@ -156,8 +156,33 @@ gave 0.61 % in the low range, but the loop gain, which lies near 0 dB from
 25 MHz to 160 MHz at heavy load, then crossed at 224 MHz with 33 degrees of
 phase margin, so it was dropped too. A third attempt has to lower either the
 rail sensitivity of the cell at its bottom or the LDO's ripple at 1 MHz with
-its zero moved, and the row stands in signoff/pending until then.
+its zero moved, and the row stands on the pending list until then.
 
 A cascode on VRING for the high-range switch (lvt, gate from an inverter on
 VRING) was tried against the 0.61 % push in the high range at 0.4 V (tt). It
 gave 1.75 % and 1.00 % of ripple at ss_cold, and was dropped.
+
+Supply pushing at the high-range bottom, not fixed
+--------------------------------------------------
+
+In the high range at VTUNE 0.4 V the mirror gives SB almost no current, so
+the ring runs on its primary path against a strong latch, slowly (3.6 MHz at
+tt, 6.0 MHz at ss_hot) and with its eight phases up to 20 degrees off. There
+the push bench gives 12.9 % at ss_hot and 1.85 % at ff_cold. A run with the
+converter's amplifier moved off its input buffers gave 1.4 % at ss_hot, so
+most of the pushing still comes through the converter, and the rest through
+SB, which moves by 0.8 mV because the high-range switch limits the mirror
+device's drain as a source follower from VDDA. Three attempts were run and
+none was kept:
+
+- the high-range switch as an lvt cascode gated from VRING gave 1.75 % at tt
+  and 1.00 % of ripple at ss_cold (the enable switch above it still limited
+  its drain);
+- the same cascode with the enable switch removed (EN low already takes
+  VRING to 0 V) gave 9.85 % at ss_hot and 3.46 % at ff_cold;
+- a second inverter stage in each converter input gave 0.61 % at ss_hot but
+  1.65 % at ss_cold, and at ff_cold CLK_OUT gave 11 pulses in 10 ring cycles.
+
+The row stands on the pending list. A fix is likely to need a floor under the
+high-range secondary current, sized together with the overlap at ff_hot,
+where the ratio is only 1.59.

@@ -29,43 +29,53 @@ ports, the operation and the figures.
 
 ## Results
 
-All figures below come from the schematic: the transistor-level circuit with
-junction areas and estimated wire loads, simulated by ngspice through
-`signoff sim signoff/oliro.toml BENCH --corner CORNER --samples 0`, one bench
-at one corner, on the tree of this commit. No layout exists yet, so no figure
-is from an extracted layout, and the Verilog-A model is not built.
+Every figure below comes from the schematic: the transistor-level circuit
+with junction areas and estimated wire loads, simulated by ngspice in one
+whole run of `make check` (`signoff run signoff/oliro.toml`) on a clean clone,
+at the five corners of the limits file and, where a row asks for it, eight
+fixed-seed mismatch samples at tt. No layout exists yet, so no figure comes
+from an extracted layout, and the Verilog-A model is not built.
 
-| Row | Limit | tt | Worst corner seen | Bench |
+| Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| function_tt, function | 6 rises | 6 | 6 (ss_cold, ff_hot) | func |
-| high_top | 250 MHz min | 487 MHz | 391 MHz (ss_hot) | osc, range 1, VTUNE 1.3 V |
-| low_bottom | 20 MHz max | 0.82 MHz | 5.8 MHz (ff_hot) | osc, range 0, VTUNE 0.4 V |
-| low_bottom_swing | 90 % min | 101 % | 100 % (ss_cold) | osc, range 0, VTUNE 0.4 V |
-| overlap | 1.1 min | 15.9 | 1.58 (ff_hot) | overlap |
-| push | 1 % max | 0.61 % | 0.35 % (ss_cold, range 1, 1.3 V) | push |
-| ripple | 1 % max | 0.44 % | 0.23 % (ss_cold, range 1, 1.3 V) | ripple |
-| ldo_pm | 50 deg min | 115 deg | 125 deg (ss_cold) | ldo |
-| startup | 500 ns max | 72 ns | 102 ns (ss_cold) | startup |
-| power | 1.5 mW max | 0.37 mW | typical corner only | power |
-| phase_noise (stretch) | -100 dBc/Hz max | -116 dBc/Hz, an estimate | typical corner only | pnoise |
-| duty (stretch) | 47 % to 53 % | 50.6 % to 54.0 % | 64 % (ss_cold, range 1, 0.4 V) | osc |
-| range_switch | 5 of 5 | 5 | | switch |
-| tune_settle | 200 ns max | 80 ns | 143 ns (ss_cold, range 0) | settle |
+| function_tt, function | 6 rises | 6 | 6 at every corner | met |
+| high_top | 250 MHz min | 487 MHz | 390 MHz (ss_hot) | met |
+| high_top_mm | 250 MHz min | | 467 MHz (tt, sample 1) | met |
+| low_bottom | 20 MHz max | 0.82 MHz | 5.7 MHz (ff_hot) | met |
+| low_bottom_swing | 90 % min | 101 % | 100 % (ss_cold) | met |
+| low_bottom_mm, low_bottom_swing_mm | 20 MHz max, 90 % min | | 1.44 MHz, 101 % (tt) | met |
+| overlap | 1.1 min | 15.8 | 1.59 (ff_hot) | met |
+| overlap_mm | 1.1 min | | 13.3 (tt, sample 1) | met |
+| push | 1 % max | 0.61 % | 12.9 % (ss_hot, high range, 0.4 V) | not met, pending |
+| ripple | 1 % max | 0.42 % | 1.08 % (ss_cold, low range, 0.4 V) | not met, pending |
+| ldo_pm | 50 deg min | 115 deg | 105 deg (ff_hot) | met |
+| startup | 500 ns max | 72 ns | 106 ns (ss_cold, low range) | met |
+| power | 1.5 mW max | 0.38 mW | typical corner only | met |
+| model | 3 % max | | | not built, pending |
+| duty (stretch) | 47 % to 53 % | 50.6 % to 54.0 % | 56.9 % (ff_hot, low range, 0.4 V) | missed, gates nothing |
+| phase_noise (stretch) | -100 dBc/Hz max | -115.9 dBc/Hz, an estimate from .noise | typical corner only | met |
+| range_switch (project) | 5 of 5 | 5 | 5 at every corner | met |
+| tune_settle (project) | 200 ns max | 80 ns | 144 ns (ss_cold, low range) | met |
+| ldo_method (project) | 5 deg max | 0.06 deg | typical corner only | met |
 
-The worst-corner column holds only the corners that were run one at a time
-while the design was brought up; `make check` runs every row at every corner
-and mismatch sample, and signoff/pending lists each row that is not met there,
-with its figure.
+At the typical corner the ring oscillates at full swing in both ranges, with
+one CLK_OUT pulse per ring cycle, and its frequency rises with VTUNE in both
+(func at tt: 0.82, 19.0, 43.8 and 57.7 MHz in the low range, 3.5, 193, 399
+and 487 MHz in the high range, at VTUNE 0.4, 0.7, 1.0 and 1.3 V). Every row
+is met at tt except the model row, which is not built, and the stretch row
+duty, missed at 54.0 % in the high range at VTUNE 0.4 V. Across the corners,
+push misses in the high range at VTUNE 0.4 V (ss_hot and ff_cold) and ripple
+in the low range at 0.4 V (ss_cold); both stand in signoff/pending with the
+attempts made, and the planted fault (secondary wrap-around pairs left
+uncrossed) turns function_tt from met to failed.
 
-At the typical corner the ring oscillates at full swing in both ranges and its
-frequency rises with VTUNE in both (func at tt: 0.90, 18.9, 42.8 and 56.2 MHz
-in the low range, 3.5, 192, 400 and 489 MHz in the high range). Every row of
-the table above is met at tt. The model row is not built, and the stretch row
-duty is missed at tt in the high range at VTUNE 0.4 V (54.0 %).
-
-CPU time of one run at tt, from the runs above: osc 23 s to 50 s, overlap
-130 s, push 12 s to 210 s, ripple 4 s to 240 s, ldo about 10 min, power 3 min,
-startup 60 s, func 4 min, pnoise 3 min, switch 4 min, settle 2 min.
+CPU time of one run at tt, from the same run (each run's ngspice time, on
+one core): osc 7 s to 47 s, overlap 181 s, push 29 s to 223 s, ripple 4 s to
+388 s, ldo 435 s, power 124 s, startup 46 s to 58 s, func 252 s, pnoise 79 s,
+switch 358 s, settle 159 s to 242 s, ldo_check 17 s. All runs together took
+286 CPU minutes, against a budget of 162, and the whole
+`.ci/run` took 46 minutes on 8 cores (the spec check 38.5 minutes of it, the
+planted fault 8 minutes), against the 30 minutes that CI aims at.
 
 ## Use
 
