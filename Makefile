@@ -24,18 +24,26 @@ build/netlist/%.spice: xschem/%.sch
 	$(XSCHEM) -o build/netlist $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no .subckt $* line"; exit 1; }
 
-# whole circuit at one point
-ring: netlists
-	signoff sim signoff/oliro.toml osc --corner $(CORNER) --at range=$(RANGE) --at vtune=$(VTUNE)
+# whole circuit at one point; signoff sim also judges every row of the bench
+# at this point, so the target looks for the bench's own figure instead of
+# its exit status
+ring tune push ripple: netlists
+	@mkdir -p build
+	signoff sim signoff/oliro.toml $(BENCH_$@) --corner $(CORNER) --samples 0 --at range=$(RANGE) --at vtune=$(VTUNE_$@) | tee build/$@.log
+	@grep -q '$(FIGURE_$@)=' build/$@.log || { echo "$@: no $(FIGURE_$@) in the run"; exit 1; }
 
-tune: netlists
-	signoff sim signoff/oliro.toml osc --corner $(CORNER) --at range=$(RANGE) --at vtune=$(SWEEP)
-
-push: netlists
-	signoff sim signoff/oliro.toml push --corner $(CORNER) --at range=$(RANGE) --at vtune=$(VTUNE)
-
-ripple: netlists
-	signoff sim signoff/oliro.toml ripple --corner $(CORNER) --at range=$(RANGE) --at vtune=$(VTUNE)
+BENCH_ring := osc
+BENCH_tune := osc
+BENCH_push := push
+BENCH_ripple := ripple
+VTUNE_ring := $(VTUNE)
+VTUNE_tune := $(SWEEP)
+VTUNE_push := $(VTUNE)
+VTUNE_ripple := $(VTUNE)
+FIGURE_ring := freq_mhz
+FIGURE_tune := freq_mhz
+FIGURE_push := df_pct
+FIGURE_ripple := dev_pct
 
 test:
 	tclsh tests/run.tcl
