@@ -99,7 +99,8 @@ a line `N passed, N failed`).
 | signoff | the project's sign-off: runs every bench at every corner and mismatch sample and holds each figure to the limits in signoff/oliro.limits.toml. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending. |
 | ngspice | every simulation, through signoff |
 | xschem | netlists of the leaf schematics |
-| tclsh, tcllib | the extractor, the bench scripts, the schematic generator and the tests |
+| tclsh (tcltest) | the extractor, the bench scripts, the schematic generator and the tests |
+| gnuplot | the tuning plot of the datasheet (tools/plot_tuning.tcl), not needed by the tests |
 | make | the targets above |
 
 The SKY130 kit is read from $PDK_ROOT (sky130A). `.ci/run` installs make and
@@ -113,7 +114,7 @@ machine.
 | xschem | leaf schematics and symbols, written by tools/schgen.tcl from the cell descriptions in xschem/src, and xschemrc |
 | spice | oliro.spice, the hand-written top level |
 | benches | the ngspice decks and their Tcl scripts |
-| tools | extract.tcl (period, phase and deviation extractor), schgen.tcl |
+| tools | extract.tcl (period, phase and deviation extractor), schgen.tcl (schematics from the cell descriptions), plot_tuning.tcl |
 | signoff | oliro.toml, the locked oliro.limits.toml, pending |
 | tests | extractor and schematic tests; cases holds inputs written here, faults the planted faults |
 | doc | datasheet.rst, design_review.rst, failures.rst |
