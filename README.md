@@ -73,9 +73,10 @@ CPU time of one run at tt, from the same run (each run's ngspice time, on
 one core): osc 7 s to 47 s, overlap 181 s, push 29 s to 223 s, ripple 4 s to
 388 s, ldo 435 s, power 124 s, startup 46 s to 58 s, func 252 s, pnoise 79 s,
 switch 358 s, settle 159 s to 242 s, ldo_check 17 s. All runs together took
-286 CPU minutes, against a budget of 162, and the whole
-`.ci/run` took 46 minutes on 8 cores (the spec check 38.5 minutes of it, the
-planted fault 8 minutes), against the 30 minutes that CI aims at.
+286 CPU minutes, against a budget of 162. The whole `.ci/run` took 46 and
+42 minutes in two runs on 8 cores (the spec check 35 to 38.5 minutes of it,
+the planted fault 7 to 8 minutes), against the 30 minutes that CI aims at,
+and the second ended in SIGNOFF OPEN with only the pending rows open.
 
 ## Use
 
