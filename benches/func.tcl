@@ -9,7 +9,7 @@ post {
     foreach label $labels index {0 1 2 3 4 5 6 7} {
         # a point that does not run full swing with a clock at CLK_OUT counts as no rise
         if {[catch {
-            set frequency [dict get [running_figures [file join $folder ring$index.raw]] freq_mhz]
+            set frequency [dict get [running_figures [extract::read_raw [file join $folder ring$index.raw]]] freq_mhz]
         } message]} {
             puts stderr "func: $label: $message"
             set frequency {}

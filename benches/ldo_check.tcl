@@ -28,34 +28,18 @@ proc read_table {path} {
     return $table
 }
 
-# first unity crossing of a complex response, by interpolation in log
-# frequency, with the phase unwrapped from the lowest frequency
+# first unity crossing of a complex response in the .ac table
 proc ac_crossing {table name} {
-    global pi
     if {![dict exists $table $name] || [llength [dict get $table $name]] != 2} {
         error "no complex vector $name in the .ac table"
     }
     lassign [dict get $table $name] reals imaginaries
-    set previous {}
-    foreach frequency [lindex [dict get $table frequency] 0] re $reals im $imaginaries {
-        set magnitude [expr {hypot($re, $im)}]
-        set phase [expr {atan2($im, $re) * 180 / $pi}]
-        if {$previous ne ""} {
-            while {$phase - $previous > 180} { set phase [expr {$phase - 360}] }
-            while {$phase - $previous < -180} { set phase [expr {$phase + 360}] }
-        } elseif {$magnitude < 1} {
-            error "$name is below unity at the start of the sweep"
-        }
-        if {$previous ne "" && $before >= 1 && $magnitude < 1} {
-            set fraction [expr {log($before) / (log($before) - log($magnitude))}]
-            set unity [expr {$low * pow($frequency / $low, $fraction)}]
-            return [list $unity [expr {180 + $previous + $fraction * ($phase - $previous)}]]
-        }
-        set previous $phase
-        set before $magnitude
-        set low $frequency
+    set gains [polar $reals $imaginaries]
+    if {[lindex $gains 0] < 1} { error "$name is below unity at the start of the sweep" }
+    if {[catch {unity [lindex [dict get $table frequency] 0] $gains} result]} {
+        error "$name does not cross unity in the .ac sweep"
     }
-    error "$name does not cross unity in the .ac sweep"
+    return $result
 }
 
 post {

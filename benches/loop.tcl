@@ -17,8 +17,8 @@ proc loop_gain {raw} {
         set $name [lmap value [extract::vector $window $name] weight $weights { expr {$value * $weight} }]
     }
 
-    set result {}
-    set previous {}
+    set reals {}
+    set imaginaries {}
     foreach tone $tones {
         lassign [extract::fourier $times $fb $tone] fbre fbim
         lassign [extract::fourier $times $fbin $tone] inre inim
@@ -26,6 +26,19 @@ proc loop_gain {raw} {
         if {$denominator == 0} { error "no injection seen at [expr {$tone / 1e6}] MHz" }
         set re [expr {-($fbre * $inre + $fbim * $inim) / $denominator}]
         set im [expr {-($fbim * $inre - $fbre * $inim) / $denominator}]
+        lappend reals $re
+        lappend imaginaries $im
+    }
+    return [polar $reals $imaginaries]
+}
+
+# magnitude and phase in degrees of a complex response, as one flat list,
+# with the phase unwrapped from the first point
+proc polar {reals imaginaries} {
+    global pi
+    set result {}
+    set previous {}
+    foreach re $reals im $imaginaries {
         set phase [expr {atan2($im, $re) * 180 / $pi}]
         if {$previous ne ""} {
             while {$phase - $previous > 180} { set phase [expr {$phase - 360}] }
@@ -37,15 +50,14 @@ proc loop_gain {raw} {
     return $result
 }
 
-# unity crossing by interpolation in log frequency
-proc crossing {gains} {
-    global tones
+# first unity crossing and phase margin, by interpolation in log frequency
+proc unity {frequencies gains} {
     set index 0
     foreach {magnitude phase} $gains {
         if {$index > 0 && $before >= 1 && $magnitude < 1} {
             set fraction [expr {log($before) / (log($before) - log($magnitude))}]
-            set low [lindex $tones $index-1]
-            set frequency [expr {$low * pow([lindex $tones $index] / $low, $fraction)}]
+            set low [lindex $frequencies $index-1]
+            set frequency [expr {$low * pow([lindex $frequencies $index] / $low, $fraction)}]
             set margin [expr {180 + $phasebefore + $fraction * ($phase - $phasebefore)}]
             return [list $frequency $margin]
         }
@@ -53,5 +65,10 @@ proc crossing {gains} {
         set phasebefore $phase
         incr index
     }
-    error "loop gain does not cross unity between 1 MHz and 47 MHz"
+    error "loop gain does not cross unity between [expr {[lindex $frequencies 0] / 1e6}] MHz and [expr {[lindex $frequencies end] / 1e6}] MHz"
+}
+
+proc crossing {gains} {
+    global tones
+    unity $tones $gains
 }

@@ -33,8 +33,8 @@ proc pin_rise {raw name} {
 
 # frequency, clock and swing of the last ten cycles; an error unless the
 # ring runs full swing with one CLK_OUT pulse a cycle
-proc running_figures {path} {
-    set figures [extract::figures [extract::read_raw $path] {cycles 10} {freq clk swing}]
+proc running_figures {raw} {
+    set figures [extract::figures $raw {cycles 10} {freq clk swing}]
     if {[dict get $figures swing_pct] < 90} {
         error "swing [format %.1f [dict get $figures swing_pct]] % of VRING"
     }

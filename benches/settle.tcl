@@ -28,7 +28,7 @@ post {
     set worst 0
     foreach index {0 1 2} {
         set raw [extract::read_raw [file join $folder ring$index.raw]]
-        running_figures [file join $folder ring$index.raw]
+        running_figures $raw
         set times [extract::vector $raw time]
         set vtune [extract::vector $raw vtune]
         set before [lindex $vtune 0]

@@ -7,7 +7,7 @@ post {
     set running 0
     foreach index {0 1 2 3 4} {
         if {[catch {
-            set figures [running_figures [file join $folder ring$index.raw]]
+            set figures [running_figures [extract::read_raw [file join $folder ring$index.raw]]]
         } message]} {
             puts stderr "switch: point $index: $message"
             continue
