@@ -18,7 +18,7 @@ compose point_vtune values 0.4 0.7 1.0 1.3 0.4 0.7 1.0 1.3
 let start_range = 0
 let start_vtune = 0.4
 let tstep = 300n
-let tsettle = 0.5u
+let tsettle = 0.4u
 let tspan = 0
 let ncycles = 14
 .endc

@@ -17,7 +17,7 @@ let point_vtune = vtunec
 let start_range = rangec
 let start_vtune = vtunec
 let tstep = 300n
-let tsettle = 0.5u
+let tsettle = 0.4u
 let tspan = 0
 let ncycles = 14
 .endc

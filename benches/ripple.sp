@@ -11,7 +11,7 @@ vvtune vtune_src 0 pwl(0 0.85)
 .include spice/oliro.spice
 .include benches/fixture.sp
 
-* the fit window opens at tsettle and spans at least three ripple periods
+* the fit window opens at tsettle and spans at least two ripple periods
 * and four ring cycles
 .control
 let point_range = rangec
@@ -19,8 +19,8 @@ let point_vtune = vtunec
 let start_range = rangec
 let start_vtune = vtunec
 let tstep = 300n
-let tsettle = 1u
-let tspan = 4u
+let tsettle = 0.5u
+let tspan = 2.2u
 let ncycles = 5
 .endc
 .include benches/points.sp

@@ -1,5 +1,6 @@
 # t_ns: from EN to the first ring cycle after which every cycle swings
-# 90 % of the settled VRING or more on all eight outputs
+# 90 % of the settled VRING or more on all eight outputs; clk_edges: CLK_OUT
+# edges between EN and the start of that cycle
 source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 # peak-to-peak of one output in each cycle between consecutive edges
@@ -55,6 +56,14 @@ post {
     }
     if {$first eq "" || $first > [llength $swings] - 5} { error "the ring does not settle at full swing" }
 
+    set start [lindex $edges $first]
+    set clock [extract::window $raw $enable $start]
+    set clock_times [extract::vector $clock time]
+    set clock_values [extract::vector $clock clk]
+    set level [expr {[extract::mean [extract::vector $raw vdda]] / 2}]
+    set early [expr {[llength [extract::rises $clock_times $clock_values $level]] + [llength [extract::falls $clock_times $clock_values $level]]}]
+
     report vring_v $rail
-    report t_ns [expr {1e9 * ([lindex $edges $first] - $enable)}]
+    report t_ns [expr {1e9 * ($start - $enable)}]
+    report clk_edges $early
 }

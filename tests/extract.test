@@ -187,13 +187,19 @@ test ripple-drift {a slow frequency drift does not spoil the fit} -body {
     list $status [near [dict get $figures dev_pct] 0.5 0.05]
 } -result {0 1}
 
+test ripple-two-periods {two ripple periods are enough for the fit} -body {
+    set path [raw rtwo freq 250e6 cycles 520 shape sine dev 0.005 chirp 2.5e3]
+    lassign [extract_run $path -ripple 1e6 ripple] status figures
+    list $status [near [dict get $figures dev_pct] 0.5 0.05]
+} -result {0 1}
+
 test ripple-none {no modulation reads near zero, not 0.5 %} -body {
     lassign [extract_run [raw rnone freq 250e6 cycles 1000 shape sine] -ripple 1e6 ripple] status figures
     list $status [expr {[dict get $figures dev_pct] < 0.005}]
 } -result {0 1}
 
-test ripple-short-window {fewer than three ripple periods fail} -body {
-    lassign [extract_run [raw rshort freq 250e6 cycles 500 shape sine dev 0.005] -ripple 1e6 ripple] status figures message
+test ripple-short-window {fewer than two ripple periods fail} -body {
+    lassign [extract_run [raw rshort freq 250e6 cycles 450 shape sine dev 0.005] -ripple 1e6 ripple] status figures message
     list $status [dict size $figures] [string match *ripple* $message]
 } -result {1 0 1}
 

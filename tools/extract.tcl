@@ -434,8 +434,8 @@ proc extract::Figure_ripple {context} {
     set period [dict get $context period]
     set start [dict get $context start]
     set stop [dict get $context stop]
-    if {$stop - $start < 3.0 / $ripple} {
-        error "ripple: the window holds [format %.3g [expr {($stop - $start) * $ripple}]] ripple periods, 3 or more needed"
+    if {$stop - $start < 2.0 / $ripple} {
+        error "ripple: the window holds [format %.3g [expr {($stop - $start) * $ripple}]] ripple periods, 2 or more needed"
     }
     if {[dict get $context cycles] < 3} { error "ripple: the window holds fewer than 3 ring cycles" }
 

@@ -22,12 +22,15 @@ T {VSS} 75 34 0 1 0.15 0.15 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=EN dir=in}
 L 4 -100 0 -80 0 {}
 T {EN} -75 -6 0 0 0.15 0.15 {}
-B 5 -102.5 17.5 -97.5 22.5 {name=INP dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=HOLD dir=in}
 L 4 -100 20 -80 20 {}
-T {INP} -75 14 0 0 0.15 0.15 {}
-B 5 -102.5 37.5 -97.5 42.5 {name=INN dir=in}
+T {HOLD} -75 14 0 0 0.15 0.15 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=INP dir=in}
 L 4 -100 40 -80 40 {}
-T {INN} -75 34 0 0 0.15 0.15 {}
+T {INP} -75 34 0 0 0.15 0.15 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=INN dir=in}
+L 4 -100 60 -80 60 {}
+T {INN} -75 54 0 0 0.15 0.15 {}
 B 5 97.5 57.5 102.5 62.5 {name=CLK_OUT dir=out}
 L 4 80 60 100 60 {}
 T {CLK_OUT} 75 54 0 1 0.15 0.15 {}
