@@ -8,7 +8,7 @@ VTUNE ?= 0.85
 CORNER ?= tt
 SWEEP := 0.4,0.55,0.7,0.85,1.0,1.15,1.3
 
-.PHONY: netlists schematics ring tune push ripple test check
+.PHONY: netlists schematics ring tune push ripple crossings test check
 
 netlists: $(NETLISTS)
 
@@ -44,6 +44,13 @@ FIGURE_ring := freq_mhz
 FIGURE_tune := freq_mhz
 FIGURE_push := df_pct
 FIGURE_ripple := dev_pct
+
+# each block's shortest bench at the crossings of the specification's
+# ranges, run once outside the check; writes doc/crossings.rst
+crossings: netlists
+	tclsh tools/crossings.tcl -j $(JOBS)
+
+JOBS ?= 4
 
 test:
 	tclsh tests/run.tcl

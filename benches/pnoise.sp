@@ -40,7 +40,7 @@ xbiasn vdda_src 0 enn ibiasn nbiasn oliro_bias
 vholdn holdn 0 0
 xldon vdda_src 0 enn holdn vref nbiasn vringn fbn fbn goodn oliro_ldo
 rloadn vringn 0 2.6k
-vrailn railn 0 1.3
+vrailn railn 0 dc 1.3 ac 1
 vrangen rangen 0 {vdd}
 vtunen tunen 0 1.0
 xtunen vdda_src railn 0 enn rangen tunen nbiasn pdn sbn oliro_tune
@@ -102,23 +102,27 @@ meas tran sb_up avg v(xdut.xcore.sb) from=$tfrom to=$&tstop
 let ksb = (10/(sb_b - sb_a) - $frequency)/(sb_up - $sb)
 set ksb = "$&ksb"
 
-* cell at the ring's rail and SB
+* cell at the ring's rail and SB; each noise plot is dropped once read,
+* so a noise run that fails leaves no old value behind
 alter vcring dc = $rail
 alter vcmid dc = $middle
 alter vcsb dc = $sb
 noise v(cp) vcmid lin 1 100meg 100meg
 set noise_current = "$&onoise_spectrum"
+destroy all
 
 * rail noise at 1 MHz, at the ring's current
 alter rloadn $load
 noise v(vringn) vrailn lin 1 1meg 1meg
 set rail_noise = "$&onoise_spectrum"
+destroy all
 
 * sb noise at 1 MHz, the selector at the found VTUNE and the rail's level
 alter vrailn dc = $rail
 alter vtunen dc = $vtune
 noise v(sbn) vrailn lin 1 1meg 1meg
 set sb_noise = "$&onoise_spectrum"
+destroy all
 ac lin 1 1g 1g
 let node_cap = abs(imag(1/v(kp)))/(2*pi*1e9)
 
@@ -129,8 +133,8 @@ let ratio = 8*$isf_rms^2*$noise_current^2/(4*qmax^2*offset^2)
 let l1m_cell_dbc = 10*log10(ratio)
 
 * narrow-band FM: L = K^2 Sv / (2 df^2)
-let rail_ratio = $kvring^2*$rail_noise^2/(2*1e12)
-let sb_ratio = $ksb^2*$sb_noise^2/(2*1e12)
+let rail_ratio = ($kvring)^2*($rail_noise)^2/(2*1e12)
+let sb_ratio = ($ksb)^2*($sb_noise)^2/(2*1e12)
 let l1m_rail_dbc = 10*log10(rail_ratio)
 let l1m_sb_dbc = 10*log10(sb_ratio)
 let l1m_dbc = 10*log10(ratio + rail_ratio + sb_ratio)
