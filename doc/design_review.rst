@@ -94,6 +94,58 @@ Findings of the plan review
 Cases of the second review
 --------------------------
 
+The cases of the second review are numbered S1 to S4 to keep them apart
+from the findings of the review of the first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - No binding row looks at CLK_OUT, so a converter that drops pulses
+       at ss_cold passes.
+     - risks the product function
+     - The converter's PMOS inputs are pfet_01v8_lvt. The extractor's clk
+       figure voids a bench whose CLK_OUT misses a ring cycle or swings
+       less than 90 % of VDDA, and every frequency bench asks for it.
+     - osc, func, overlap, push, ripple, startup and power; tests
+       clk-drop-fifth and clk-stuck-low
+   * - S2
+     - RANGE is switched only from VTUNE 1.3 V, so a stall when switching
+       from a starved low range is missed.
+     - risks function
+     - The switch bench changes RANGE both ways at VTUNE 0.4 V and 1.3 V
+       while the ring runs, starting from the starved low range.
+     - row range_switch at every corner (project row)
+   * - S3
+     - The VTUNE transmission gate is nearly off in mid-range at ss_cold
+       and 1.62 V, so PD lags VTUNE.
+     - risks the later PLL
+     - The VTUNE gate uses nfet_01v8_lvt and pfet_01v8_lvt.
+     - row tune_settle at every corner in both ranges (project row): PD
+       and SB settle within 200 ns after 0.25 V steps between 0.7 V and
+       1.2 V
+   * - S4
+     - A planted fault checked only against a fixed model table cannot
+       show that circuit slips reach the model.
+     - risks model
+     - The model's fault is to be planted in a circuit leaf and the table
+       regenerated from it.
+     - stands in signoff/pending with the model
+
+Review of the first cut
+-----------------------
+
+The first whole circuit was read at a review: the netlists of every leaf,
+the decks and their scripts, the failure notes, the osc waveforms at tt at
+both range ends, the .ac loop gain of ldo_check at ss_cold and the start-up
+waveforms at tt and ss_cold. Its findings keep the review's numbers.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 10 30 26
@@ -104,36 +156,73 @@ Cases of the second review
      - Fix
      - Covered by
    * - 10
-     - No binding row looks at CLK_OUT, so a converter that drops pulses
-       at ss_cold passes.
-     - risks the product function
-     - The converter's PMOS inputs are pfet_01v8_lvt. The extractor's clk
-       figure voids a bench whose CLK_OUT misses a ring cycle or swings
-       less than 90 % of VDDA, and every frequency bench asks for it.
-     - osc, func, overlap, push, ripple, startup and power; tests
-       clk-drop-fifth and clk-stuck-low
+     - RANGE 1, VTUNE 0.4 V: the VTUNE mirror gives SB almost no current,
+       so the ring runs on its primary path against the latch (3.6 MHz at
+       tt, phases 20 degrees off) and follows leakage. Push 12.9 % at
+       ss_hot and 1.85 % at ff_cold, overlap 1.59 at ff_hot.
+     - blocks push
+     - @F10@
+     - rows push, ripple, overlap, function and range_switch at every
+       corner
    * - 11
-     - RANGE is switched only from VTUNE 1.3 V, so a stall when switching
-       from a starved low range is missed.
-     - risks function
-     - The switch bench changes RANGE both ways at VTUNE 0.4 V and 1.3 V
-       while the ring runs, starting from the starved low range.
-     - row range_switch at every corner (project row)
+     - ldo_check at ss_cold, 540 uA: the loop gain lies 0.6 dB to 2.6 dB
+       below unity from 30 MHz to 180 MHz and reaches -180 degrees near
+       300 MHz, while the ring-loaded bench stopped at 47 MHz and took the
+       first crossing.
+     - risks ldo_pm
+     - @F11@
+     - rows ldo_pm and ldo_gm at every corner; ldo_check load sweep
    * - 12
-     - The VTUNE transmission gate is nearly off in mid-range at ss_cold
-       and 1.62 V, so PD lags VTUNE.
-     - risks the later PLL
-     - The VTUNE gate uses nfet_01v8_lvt and pfet_01v8_lvt.
-     - row tune_settle at every corner in both ranges (project row): PD
-       and SB settle within 200 ns after 0.25 V steps between 0.7 V and
-       1.2 V
+     - EN rises: the rail clamp lets go of VRING while the pass device is
+       still off, and the Miller capacitor carries the pass gate's fall
+       onto the rail (-0.17 V at tt, -0.40 V at ss_cold, ring outputs
+       -0.25 V), which forward-biases n-wells and drains at every enable.
+     - reliability
+     - @F12@
+     - row rail_floor at every corner in both ranges
    * - 13
-     - A planted fault checked only against a fixed model table cannot
-       show that circuit slips reach the model.
-     - risks model
-     - The model's fault is to be planted in a circuit leaf and the table
-       regenerated from it.
-     - stands in signoff/pending with the model
+     - osc at tt, high range, VTUNE 1.3 V: CLK_OUT rises 1 ns after EN and
+       stays high for 32 ns before the ring runs, and a PLL divider counts
+       the pulse.
+     - product function
+     - The converter's output is held low until HOLD is released and the
+       ring runs at full swing.
+     - row clk_clean_start at every corner in both ranges
+   * - 14
+     - EN low: the IBIAS diode sits outside the enable switch, so 10 uA
+       flows at 0.79 V.
+     - quality
+     - The diode returns through a switch driven by EN, and the compliance
+       clamp is kept.
+     - disabled bench at every corner, printed in the datasheet
+   * - 15
+     - pnoise counts the ring cell's own noise only, and its -115.9 dBc/Hz
+       lies below the ring-oscillator bound of about -113 dBc/Hz.
+     - wrong figure (stretch row)
+     - The LDO's output noise and the SB node's noise are estimated from
+       .noise, converted through df/dVRING and df/dSB, and printed with
+       their sum. The sum, -87.8 dBc/Hz at tt, misses the stretch goal
+       through the SB path, as the design failures record.
+     - stretch row phase_noise, on the pending list
+   * - 16
+     - ripple 1.08 % at ss_cold, low range, VTUNE 0.4 V, from a rail
+       sensitivity of about 13, after two attempts.
+     - blocks ripple
+     - @F16@
+     - row ripple at every corner
+   * - 17
+     - The leaf schematics are grids of labelled devices written by a
+       script.
+     - quality
+     - Not done yet. Each leaf is to be drawn as a schematic and its
+       netlist matched to the present one in netgen.
+     - on the pending list
+   * - 18
+     - The whole check took 286 CPU minutes, 42 to 46 minutes on 8 cores,
+       beyond CI's 120 minutes on 2 cores.
+     - blocks landing on a 2-core machine
+     - @F18@
+     - user and system time of make check in the README
 
 Changes to the plan
 -------------------

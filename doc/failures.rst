@@ -186,3 +186,62 @@ none was kept:
 The row stands on the pending list. A fix is likely to need a floor under the
 high-range secondary current, sized together with the overlap at ff_hot,
 where the ratio is only 1.59.
+
+CLK_OUT pulse at enable
+-----------------------
+
+In osc at tt, high range and VTUNE 1.3 V, CLK_OUT rose 1 ns after EN and
+stayed high for 32 ns before the ring ran, because the converter's amplifier
+resolved the held ring's static outputs to a high level. A PLL divider would
+count that pulse. The converter's output stage is now gated by the released
+HOLD, so CLK_OUT stays low until the ring runs at full swing. The row
+clk_clean_start counts CLK_OUT edges before the first full ring cycle.
+
+Bias current with EN low
+------------------------
+
+The IBIAS diode sat across the pin outside the enable switch, so the whole
+10 uA flowed at about 0.79 V with EN low. The diode now returns through an
+nfet_01v8_lvt switch driven by EN, and the disabled bench prints the current
+from VDDA and from IBIAS at every corner.
+
+Sign of the phase-noise parts
+-----------------------------
+
+The first phase-noise sum squared df/dVRING and df/dSB as written in the
+deck, which ngspice parses as the negative of the square when the gain is
+negative, and the logarithm failed. The gains are now squared inside
+parentheses, and each noise plot is destroyed once read so that a failed
+.noise run leaves no old value behind.
+
+Phase noise from the SB path, not fixed
+---------------------------------------
+
+With the rail and SB parts added, pnoise at tt gives -115.9 dBc/Hz from the
+cell's own noise, -122.8 dBc/Hz from the LDO's output noise (43.7 nV/rtHz at
+1 MHz through -23.5 MHz/V) and -87.8 dBc/Hz from the SB node (50.7 nV/rtHz
+through -1133 MHz/V), so the estimate is -87.8 dBc/Hz against the stretch
+goal of -100 dBc/Hz. A .noise breakdown of the SB node at the same point
+gives about equal shares from the VTUNE mirror device MT (33.6 nV/rtHz, 60 %
+of it drain thermal noise), the SB diode MD (33.1 nV/rtHz) and the
+degeneration resistor RT (18.4 nV/rtHz). Flicker noise is not the main
+part, so larger devices alone do not help. The frequency follows the SB
+current, and the fractional thermal noise of a 16 uA reference is about
+1e-7 per rtHz for each device, which alone gives about -92 dBc/Hz. Reaching
+-100 dBc/Hz needs about six times the reference current with a matching
+change of the mirror ratio into the cells, or a filter whose corner lies
+below 1 MHz, which tune_settle (200 ns) does not allow. Neither is taken, and
+the stretch row stands on the pending list with the estimate.
+
+Loose tolerance on the frequency benches
+----------------------------------------
+
+To cut run time the frequency benches were tried at ngspice's default
+reltol of 1e-3 instead of the project's 1e-4. In func at tt the low range at
+VTUNE 0.7 V read 25.8 MHz instead of 19.0 MHz and the high range at 0.4 V lost
+its clock, and in osc at ss_cold the low range at 1.3 V read 162 MHz instead
+of 152 MHz. In settle at ss_cold, low range, SB no longer stayed within its
+1 mV band at the end of the run. Only switch, power and startup, whose
+figures moved by less than 3 ns or 0.1 % (startup 70.3 ns against 72.6 ns at
+ss_cold in the low range, power 0.3799 mW against 0.3800 mW at tt), run at
+1e-3.
