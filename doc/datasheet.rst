@@ -120,6 +120,35 @@ the loop, and the even-stage ring cannot stay latched.
      - 61 ns
      - 54 ns
 
+With EN low the macro draws leakage only. The IBIAS diode returns through a
+switch driven by EN, so the bias pin carries only the leakage of that switch,
+and the pin's voltage is then set by the current source's own compliance (the
+fixture clamps it one diode above VDDA). Most of the leakage at ff_hot is that
+of the 200 um pass device, whose gate is pulled to VDDA while VRING is held at
+ground.
+
+.. list-table:: Current with EN low at the VDDA of each corner, RANGE high, VTUNE 1.3 V (disabled bench, one run a corner)
+   :header-rows: 1
+
+   * - Corner
+     - From VDDA
+     - Into IBIAS
+   * - tt
+     - 11.0 nA
+     - 0.047 nA
+   * - ss_hot
+     - 143 nA
+     - 0.17 nA
+   * - ss_cold
+     - 0.055 nA
+     - 0.0023 nA
+   * - ff_cold
+     - 0.76 nA
+     - 0.059 nA
+   * - ff_hot
+     - 6.0 uA
+     - 10.5 nA
+
 Tuning
 ------
 
