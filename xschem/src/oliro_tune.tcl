@@ -4,9 +4,11 @@ cell oliro_tune {VDDA inout VRING inout VSS inout EN in RANGE in VTUNE in NBIAS 
 dev MI1 sky130_fd_pr/pfet_01v8.sym {D rangeb G RANGE S VDDA B VDDA} {W 1 L 0.15 nf 1} {drives three small gates}
 dev MI2 sky130_fd_pr/nfet_01v8.sym {D rangeb G RANGE S VSS B VSS} {W 0.5 L 0.15 nf 1} {drives three small gates}
 
-# range inverter on the ring rail, for the weak-bias cascode
-dev MI3 sky130_fd_pr/pfet_01v8.sym {D rangeb_ring G RANGE S VRING B VRING} {W 1 L 0.15 nf 1} {one gate load}
-dev MI4 sky130_fd_pr/nfet_01v8.sym {D rangeb_ring G RANGE S VSS B VSS} {W 0.5 L 0.15 nf 1} {one gate load}
+# range inverters on the ring rail, for the cascodes
+dev MI3 sky130_fd_pr/pfet_01v8.sym {D rangeb_ring G RANGE S VRING B VRING} {W 1 L 0.15 nf 1} {two gate loads}
+dev MI4 sky130_fd_pr/nfet_01v8.sym {D rangeb_ring G RANGE S VSS B VSS} {W 0.5 L 0.15 nf 1} {two gate loads}
+dev MI5 sky130_fd_pr/pfet_01v8.sym {D range_ring G rangeb_ring S VRING B VRING} {W 1 L 0.15 nf 1} {one gate load}
+dev MI6 sky130_fd_pr/nfet_01v8.sym {D range_ring G rangeb_ring S VSS B VSS} {W 0.5 L 0.15 nf 1} {one gate load}
 
 # pd follows vtune in the low range
 dev MP1 sky130_fd_pr/nfet_01v8_lvt.sym {D PD G rangeb S VTUNE B VSS} {W 1 L 0.15 nf 1} {lvt, a standard gate is nearly off near 0.9 V at ss_cold}
@@ -25,7 +27,16 @@ dev MRH sky130_fd_pr/nfet_01v8.sym {D sink G RANGE S high B VSS} {W 2 L 0.15 nf 
 dev MT sky130_fd_pr/nfet_01v8.sym {D high G VTUNE S degen B VSS} {W 2 L 2 nf 1} {long l keeps the 0.4 V current well under the weak bias}
 dev RT sky130_fd_pr/res_high_po.sym {P degen M VSS B VSS} {W 0.35 L 22} {about 20 kohm, 11 uA to 16 uA at 1.3 V over corners}
 
+# floor, high range
+dev MRF sky130_fd_pr/nfet_01v8.sym {D sink G range_ring S floor B VSS} {W 1 L 0.15 nf 1} {switch and cascode, gate on the ring rail so the floor does not follow vdda}
+dev MF1 sky130_fd_pr/nfet_01v8.sym {D floor G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {unit of the nbias mirror, about 0.33 uA}
+dev MF2 sky130_fd_pr/nfet_01v8.sym {D floor G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {two units, enough sb current that the 0.4 V end no longer runs on leakage}
+
 # weak bias, low range
 dev MRL sky130_fd_pr/nfet_01v8.sym {D sink G rangeb_ring S low B VSS} {W 1 L 0.15 nf 1} {switch and cascode, gate on the ring rail so the replica drain does not follow vdda}
-dev MR sky130_fd_pr/nfet_01v8_lvt.sym {D low G VTUNE S floor B VSS} {W 0.5 L 1 nf 1} {1/16 of one m9, so a secondary branch never outruns the starved pull-down}
-dev MW sky130_fd_pr/nfet_01v8.sym {D floor G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {about 0.35 uA from the 10 uA nbias diode}
+dev MR sky130_fd_pr/nfet_01v8_lvt.sym {D low G VTUNE S weak B VSS} {W 0.5 L 1 nf 1} {1/16 of one m9, so a secondary branch never outruns the starved pull-down}
+dev MW1 sky130_fd_pr/nfet_01v8.sym {D weak G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {floor unit}
+dev MW2 sky130_fd_pr/nfet_01v8.sym {D weak G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {floor unit}
+dev MW3 sky130_fd_pr/nfet_01v8.sym {D weak G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {floor unit}
+dev MW4 sky130_fd_pr/nfet_01v8.sym {D weak G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {floor unit}
+dev MW5 sky130_fd_pr/nfet_01v8.sym {D weak G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {five units against the floor's two for an overlap of 1.25 at the cold corners}
