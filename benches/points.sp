@@ -44,7 +44,7 @@ while k < npoints
   alter @vvtune[pwl] = [ 0 $&vprevious $&tstep $&vprevious $&tedge $&vnow ]
 
   * rough tuning curve
-  let period = 1/(rnow*(150e6 + 2.2e8*(vnow - 0.4)) + (1 - rnow)*1e6*exp(5*(vnow - 0.4)))
+  let period = 1/(rnow*(100e6 + 2.8e8*(vnow - 0.4)) + (1 - rnow)*1e6*exp(5*(vnow - 0.4)))
   let found = 0
   let pass = 0
   let nlast = ncycles - 1

@@ -21,7 +21,7 @@ let vtunelevel = vtunec
 alter @vvtune[pwl] = [ 0 $&vtunelevel ]
 
 * rough tuning curve, then the period seen
-let period = 1/(rangec*(150e6 + 2.2e8*(vtunec - 0.4)) + (1 - rangec)*1e6*exp(5*(vtunec - 0.4)))
+let period = 1/(rangec*(100e6 + 2.8e8*(vtunec - 0.4)) + (1 - rangec)*1e6*exp(5*(vtunec - 0.4)))
 let found = 0
 let pass = 0
 let nlast = ncycles - 1

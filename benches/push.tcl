@@ -12,7 +12,16 @@ post {
     if {[llength $steps] != 1} { error "no single VDDA step in the run" }
     set split [lindex $steps 0]
 
-    set low [extract::figures $raw [list to $split cycles 10] {freq clk}]
+    # the low-supply window closes where VDDA leaves 1.62 V, because the
+    # LDO's kick during the ramp lifts VRING by tens of mV and would count
+    # as push at the high-range top
+    set leave {}
+    foreach edge [extract::rises $times [extract::vector $raw vdda] 1.64] {
+        if {$edge < $split} { set leave $edge }
+    }
+    if {$leave eq ""} { error "VDDA never leaves its low level" }
+
+    set low [extract::figures $raw [list to $leave cycles 10] {freq clk}]
     set high [extract::figures $raw [list from [expr {$split + $recover}] cycles 10] {freq clk}]
     set change [expr {100 * ([dict get $high freq_mhz] - [dict get $low freq_mhz]) / [dict get $low freq_mhz]}]
 
