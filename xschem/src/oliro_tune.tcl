@@ -29,14 +29,14 @@ dev RT sky130_fd_pr/res_high_po.sym {P degen M VSS B VSS} {W 0.35 L 22} {about 2
 
 # floor, high range
 dev MRF sky130_fd_pr/nfet_01v8.sym {D sink G range_ring S floor B VSS} {W 1 L 0.15 nf 1} {switch and cascode, gate on the ring rail so the floor does not follow vdda}
-dev MF1 sky130_fd_pr/nfet_01v8.sym {D floor G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {unit of the nbias mirror, about 0.33 uA}
-dev MF2 sky130_fd_pr/nfet_01v8.sym {D floor G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {two units, enough sb current that the 0.4 V end no longer runs on leakage}
+dev MF1 sky130_fd_pr/nfet_01v8.sym {D floor G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {nbias unit, about 0.31 uA at 1/32 of the diode}
+dev MF2 sky130_fd_pr/nfet_01v8.sym {D floor G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {two units, so the 0.4 V end runs on a real secondary current}
 
 # weak bias, low range
 dev MRL sky130_fd_pr/nfet_01v8.sym {D sink G rangeb_ring S low B VSS} {W 1 L 0.15 nf 1} {switch and cascode, gate on the ring rail so the replica drain does not follow vdda}
 dev MR sky130_fd_pr/nfet_01v8_lvt.sym {D low G VTUNE S weak B VSS} {W 0.5 L 1 nf 1} {1/16 of one m9, so a secondary branch never outruns the starved pull-down}
-dev MW1 sky130_fd_pr/nfet_01v8.sym {D weak G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {floor unit}
-dev MW2 sky130_fd_pr/nfet_01v8.sym {D weak G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {floor unit}
-dev MW3 sky130_fd_pr/nfet_01v8.sym {D weak G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {floor unit}
-dev MW4 sky130_fd_pr/nfet_01v8.sym {D weak G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {floor unit}
-dev MW5 sky130_fd_pr/nfet_01v8.sym {D weak G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {five units against the floor's two for an overlap of 1.25 at the cold corners}
+dev MW1 sky130_fd_pr/nfet_01v8.sym {D weak G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1}
+dev MW2 sky130_fd_pr/nfet_01v8.sym {D weak G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1}
+dev MW3 sky130_fd_pr/nfet_01v8.sym {D weak G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1}
+dev MW4 sky130_fd_pr/nfet_01v8.sym {D weak G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1}
+dev MW5 sky130_fd_pr/nfet_01v8.sym {D weak G NBIAS S VSS B VSS} {W 0.5 L 8 nf 1} {five units against the floor's two, overlap 1.29 at ss_cold}
