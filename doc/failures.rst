@@ -186,3 +186,49 @@ none was kept:
 The row stands on the pending list. A fix is likely to need a floor under the
 high-range secondary current, sized together with the overlap at ff_hot,
 where the ratio is only 1.59.
+
+Supply pushing at the high-range bottom, fixed by a floor
+---------------------------------------------------------
+
+In the high range an SB floor now flows beside the VTUNE mirror, so the
+range bottom runs on a real secondary current instead of leakage. The floor
+is two NBIAS units (nfet_01v8, W 0.5 um, L 8 um, about 0.31 uA each at 1/32
+of the diode) behind its own switch, a cascode gated from an inverter on
+VRING like the weak-bias switch. The weak bias of the low range went from one
+unit to five of the same device, so the overlap follows the ratio of five
+units to two, set by one mirror. This was the first floor sizing run
+(attempt 1), and it was kept. The table gives the high range at VTUNE 0.4 V
+from the push and overlap benches and both range ends from osc, each at its
+corner.
+
++---------+-------------------+---------+-------------------+-------------------+
+| Corner  | push, high range, | overlap | osc, low range,   | osc, high range,  |
+|         | VTUNE 0.4 V       |         | VTUNE 0.4 V       | VTUNE 1.3 V       |
++=========+===================+=========+===================+===================+
+| tt      | 0.01 %            | 1.98    | 0.92 MHz          | 493 MHz           |
++---------+-------------------+---------+-------------------+-------------------+
+| ss_hot  | 0.25 %            | 2.33    | 1.67 MHz          | 395 MHz           |
++---------+-------------------+---------+-------------------+-------------------+
+| ss_cold | 0.05 %            | 1.29    | 0.060 MHz         | 416 MHz           |
++---------+-------------------+---------+-------------------+-------------------+
+| ff_cold | 0.12 %            | 1.33    | 0.39 MHz          | 608 MHz           |
++---------+-------------------+---------+-------------------+-------------------+
+| ff_hot  | 0.59 %            | 1.73    | 6.70 MHz          | 497 MHz           |
++---------+-------------------+---------+-------------------+-------------------+
+
+The high range at VTUNE 0.4 V now starts at 55 MHz (ss_hot) to 245 MHz
+(ff_cold), against 3.6 MHz at tt before. The overlap is thinnest at the cold
+corners, where the ring's frequency is steepest in SB current. Every push
+point at every corner (both ranges, VTUNE 0.4 V and 1.3 V) is 0.59 % or less,
+the worst being the high range at 0.4 V at ff_hot.
+
+Push window across the supply ramp
+----------------------------------
+
+With the floor in, the push bench first read 1.69 % at ff_cold and 1.50 % at
+ss_cold in the high range at VTUNE 1.3 V, and 1.08 % at ff_cold without the
+floor. The low-supply window ended where VDDA crossed 1.8 V, halfway up its
+10 ns ramp, and the LDO's kick during the ramp lifts VRING by about 20 mV.
+At 400 MHz to 600 MHz that reached three of the ten cycles, while the
+frequency before the ramp was steady. The window now closes where VDDA
+passes 1.64 V, and the same runs read 0.20 % (ff_cold) and 0.27 % (ss_cold).
