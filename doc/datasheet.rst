@@ -71,13 +71,19 @@ whose gate is PD. The eight outputs P1, P2, P3, P4, N1, N2, N3, N4 are
 
 In the high range the range selector parks PD at VRING, so every pull-down is
 fully on, and an NMOS-to-PMOS mirror turns VTUNE into SB. A higher VTUNE lowers
-SB, strengthens the secondary path and raises the frequency. In the low range
-PD follows VTUNE through a low-threshold transmission gate and starves every
-cell, while SB carries a weak bias. The weak bias flows through a replica of
-the pull-down (gate on VTUNE) in series with a mirror of IBIAS, so each
-secondary branch stays below its cell's pull-down current at the bottom of
-the range and is capped by the mirror above about 0.5 V. The replica's
-switch takes its gate from the ring rail, so its drain does not follow VDDA.
+SB, strengthens the secondary path and raises the frequency. A floor current
+from NBIAS flows beside the mirror, so the bottom of the high range runs on a
+real secondary current rather than on leakage. In the low range PD follows
+VTUNE through a low-threshold transmission gate and starves every cell, while
+SB carries a weak bias. The weak bias flows through a replica of the
+pull-down (gate on VTUNE) in series with a mirror of IBIAS, so each secondary
+branch stays below its cell's pull-down current at the bottom of the range
+and is capped by the mirror higher up. The low range at 1.3 V and the high
+range at 0.4 V are the same ring with PD at VRING, differing only in SB
+current. The weak bias and the floor are five and two units of one NBIAS
+mirror, so the overlap follows their ratio at every corner. The switches
+above both currents take their gates from the ring rail, so the mirror
+drains do not follow VDDA.
 
 The LDO makes VRING from VDDA with a five-transistor error amplifier
 (nfet_01v8 pair, pfet_01v8_lvt mirror), a pfet_01v8_lvt pass device and Miller
@@ -200,10 +206,11 @@ Tuning
    mark 20 MHz and 250 MHz.
 
 Below the threshold of the pull-down the low range rises exponentially with
-VTUNE, and its bottom spreads from 59 kHz (ss_cold) to 5.7 MHz (ff_hot). In
-the high range at 0.4 V the mirror gives SB almost no current, so the ring
-runs on its primary path alone. There it is slow and sensitive to its
-supply, and the push row is not met at ss_hot and ff_cold.
+VTUNE, and its bottom spreads from 60 kHz (ss_cold) to 6.7 MHz (ff_hot) in
+the osc bench. The high range at 0.4 V runs on the floor and starts at
+55 MHz (ss_hot) to 245 MHz (ff_cold) in the same bench. Its overlap with the
+low range is thinnest at the cold corners, 1.29 at ss_cold (overlap bench),
+where the ring's frequency is steepest in SB current.
 
 Ring supply regulator
 ---------------------
