@@ -205,22 +205,27 @@ corner.
 | Corner  | push, high range, | overlap | osc, low range,   | osc, high range,  |
 |         | VTUNE 0.4 V       |         | VTUNE 0.4 V       | VTUNE 1.3 V       |
 +=========+===================+=========+===================+===================+
-| tt      | 0.01 %            | 1.98    | 0.92 MHz          | 493 MHz           |
+| tt      | 0.02 %            | 1.98    | 0.92 MHz          | 493 MHz           |
 +---------+-------------------+---------+-------------------+-------------------+
-| ss_hot  | 0.25 %            | 2.33    | 1.67 MHz          | 395 MHz           |
+| ss_hot  | 0.05 %            | 2.33    | 1.67 MHz          | 395 MHz           |
 +---------+-------------------+---------+-------------------+-------------------+
-| ss_cold | 0.05 %            | 1.29    | 0.060 MHz         | 416 MHz           |
+| ss_cold | 0.04 %            | 1.29    | 0.060 MHz         | 416 MHz           |
 +---------+-------------------+---------+-------------------+-------------------+
-| ff_cold | 0.12 %            | 1.33    | 0.39 MHz          | 608 MHz           |
+| ff_cold | 0.18 %            | 1.33    | 0.39 MHz          | 608 MHz           |
 +---------+-------------------+---------+-------------------+-------------------+
-| ff_hot  | 0.59 %            | 1.73    | 6.70 MHz          | 497 MHz           |
+| ff_hot  | 0.50 %            | 1.73    | 6.70 MHz          | 497 MHz           |
 +---------+-------------------+---------+-------------------+-------------------+
 
 The high range at VTUNE 0.4 V now starts at 55 MHz (ss_hot) to 245 MHz
 (ff_cold), against 3.6 MHz at tt before. The overlap is thinnest at the cold
 corners, where the ring's frequency is steepest in SB current. Every push
 point at every corner (both ranges, VTUNE 0.4 V and 1.3 V) is 0.59 % or less,
-the worst being the high range at 0.4 V at ff_hot.
+the worst being the high range at 0.4 V at ff_hot. Note that at this point
+single ring cycles come out up to 0.5 % short at random, and the figure
+moved from -0.59 % to +0.50 % when only the bench's time step changed, so
+the margin there is smaller than the figure suggests. The floor also cured
+the ripple at the same point, 0.09 % at ss_cold (ripple bench) against
+0.97 % before.
 
 Push window across the supply ramp
 ----------------------------------
