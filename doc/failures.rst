@@ -226,7 +226,7 @@ moved from -0.59 % to +0.50 % when only the bench's time step changed, so
 the margin there is smaller than the figure suggests. The floor also cured
 the ripple at the same point, 0.09 % at ss_cold (ripple bench) against
 0.97 % before. With eight mismatch samples at tt the overlap ranges from 1.67
-(sample 6) to 2.38, a spread of about 12 % of the ratio, so the 1.29 at
+(sample 6) to 2.38 (a standard deviation of about 12 %), so the 1.29 at
 ss_cold would leave little margin if mismatch were ever run there.
 
 Push window across the supply ramp
