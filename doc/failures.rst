@@ -245,3 +245,55 @@ of 152 MHz. In settle at ss_cold, low range, SB no longer stayed within its
 figures moved by less than 3 ns or 0.1 % (startup 70.3 ns against 72.6 ns at
 ss_cold in the low range, power 0.3799 mW against 0.3800 mW at tt), run at
 1e-3.
+Supply pushing at the high-range bottom, fixed by a floor
+---------------------------------------------------------
+
+In the high range an SB floor now flows beside the VTUNE mirror, so the
+range bottom runs on a real secondary current instead of leakage. The floor
+is two NBIAS units (nfet_01v8, W 0.5 um, L 8 um, about 0.31 uA each at 1/32
+of the diode) behind its own switch, a cascode gated from an inverter on
+VRING like the weak-bias switch. The weak bias of the low range went from one
+unit to five of the same device, so the overlap follows the ratio of five
+units to two, set by one mirror. This was the first floor sizing run
+(attempt 1), and it was kept. The table gives the high range at VTUNE 0.4 V
+from the push and overlap benches and both range ends from osc, each at its
+corner.
+
++---------+-------------------+---------+-------------------+-------------------+
+| Corner  | push, high range, | overlap | osc, low range,   | osc, high range,  |
+|         | VTUNE 0.4 V       |         | VTUNE 0.4 V       | VTUNE 1.3 V       |
++=========+===================+=========+===================+===================+
+| tt      | 0.02 %            | 1.98    | 0.92 MHz          | 493 MHz           |
++---------+-------------------+---------+-------------------+-------------------+
+| ss_hot  | 0.05 %            | 2.33    | 1.67 MHz          | 395 MHz           |
++---------+-------------------+---------+-------------------+-------------------+
+| ss_cold | 0.04 %            | 1.29    | 0.060 MHz         | 416 MHz           |
++---------+-------------------+---------+-------------------+-------------------+
+| ff_cold | 0.18 %            | 1.33    | 0.39 MHz          | 608 MHz           |
++---------+-------------------+---------+-------------------+-------------------+
+| ff_hot  | 0.50 %            | 1.73    | 6.70 MHz          | 497 MHz           |
++---------+-------------------+---------+-------------------+-------------------+
+
+The high range at VTUNE 0.4 V now starts at 55 MHz (ss_hot) to 245 MHz
+(ff_cold), against 3.6 MHz at tt before. The overlap is thinnest at the cold
+corners, where the ring's frequency is steepest in SB current. Every push
+point at every corner (both ranges, VTUNE 0.4 V and 1.3 V) is 0.59 % or less,
+the worst being the high range at 0.4 V at ff_hot. Note that at this point
+single ring cycles come out up to 0.5 % short at random, and the figure
+moved from -0.59 % to +0.50 % when only the bench's time step changed, so
+the margin there is smaller than the figure suggests. The floor also cured
+the ripple at the same point, 0.09 % at ss_cold (ripple bench) against
+0.97 % before. With eight mismatch samples at tt the overlap ranges from 1.67
+(sample 6) to 2.38 (a standard deviation of about 12 %), so the 1.29 at
+ss_cold would leave little margin if mismatch were ever run there.
+
+Push window across the supply ramp
+----------------------------------
+
+With the floor in, the push bench first read 1.69 % at ff_cold and 1.50 % at
+ss_cold in the high range at VTUNE 1.3 V, and 1.08 % at ff_cold without the
+floor. The low-supply window ended where VDDA crossed 1.8 V, halfway up its
+10 ns ramp, and the LDO's kick during the ramp lifts VRING by about 20 mV.
+At 400 MHz to 600 MHz that reached three of the ten cycles, while the
+frequency before the ramp was steady. The window now closes where VDDA
+passes 1.64 V, and the same runs read 0.20 % (ff_cold) and 0.27 % (ss_cold).
