@@ -29,13 +29,3 @@ dev MLP3 sky130_fd_pr/pfet_01v8_lvt.sym {D dummy3 G P2 S VRING B VRING} {W 1 L 0
 dev MLP4 sky130_fd_pr/pfet_01v8_lvt.sym {D dummy4 G N2 S VRING B VRING} {W 1 L 0.35 nf 1} {copy of the converter input buffer on p4 and n4}
 dev MLP5 sky130_fd_pr/pfet_01v8_lvt.sym {D dummy5 G P3 S VRING B VRING} {W 1 L 0.35 nf 1} {copy of the converter input buffer on p4 and n4}
 dev MLP6 sky130_fd_pr/pfet_01v8_lvt.sym {D dummy6 G N3 S VRING B VRING} {W 1 L 0.35 nf 1} {copy of the converter input buffer on p4 and n4}
-
-# wire load estimates
-dev C1 capa.sym {p P1 m VSS} {value 3f} {about 30 um of metal to the next cell and the cell two on}
-dev C2 capa.sym {p N1 m VSS} {value 3f} {as c1}
-dev C3 capa.sym {p P2 m VSS} {value 3f} {as c1}
-dev C4 capa.sym {p N2 m VSS} {value 3f} {as c1}
-dev C5 capa.sym {p P3 m VSS} {value 3f} {as c1}
-dev C6 capa.sym {p N3 m VSS} {value 3f} {as c1}
-dev C7 capa.sym {p P4 m VSS} {value 3f} {as c1}
-dev C8 capa.sym {p N4 m VSS} {value 3f} {as c1}

@@ -1,0 +1,206 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_core.tcl
+# every coordinate is in um; x runs along the row, y from the ground rail up
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc device {name generator params} {
+    cellname create $name
+    load $name -silent
+    box values 0 0 0 0
+    sky130::${generator}_draw [dict merge [sky130::${generator}_defaults] $params]
+    save $name
+}
+
+proc place {name orient x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $name $orient child 0 0
+}
+
+proc via1 {x y} {
+    box values [expr {$x - 0.13}]um [expr {$y - 0.13}]um [expr {$x + 0.13}]um [expr {$y + 0.13}]um
+    sky130::via1_draw
+}
+
+proc via2 {x y} {
+    box values [expr {$x - 0.14}]um [expr {$y - 0.14}]um [expr {$x + 0.14}]um [expr {$y + 0.14}]um
+    sky130::via2_draw
+}
+
+proc stub {x y1 y2} {
+    rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+}
+
+proc tap {diffusion contact x1 y1 x2 y2} {
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect li [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
+    rect $contact [expr {$x1 + 0.13}] [expr {$y1 + 0.13}] [expr {$x2 - 0.13}] [expr {$y2 - 0.13}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+file mkdir build/layout
+cd build/layout
+
+# devices
+device ring_nfet_1 sky130_fd_pr__nfet_01v8 {w 1 l 0.15 guard 0 topc 1 botc 0}
+device ring_nfet_lvt_8 sky130_fd_pr__nfet_01v8_lvt {w 8 l 1 guard 0 topc 1 botc 1}
+device ring_pfet_4 sky130_fd_pr__pfet_01v8 {w 4 l 0.15 guard 0 topc 1 botc 0}
+device ring_pfet_lvt_4 sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.35 guard 0 topc 1 botc 0}
+device ring_pfet_lvt_3 sky130_fd_pr__pfet_01v8_lvt {w 3 l 0.5 guard 0 topc 1 botc 0}
+device ring_pfet_lvt_1 sky130_fd_pr__pfet_01v8_lvt {w 1 l 0.35 guard 0 topc 1 botc 0}
+
+cellname create oliro_ring
+load oliro_ring -silent
+box values 0 0 0 0
+
+# rows and the phase bus
+set pd_y 2.0
+set nmos_y 3.6
+set bus_bottom 4.4
+set bus_top 11.7
+set pmos_y 13.1
+set stack_y 14.7
+set left 0.0
+set right 122.5
+set phases {P1 N1 P2 N2 P3 N3 P4 N4}
+foreach phase $phases {
+    set track($phase) [expr {$bus_bottom + 0.5 + 0.9 * [lsearch $phases $phase]}]
+}
+
+# a stub runs across the whole bus whichever track it drops onto, so every
+# phase carries the same metal
+proc nmos_stub {x y phase} {
+    global bus_top track
+    via1 $x $y
+    stub $x $y $bus_top
+    if {$phase ne ""} {via2 $x $track($phase)}
+}
+
+proc pmos_stub {x y phase} {
+    global bus_bottom track
+    via1 $x $y
+    stub $x $bus_bottom $y
+    if {$phase ne ""} {via2 $x $track($phase)}
+}
+
+# one ring cell, mirror-symmetric about its axis; side -1 draws the
+# outn half, side 1 the outp half
+proc cell_half {axis side input output other secondary} {
+    global pd_y nmos_y pmos_y stack_y
+    set flip [expr {$side < 0 ? "" : "h"}]
+    proc at {offset} [list expr "$axis + $side * \$offset"]
+
+    # primary device and its share of the pull-down
+    place ring_nfet_1 90$flip [at 2.0] $nmos_y
+    rect m1 [at 1.265] [expr {$nmos_y - 0.145}] [at 0.72] [expr {$nmos_y + 0.145}]
+    rect m1 [at 2.4] [expr {$pd_y + 0.6}] [at 1.9] [expr {$nmos_y - 0.2}]
+    nmos_stub [at 0.9] $nmos_y $input
+    nmos_stub [at 2.45] [expr {$nmos_y + 0.22}] $output
+    via1 [at 4.275] $pd_y
+
+    # latch device
+    place ring_pfet_4 270$flip [at 2.78] $pmos_y
+    rect m1 [at 5.035] [expr {$pmos_y - 0.9}] [at 4.805] $pmos_y
+    pmos_stub [at 1.7] [expr {$pmos_y - 0.22}] $output
+    pmos_stub [at 4.92] [expr {$pmos_y - 0.75}] $other
+    rect m1 [at 3.9] [expr {$pmos_y + 0.2}] [at 1.5] 15.8
+
+    # secondary device and its current source
+    place ring_pfet_lvt_3 270$flip [at 7.28] $pmos_y
+    rect m1 [at 9.035] [expr {$pmos_y - 1.0}] [at 8.805] $pmos_y
+    pmos_stub [at 6.2] [expr {$pmos_y - 0.395}] $output
+    pmos_stub [at 8.92] [expr {$pmos_y - 0.85}] $secondary
+    place ring_pfet_lvt_4 270$flip [at 7.78] $stack_y
+    rect m1 [at 8.4] [expr {$pmos_y + 0.3}] [at 5.8] [expr {$stack_y - 0.3}]
+    rect m1 [at 10.35] [expr {$stack_y - 0.155}] [at 9.805] [expr {$stack_y + 0.155}]
+    via1 [at 10.15] $stack_y
+    rect m1 [at 8.9] [expr {$stack_y + 0.3}] [at 6.5] 15.8
+}
+
+proc cell {axis inp inn outp outn secp secn} {
+    global pd_y nmos_y
+    place ring_nfet_lvt_8 90 $axis $pd_y
+    rect m1 [expr {$axis - 3.8}] 0.7 [expr {$axis + 3.8}] [expr {$pd_y - 0.6}]
+    cell_half $axis -1 $inp $outn $outp $secp
+    cell_half $axis 1 $inn $outp $outn $secn
+}
+
+# ring cells, wrap-around pairs crossed at their taps on the bus
+cell 27.5 N4 P4 P1 N1 N3 P3
+cell 49.1 P1 N1 P2 N2 N4 P4
+cell 70.7 P2 N2 P3 N3 P1 N1
+cell 92.3 P3 N3 P4 N4 P2 N2
+
+# hold device and its dummies at the left end
+set x 1.5
+foreach phase $phases {
+    place ring_nfet_1 90 $x $nmos_y
+    nmos_stub [expr {$x - 0.3}] [expr {$nmos_y + 0.22}] $phase
+    rect m1 [expr {$x - 0.5}] 0.7 [expr {$x + 0.2}] [expr {$nmos_y - 0.2}]
+    if {$phase eq "P1"} {
+        rect m1 [expr {$x + 0.505}] 1.2 [expr {$x + 0.735}] $nmos_y
+        pin HOLD m1 [expr {$x + 0.505}] 1.2 [expr {$x + 0.735}] 1.5
+    } else {
+        rect m1 [expr {$x + 0.505}] 0.7 [expr {$x + 0.735}] $nmos_y
+    }
+    set x [expr {$x + 2.0}]
+}
+
+# converter input copies at the right end
+set x 104.5
+foreach phase [lrange $phases 0 5] {
+    place ring_nfet_1 90 [expr {$x + 0.3}] $nmos_y
+    rect m1 [expr {$x + 0.805}] [expr {$nmos_y - 0.145}] [expr {$x + 1.63}] [expr {$nmos_y + 0.145}]
+    nmos_stub [expr {$x + 1.45}] $nmos_y $phase
+    rect m1 [expr {$x - 0.2}] 0.7 [expr {$x + 0.5}] [expr {$nmos_y - 0.2}]
+    place ring_pfet_lvt_1 270 [expr {$x - 0.2}] $pmos_y
+    rect m1 [expr {$x - 0.955}] [expr {$pmos_y - 0.9}] [expr {$x - 0.725}] $pmos_y
+    pmos_stub [expr {$x - 0.84}] [expr {$pmos_y - 0.75}] $phase
+    rect m1 [expr {$x - 0.4}] [expr {$pmos_y + 0.3}] [expr {$x + 0.35}] 15.8
+    via1 $x [expr {$nmos_y + 0.22}]
+    via1 $x [expr {$pmos_y - 0.32}]
+    stub $x [expr {$nmos_y + 0.22}] [expr {$pmos_y - 0.32}]
+    set x [expr {$x + 3.0}]
+}
+
+# phase bus
+foreach phase $phases {
+    rect m3 [expr {$left + 0.5}] [expr {$track($phase) - 0.2}] [expr {$right - 0.5}] [expr {$track($phase) + 0.2}]
+    pin $phase m3 [expr {$left + 0.5}] [expr {$track($phase) - 0.2}] [expr {$left + 0.9}] [expr {$track($phase) + 0.2}]
+}
+
+# pull-down and secondary bias lines
+rect m2 [expr {$left + 0.5}] [expr {$pd_y - 0.15}] [expr {$right - 0.5}] [expr {$pd_y + 0.15}]
+pin PD m2 [expr {$left + 0.5}] [expr {$pd_y - 0.15}] [expr {$left + 0.9}] [expr {$pd_y + 0.15}]
+rect m2 16.9 [expr {$stack_y - 0.15}] 102.9 [expr {$stack_y + 0.15}]
+pin SB m2 16.9 [expr {$stack_y - 0.15}] 17.3 [expr {$stack_y + 0.15}]
+
+# ring rail on the n-well taps
+rect nwell 16.0 12.2 121.5 16.9
+tap nsd nsc 16.5 15.6 121.0 16.4
+rect mcon 16.7 15.75 120.8 16.25
+rect m1 16.4 15.55 121.1 16.45
+pin VRING m1 16.4 15.55 17.0 16.45
+
+# guard ring, tied to ground along the bottom
+tap psd psc [expr {$left - 0.8}] 0.0 [expr {$right + 0.8}] 0.6
+tap psd psc [expr {$left - 0.8}] 17.4 [expr {$right + 0.8}] 18.0
+tap psd psc [expr {$left - 0.8}] 0.0 [expr {$left - 0.2}] 18.0
+tap psd psc [expr {$right + 0.2}] 0.0 [expr {$right + 0.8}] 18.0
+rect mcon [expr {$left - 0.6}] 0.15 [expr {$right + 0.6}] 0.45
+rect m1 [expr {$left - 0.8}] 0.0 [expr {$right + 0.8}] 0.7
+pin VSS m1 [expr {$left - 0.8}] 0.0 [expr {$left}] 0.7
+
+save oliro_ring
+gds write oliro_ring.gds
+drc check
+drc catchup
+puts "drc [drc listall count total]"
+quit -noprompt
