@@ -8,7 +8,7 @@ VTUNE ?= 0.85
 CORNER ?= tt
 SWEEP := 0.4,0.55,0.7,0.85,1.0,1.15,1.3
 
-.PHONY: netlists schematics ring tune push ripple test check
+.PHONY: netlists schematics ring tune push ripple layout test check
 
 netlists: $(NETLISTS)
 
@@ -44,6 +44,17 @@ FIGURE_ring := freq_mhz
 FIGURE_tune := freq_mhz
 FIGURE_push := df_pct
 FIGURE_ripple := dev_pct
+
+# drawn ring core, then its drc, lvs and extraction, and make ring on it
+layout: build/layout/oliro_ring.gds netlists
+	signoff run signoff/oliro_core.toml --only drc,lvs
+	signoff extract signoff/oliro_core.toml oliro_ring
+	$(MAKE) --no-print-directory ring VTUNE=1.3
+
+build/layout/oliro_ring.gds: layout/ring_core.tcl
+	@mkdir -p build/layout; rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null >build/layout.log 2>&1 || { tail build/layout.log; exit 1; }
+	@test -s $@ || { tail build/layout.log; echo "$@: not written"; exit 1; }
 
 test:
 	tclsh tests/run.tcl

@@ -200,7 +200,4 @@ pin VSS m1 [expr {$left - 0.8}] 0.0 [expr {$left}] 0.7
 
 save oliro_ring
 gds write oliro_ring.gds
-drc check
-drc catchup
-puts "drc [drc listall count total]"
 quit -noprompt
