@@ -67,11 +67,15 @@ set bus_bottom 4.4
 set bus_top 11.7
 set pmos_y 13.1
 set stack_y 14.7
+set rail_y 16.0
+set tier 4.8
+set pitch 12.6
+set first 23.0
 set left 0.0
-set right 122.5
 set phases {P1 N1 P2 N2 P3 N3 P4 N4}
-foreach phase $phases {
-    set track($phase) [expr {$bus_bottom + 0.5 + 0.9 * [lsearch $phases $phase]}]
+set order {P1 P2 P3 P4 N1 N2 N3 N4}
+foreach phase $order {
+    set track($phase) [expr {$bus_bottom + 0.5 + 0.9 * [lsearch $order $phase]}]
 }
 
 # a stub runs across the whole bus whichever track it drops onto, so every
@@ -93,7 +97,7 @@ proc pmos_stub {x y phase} {
 # one ring cell, mirror-symmetric about its axis; side -1 draws the
 # outn half, side 1 the outp half
 proc cell_half {axis side input output other secondary} {
-    global pd_y nmos_y pmos_y stack_y
+    global pd_y nmos_y pmos_y stack_y rail_y tier
     set flip [expr {$side < 0 ? "" : "h"}]
     proc at {offset} [list expr "$axis + $side * \$offset"]
 
@@ -110,18 +114,20 @@ proc cell_half {axis side input output other secondary} {
     rect m1 [at 5.035] [expr {$pmos_y - 0.9}] [at 4.805] $pmos_y
     pmos_stub [at 1.7] [expr {$pmos_y - 0.22}] $output
     pmos_stub [at 4.92] [expr {$pmos_y - 0.75}] $other
-    rect m1 [at 3.9] [expr {$pmos_y + 0.2}] [at 1.5] 15.8
+    rect m1 [at 3.9] [expr {$pmos_y + 0.2}] [at 1.5] $rail_y
 
-    # secondary device and its current source
-    place ring_pfet_lvt_3 270$flip [at 7.28] $pmos_y
-    rect m1 [at 9.035] [expr {$pmos_y - 1.0}] [at 8.805] $pmos_y
-    pmos_stub [at 6.2] [expr {$pmos_y - 0.395}] $output
-    pmos_stub [at 8.92] [expr {$pmos_y - 0.85}] $secondary
-    place ring_pfet_lvt_4 270$flip [at 7.78] $stack_y
-    rect m1 [at 8.4] [expr {$pmos_y + 0.3}] [at 5.8] [expr {$stack_y - 0.3}]
-    rect m1 [at 10.35] [expr {$stack_y - 0.155}] [at 9.805] [expr {$stack_y + 0.155}]
-    via1 [at 10.15] $stack_y
-    rect m1 [at 8.9] [expr {$stack_y + 0.3}] [at 6.5] 15.8
+    # secondary device and its current source, one tier up
+    set sy [expr {$pmos_y + $tier}]
+    set ty [expr {$stack_y + $tier}]
+    place ring_pfet_lvt_3 270$flip [at 2.78] $sy
+    rect m1 [at 4.535] [expr {$sy - 1.0}] [at 4.305] $sy
+    pmos_stub [at 1.7] [expr {$sy - 0.395}] $output
+    pmos_stub [at 4.42] [expr {$sy - 0.85}] $secondary
+    place ring_pfet_lvt_4 270$flip [at 3.28] $ty
+    rect m1 [at 3.9] [expr {$sy + 0.3}] [at 1.3] [expr {$ty - 0.3}]
+    rect m1 [at 5.85] [expr {$ty - 0.155}] [at 5.305] [expr {$ty + 0.155}]
+    via1 [at 5.65] $ty
+    rect m1 [at 4.4] [expr {$ty + 0.3}] [at 2.0] [expr {$rail_y + $tier}]
 }
 
 proc cell {axis inp inn outp outn secp secn} {
@@ -133,10 +139,14 @@ proc cell {axis inp inn outp outn secp secn} {
 }
 
 # ring cells, wrap-around pairs crossed at their taps on the bus
-cell 27.5 N4 P4 P1 N1 N3 P3
-cell 49.1 P1 N1 P2 N2 N4 P4
-cell 70.7 P2 N2 P3 N3 P1 N1
-cell 92.3 P3 N3 P4 N4 P2 N2
+set axes {}
+foreach i {0 1 2 3} {lappend axes [expr {$first + $i * $pitch}]}
+cell [lindex $axes 0] N4 P4 P1 N1 N3 P3
+cell [lindex $axes 1] P1 N1 P2 N2 N4 P4
+cell [lindex $axes 2] P2 N2 P3 N3 P1 N1
+cell [lindex $axes 3] P3 N3 P4 N4 P2 N2
+set core_end [expr {[lindex $axes 3] + $pitch / 2}]
+set right [expr {$core_end + 20.0}]
 
 # hold device and its dummies at the left end
 set x 1.5
@@ -154,7 +164,7 @@ foreach phase $phases {
 }
 
 # converter input copies at the right end
-set x 104.5
+set x [expr {$core_end + 2.0}]
 foreach phase [lrange $phases 0 5] {
     place ring_nfet_1 90 [expr {$x + 0.3}] $nmos_y
     rect m1 [expr {$x + 0.805}] [expr {$nmos_y - 0.145}] [expr {$x + 1.63}] [expr {$nmos_y + 0.145}]
@@ -163,7 +173,7 @@ foreach phase [lrange $phases 0 5] {
     place ring_pfet_lvt_1 270 [expr {$x - 0.2}] $pmos_y
     rect m1 [expr {$x - 0.955}] [expr {$pmos_y - 0.9}] [expr {$x - 0.725}] $pmos_y
     pmos_stub [expr {$x - 0.84}] [expr {$pmos_y - 0.75}] $phase
-    rect m1 [expr {$x - 0.4}] [expr {$pmos_y + 0.3}] [expr {$x + 0.35}] 15.8
+    rect m1 [expr {$x - 0.4}] [expr {$pmos_y + 0.3}] [expr {$x + 0.35}] $rail_y
     via1 $x [expr {$nmos_y + 0.22}]
     via1 $x [expr {$pmos_y - 0.32}]
     stub $x [expr {$nmos_y + 0.22}] [expr {$pmos_y - 0.32}]
@@ -179,21 +189,28 @@ foreach phase $phases {
 # pull-down and secondary bias lines
 rect m2 [expr {$left + 0.5}] [expr {$pd_y - 0.15}] [expr {$right - 0.5}] [expr {$pd_y + 0.15}]
 pin PD m2 [expr {$left + 0.5}] [expr {$pd_y - 0.15}] [expr {$left + 0.9}] [expr {$pd_y + 0.15}]
-rect m2 16.9 [expr {$stack_y - 0.15}] 102.9 [expr {$stack_y + 0.15}]
-pin SB m2 16.9 [expr {$stack_y - 0.15}] 17.3 [expr {$stack_y + 0.15}]
+set sb_y [expr {$stack_y + $tier}]
+set sb_left [expr {$first - 6.1}]
+rect m2 $sb_left [expr {$sb_y - 0.15}] [expr {$core_end - 0.2}] [expr {$sb_y + 0.15}]
+pin SB m2 $sb_left [expr {$sb_y - 0.15}] [expr {$sb_left + 0.4}] [expr {$sb_y + 0.15}]
 
-# ring rail on the n-well taps
-rect nwell 16.0 12.2 121.5 16.9
-tap nsd nsc 16.5 15.6 121.0 16.4
-rect mcon 16.7 15.75 120.8 16.25
-rect m1 16.4 15.55 121.1 16.45
-pin VRING m1 16.4 15.55 17.0 16.45
+# ring rail on the n-well taps of both tiers
+set well_left [expr {$first - 7.0}]
+rect nwell $well_left 12.2 [expr {$right - 1.0}] [expr {16.9 + $tier}]
+foreach y [list $rail_y [expr {$rail_y + $tier}]] {
+    tap nsd nsc [expr {$well_left + 0.5}] [expr {$y - 0.4}] [expr {$right - 1.5}] [expr {$y + 0.4}]
+    rect mcon [expr {$well_left + 0.7}] [expr {$y - 0.25}] [expr {$right - 1.7}] [expr {$y + 0.25}]
+    rect m1 [expr {$well_left + 0.4}] [expr {$y - 0.45}] [expr {$right - 1.4}] [expr {$y + 0.45}]
+}
+rect m1 [expr {$well_left + 0.4}] [expr {$rail_y - 0.45}] [expr {$well_left + 1.0}] [expr {$rail_y + $tier + 0.45}]
+pin VRING m1 [expr {$well_left + 0.4}] [expr {$rail_y - 0.45}] [expr {$well_left + 1.0}] [expr {$rail_y + 0.45}]
 
 # guard ring, tied to ground along the bottom
+set top [expr {17.4 + $tier}]
 tap psd psc [expr {$left - 0.8}] 0.0 [expr {$right + 0.8}] 0.6
-tap psd psc [expr {$left - 0.8}] 17.4 [expr {$right + 0.8}] 18.0
-tap psd psc [expr {$left - 0.8}] 0.0 [expr {$left - 0.2}] 18.0
-tap psd psc [expr {$right + 0.2}] 0.0 [expr {$right + 0.8}] 18.0
+tap psd psc [expr {$left - 0.8}] $top [expr {$right + 0.8}] [expr {$top + 0.6}]
+tap psd psc [expr {$left - 0.8}] 0.0 [expr {$left - 0.2}] [expr {$top + 0.6}]
+tap psd psc [expr {$right + 0.2}] 0.0 [expr {$right + 0.8}] [expr {$top + 0.6}]
 rect mcon [expr {$left - 0.6}] 0.15 [expr {$right + 0.6}] 0.45
 rect m1 [expr {$left - 0.8}] 0.0 [expr {$right + 0.8}] 0.7
 pin VSS m1 [expr {$left - 0.8}] 0.0 [expr {$left}] 0.7
