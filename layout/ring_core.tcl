@@ -64,18 +64,20 @@ box values 0 0 0 0
 set pd_y 2.0
 set nmos_y 3.6
 set bus_bottom 4.4
-set bus_top 11.7
-set pmos_y 13.1
-set stack_y 14.7
-set rail_y 16.0
+set track_pitch 0.7
+set track_width 0.3
+set bus_top [expr {$bus_bottom + 8 * $track_pitch + 0.1}]
+set pmos_y [expr {$bus_top + 1.4}]
+set stack_y [expr {$bus_top + 3.0}]
+set rail_y [expr {$bus_top + 4.3}]
 set tier 4.8
 set pitch 12.6
-set first 23.0
+set first 9.6
 set left 0.0
 set phases {P1 N1 P2 N2 P3 N3 P4 N4}
 set order {P1 P2 P3 P4 N1 N2 N3 N4}
 foreach phase $order {
-    set track($phase) [expr {$bus_bottom + 0.5 + 0.9 * [lsearch $order $phase]}]
+    set track($phase) [expr {$bus_bottom + 0.5 + $track_pitch * [lsearch $order $phase]}]
 }
 
 # a stub runs across the whole bus whichever track it drops onto, so every
@@ -83,22 +85,23 @@ foreach phase $order {
 proc nmos_stub {x y phase} {
     global bus_top track
     via1 $x $y
-    stub $x $y $bus_top
+    stub $x $y [expr {$phase eq "" ? $bus_top : $track($phase) + 0.14}]
     if {$phase ne ""} {via2 $x $track($phase)}
 }
 
 proc pmos_stub {x y phase} {
     global bus_bottom track
     via1 $x $y
-    stub $x $bus_bottom $y
+    stub $x [expr {$phase eq "" ? $bus_bottom : $track($phase) - 0.14}] $y
     if {$phase ne ""} {via2 $x $track($phase)}
 }
 
 # one ring cell, mirror-symmetric about its axis; side -1 draws the
 # outn half, side 1 the outp half
-proc cell_half {axis side input output other secondary} {
+proc cell_half {axis side input output other secondary hold} {
     global pd_y nmos_y pmos_y stack_y rail_y tier
     set flip [expr {$side < 0 ? "" : "h"}]
+    set outward [expr {$side < 0 ? "h" : ""}]
     proc at {offset} [list expr "$axis + $side * \$offset"]
 
     # primary device and its share of the pull-down
@@ -108,6 +111,17 @@ proc cell_half {axis side input output other secondary} {
     nmos_stub [at 0.9] $nmos_y $input
     nmos_stub [at 2.45] [expr {$nmos_y + 0.22}] $output
     via1 [at 4.275] $pd_y
+
+    # hold device, or its dummy, on the output
+    place ring_nfet_1 90$outward [at 5.1] $nmos_y
+    rect m1 [at 2.3] [expr {$nmos_y + 0.08}] [at 4.95] [expr {$nmos_y + 0.36}]
+    rect m1 [at 4.6] 0.7 [at 5.3] [expr {$nmos_y - 0.2}]
+    if {$hold eq "VSS"} {
+        rect m1 [at 5.605] 0.7 [at 5.835] $nmos_y
+    } else {
+        rect m1 [at 5.605] 1.2 [at 5.835] $nmos_y
+        pin $hold m1 [at 5.605] 1.2 [at 5.835] 1.5
+    }
 
     # latch device
     place ring_pfet_4 270$flip [at 2.78] $pmos_y
@@ -130,38 +144,23 @@ proc cell_half {axis side input output other secondary} {
     rect m1 [at 4.4] [expr {$ty + 0.3}] [at 2.0] [expr {$rail_y + $tier}]
 }
 
-proc cell {axis inp inn outp outn secp secn} {
+proc cell {axis inp inn outp outn secp secn {hold VSS}} {
     global pd_y nmos_y
     place ring_nfet_lvt_8 90 $axis $pd_y
     rect m1 [expr {$axis - 3.8}] 0.7 [expr {$axis + 3.8}] [expr {$pd_y - 0.6}]
-    cell_half $axis -1 $inp $outn $outp $secp
-    cell_half $axis 1 $inn $outp $outn $secn
+    cell_half $axis -1 $inp $outn $outp $secp VSS
+    cell_half $axis 1 $inn $outp $outn $secn $hold
 }
 
 # ring cells, wrap-around pairs crossed at their taps on the bus
 set axes {}
 foreach i {0 1 2 3} {lappend axes [expr {$first + $i * $pitch}]}
-cell [lindex $axes 0] N4 P4 P1 N1 N3 P3
+cell [lindex $axes 0] N4 P4 P1 N1 N3 P3 HOLD
 cell [lindex $axes 1] P1 N1 P2 N2 N4 P4
 cell [lindex $axes 2] P2 N2 P3 N3 P1 N1
 cell [lindex $axes 3] P3 N3 P4 N4 P2 N2
 set core_end [expr {[lindex $axes 3] + $pitch / 2}]
 set right [expr {$core_end + 20.0}]
-
-# hold device and its dummies at the left end
-set x 1.5
-foreach phase $phases {
-    place ring_nfet_1 90 $x $nmos_y
-    nmos_stub [expr {$x - 0.3}] [expr {$nmos_y + 0.22}] $phase
-    rect m1 [expr {$x - 0.5}] 0.7 [expr {$x + 0.2}] [expr {$nmos_y - 0.2}]
-    if {$phase eq "P1"} {
-        rect m1 [expr {$x + 0.505}] 1.2 [expr {$x + 0.735}] $nmos_y
-        pin HOLD m1 [expr {$x + 0.505}] 1.2 [expr {$x + 0.735}] 1.5
-    } else {
-        rect m1 [expr {$x + 0.505}] 0.7 [expr {$x + 0.735}] $nmos_y
-    }
-    set x [expr {$x + 2.0}]
-}
 
 # converter input copies at the right end
 set x [expr {$core_end + 2.0}]
@@ -182,8 +181,10 @@ foreach phase [lrange $phases 0 5] {
 
 # phase bus
 foreach phase $phases {
-    rect m3 [expr {$left + 0.5}] [expr {$track($phase) - 0.2}] [expr {$right - 0.5}] [expr {$track($phase) + 0.2}]
-    pin $phase m3 [expr {$left + 0.5}] [expr {$track($phase) - 0.2}] [expr {$left + 0.9}] [expr {$track($phase) + 0.2}]
+    set y1 [expr {$track($phase) - $track_width / 2}]
+    set y2 [expr {$track($phase) + $track_width / 2}]
+    rect m3 [expr {$left + 0.5}] $y1 [expr {$right - 0.5}] $y2
+    pin $phase m3 [expr {$left + 0.5}] $y1 [expr {$left + 0.9}] $y2
 }
 
 # pull-down and secondary bias lines
@@ -196,7 +197,7 @@ pin SB m2 $sb_left [expr {$sb_y - 0.15}] [expr {$sb_left + 0.4}] [expr {$sb_y + 
 
 # ring rail on the n-well taps of both tiers
 set well_left [expr {$first - 7.0}]
-rect nwell $well_left 12.2 [expr {$right - 1.0}] [expr {16.9 + $tier}]
+rect nwell $well_left [expr {$bus_top + 0.5}] [expr {$right - 1.0}] [expr {$rail_y + 0.9 + $tier}]
 foreach y [list $rail_y [expr {$rail_y + $tier}]] {
     tap nsd nsc [expr {$well_left + 0.5}] [expr {$y - 0.4}] [expr {$right - 1.5}] [expr {$y + 0.4}]
     rect mcon [expr {$well_left + 0.7}] [expr {$y - 0.25}] [expr {$right - 1.7}] [expr {$y + 0.25}]
@@ -206,7 +207,7 @@ rect m1 [expr {$well_left + 0.4}] [expr {$rail_y - 0.45}] [expr {$well_left + 1.
 pin VRING m1 [expr {$well_left + 0.4}] [expr {$rail_y - 0.45}] [expr {$well_left + 1.0}] [expr {$rail_y + 0.45}]
 
 # guard ring, tied to ground along the bottom
-set top [expr {17.4 + $tier}]
+set top [expr {$rail_y + 1.4 + $tier}]
 tap psd psc [expr {$left - 0.8}] 0.0 [expr {$right + 0.8}] 0.6
 tap psd psc [expr {$left - 0.8}] $top [expr {$right + 0.8}] [expr {$top + 0.6}]
 tap psd psc [expr {$left - 0.8}] 0.0 [expr {$left - 0.2}] [expr {$top + 0.6}]
