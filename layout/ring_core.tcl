@@ -27,6 +27,9 @@ proc via1 {x y} {
 proc via2 {x y} {
     box values [expr {$x - 0.14}]um [expr {$y - 0.14}]um [expr {$x + 0.14}]um [expr {$y + 0.14}]um
     sky130::via2_draw
+    rect m3 [expr {$x - 0.4}] [expr {$y - 0.17}] [expr {$x + 0.4}] [expr {$y + 0.17}]
+    box values [expr {$x - 0.16}]um [expr {$y - 0.16}]um [expr {$x + 0.16}]um [expr {$y + 0.16}]um
+    sky130::via3_draw
 }
 
 proc stub {x y1 y2} {
@@ -183,8 +186,8 @@ foreach phase [lrange $phases 0 5] {
 foreach phase $phases {
     set y1 [expr {$track($phase) - $track_width / 2}]
     set y2 [expr {$track($phase) + $track_width / 2}]
-    rect m3 [expr {$left + 0.5}] $y1 [expr {$right - 0.5}] $y2
-    pin $phase m3 [expr {$left + 0.5}] $y1 [expr {$left + 0.9}] $y2
+    rect m4 [expr {$left + 0.5}] $y1 [expr {$right - 0.5}] $y2
+    pin $phase m4 [expr {$left + 0.5}] $y1 [expr {$left + 0.9}] $y2
 }
 
 # pull-down and secondary bias lines
