@@ -163,23 +163,29 @@ cell [lindex $axes 1] P1 N1 P2 N2 N4 P4
 cell [lindex $axes 2] P2 N2 P3 N3 P1 N1
 cell [lindex $axes 3] P3 N3 P4 N4 P2 N2
 set core_end [expr {[lindex $axes 3] + $pitch / 2}]
-set right [expr {$core_end + 20.0}]
+set right [expr {$core_end + 10.2}]
 
-# converter input copies at the right end
-set x [expr {$core_end + 2.0}]
+# converter input copies at the right end, one gate stub for each pair
+set gate_y 2.6
+set x [expr {$core_end + 1.0}]
 foreach phase [lrange $phases 0 5] {
-    place ring_nfet_1 90 [expr {$x + 0.3}] $nmos_y
-    rect m1 [expr {$x + 0.805}] [expr {$nmos_y - 0.145}] [expr {$x + 1.63}] [expr {$nmos_y + 0.145}]
-    nmos_stub [expr {$x + 1.45}] $nmos_y $phase
-    rect m1 [expr {$x - 0.2}] 0.7 [expr {$x + 0.5}] [expr {$nmos_y - 0.2}]
-    place ring_pfet_lvt_1 270 [expr {$x - 0.2}] $pmos_y
-    rect m1 [expr {$x - 0.955}] [expr {$pmos_y - 0.9}] [expr {$x - 0.725}] $pmos_y
-    pmos_stub [expr {$x - 0.84}] [expr {$pmos_y - 0.75}] $phase
-    rect m1 [expr {$x - 0.4}] [expr {$pmos_y + 0.3}] [expr {$x + 0.35}] $rail_y
-    via1 $x [expr {$nmos_y + 0.22}]
-    via1 $x [expr {$pmos_y - 0.32}]
-    stub $x [expr {$nmos_y + 0.22}] [expr {$pmos_y - 0.32}]
-    set x [expr {$x + 3.0}]
+    place ring_nfet_1 0 $x $gate_y
+    rect m1 [expr {$x - 0.335}] 0.7 [expr {$x - 0.105}] [expr {$gate_y - 0.6}]
+    rect m1 [expr {$x - 0.145}] [expr {$gate_y + 0.505}] [expr {$x + 0.145}] [expr {$gate_y + 1.0}]
+    via1 $x [expr {$gate_y + 0.85}]
+    place ring_pfet_lvt_1 180 $x $pmos_y
+    rect m1 [expr {$x - 0.435}] [expr {$pmos_y + 0.6}] [expr {$x - 0.205}] $rail_y
+    rect m1 [expr {$x - 0.145}] [expr {$pmos_y - 1.0}] [expr {$x + 0.145}] [expr {$pmos_y - 0.525}]
+    via1 $x [expr {$pmos_y - 0.85}]
+    stub $x [expr {$gate_y + 0.85}] [expr {$pmos_y - 0.85}]
+    via2 $x $track($phase)
+
+    via1 [expr {$x + 0.25}] [expr {$gate_y + 0.15}]
+    via1 [expr {$x + 0.32}] [expr {$pmos_y + 0.4}]
+    rect m2 [expr {$x + 0.12}] [expr {$gate_y + 0.02}] [expr {$x + 0.85}] [expr {$gate_y + 0.28}]
+    rect m2 [expr {$x + 0.19}] [expr {$pmos_y + 0.27}] [expr {$x + 0.85}] [expr {$pmos_y + 0.53}]
+    stub [expr {$x + 0.75}] [expr {$gate_y + 0.02}] [expr {$pmos_y + 0.53}]
+    set x [expr {$x + 1.6}]
 }
 
 # phase bus
@@ -191,7 +197,7 @@ foreach phase $phases {
 }
 
 # pull-down and secondary bias lines
-rect m2 [expr {$left + 0.5}] [expr {$pd_y - 0.15}] [expr {$right - 0.5}] [expr {$pd_y + 0.15}]
+rect m2 [expr {$left + 0.5}] [expr {$pd_y - 0.15}] [expr {$core_end - 0.2}] [expr {$pd_y + 0.15}]
 pin PD m2 [expr {$left + 0.5}] [expr {$pd_y - 0.15}] [expr {$left + 0.9}] [expr {$pd_y + 0.15}]
 set sb_y [expr {$stack_y + $tier}]
 set sb_left [expr {$first - 6.1}]
