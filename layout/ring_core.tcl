@@ -75,7 +75,7 @@ set stack_y [expr {$bus_top + 3.0}]
 set rail_y [expr {$bus_top + 4.3}]
 set tier 4.8
 set pitch 12.6
-set first 9.6
+set first 13.3
 set left 0.0
 set phases {P1 N1 P2 N2 P3 N3 P4 N4}
 set order {P1 P2 P3 P4 N1 N2 N3 N4}
@@ -163,7 +163,9 @@ cell [lindex $axes 1] P1 N1 P2 N2 N4 P4
 cell [lindex $axes 2] P2 N2 P3 N3 P1 N1
 cell [lindex $axes 3] P3 N3 P4 N4 P2 N2
 set core_end [expr {[lindex $axes 3] + $pitch / 2}]
-set right [expr {$core_end + 10.2}]
+set bus_left [expr {$first - $pitch / 2}]
+set bus_right [expr {$core_end + 10.4}]
+set right [expr {$core_end + 11.8}]
 
 # converter input copies at the right end, one gate stub for each pair
 set gate_y 2.6
@@ -188,12 +190,30 @@ foreach phase [lrange $phases 0 5] {
     set x [expr {$x + 1.6}]
 }
 
+# shorted dummies at both row ends
+proc dummy {name orient x y x1 y1 x2 y2} {
+    place $name $orient $x $y
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+set x 4.0
+set sy [expr {$pmos_y + $tier}]
+set ty [expr {$stack_y + $tier}]
+dummy ring_nfet_1 90 [expr {$x + 1.6}] $nmos_y [expr {$x + 0.75}] 0.7 [expr {$x + 2.45}] [expr {$nmos_y + 0.45}]
+dummy ring_pfet_4 270 $x $pmos_y [expr {$x - 2.6}] [expr {$pmos_y - 0.45}] [expr {$x + 2.6}] $rail_y
+dummy ring_pfet_lvt_3 270 $x $sy [expr {$x - 2.6}] [expr {$sy - 0.5}] [expr {$x + 2.6}] [expr {$ty + 0.45}]
+dummy ring_pfet_lvt_4 270 [expr {$x + 0.5}] $ty [expr {$x - 2.6}] [expr {$sy - 0.5}] [expr {$x + 2.6}] [expr {$rail_y + $tier}]
+
+set x [expr {$core_end + 10.6}]
+dummy ring_nfet_1 0 $x $gate_y [expr {$x - 0.45}] 0.7 [expr {$x + 0.45}] [expr {$gate_y + 0.85}]
+dummy ring_pfet_lvt_1 180 $x $pmos_y [expr {$x - 0.5}] [expr {$pmos_y - 0.85}] [expr {$x + 0.5}] $rail_y
+
 # phase bus
 foreach phase $phases {
     set y1 [expr {$track($phase) - $track_width / 2}]
     set y2 [expr {$track($phase) + $track_width / 2}]
-    rect m4 [expr {$left + 0.5}] $y1 [expr {$right - 0.5}] $y2
-    pin $phase m4 [expr {$left + 0.5}] $y1 [expr {$left + 0.9}] $y2
+    rect m4 $bus_left $y1 $bus_right $y2
+    pin $phase m4 $bus_left $y1 [expr {$bus_left + 0.4}] $y2
 }
 
 # pull-down and secondary bias lines
@@ -205,7 +225,7 @@ rect m2 $sb_left [expr {$sb_y - 0.15}] [expr {$core_end - 0.2}] [expr {$sb_y + 0
 pin SB m2 $sb_left [expr {$sb_y - 0.15}] [expr {$sb_left + 0.4}] [expr {$sb_y + 0.15}]
 
 # ring rail on the n-well taps of both tiers
-set well_left [expr {$first - 7.0}]
+set well_left 0.8
 rect nwell $well_left [expr {$bus_top + 0.5}] [expr {$right - 1.0}] [expr {$rail_y + 0.9 + $tier}]
 foreach y [list $rail_y [expr {$rail_y + $tier}]] {
     tap nsd nsc [expr {$well_left + 0.5}] [expr {$y - 0.4}] [expr {$right - 1.5}] [expr {$y + 0.4}]
