@@ -2,6 +2,7 @@ CELLS := oliro_cell oliro_ring oliro_tune oliro_ldo oliro_bias oliro_d2s oliro_k
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUT := build/layout/oliro_ring.gds
 
 RANGE ?= 1
 VTUNE ?= 0.85
@@ -27,7 +28,7 @@ build/netlist/%.spice: xschem/%.sch
 # whole circuit at one point; signoff sim also judges every row of the bench
 # at this point, so the target looks for the bench's own figure instead of
 # its exit status
-ring tune push ripple: netlists
+ring tune push ripple: netlists $(LAYOUT)
 	@mkdir -p build
 	signoff sim signoff/oliro.toml $(BENCH_$@) --corner $(CORNER) --samples 0 --at range=$(RANGE) --at vtune=$(VTUNE_$@) | tee build/$@.log
 	@grep -q '$(FIGURE_$@)=' build/$@.log || { echo "$@: no $(FIGURE_$@) in the run"; exit 1; }
@@ -46,12 +47,12 @@ FIGURE_push := df_pct
 FIGURE_ripple := dev_pct
 
 # drawn ring core, then its drc, lvs and extraction, and make ring on it
-layout: build/layout/oliro_ring.gds netlists
+layout: $(LAYOUT) netlists
 	signoff run signoff/oliro_core.toml --only drc,lvs
 	signoff extract signoff/oliro_core.toml oliro_ring
 	$(MAKE) --no-print-directory ring VTUNE=1.3
 
-build/layout/oliro_ring.gds: layout/ring_core.tcl
+$(LAYOUT): layout/ring_core.tcl
 	@mkdir -p build/layout; rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< </dev/null >build/layout.log 2>&1 || { tail build/layout.log; exit 1; }
 	@test -s $@ || { tail build/layout.log; echo "$@: not written"; exit 1; }
@@ -59,7 +60,7 @@ build/layout/oliro_ring.gds: layout/ring_core.tcl
 test:
 	tclsh tests/run.tcl
 
-check: netlists
+check: netlists $(LAYOUT)
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
