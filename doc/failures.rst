@@ -186,3 +186,25 @@ none was kept:
 The row stands on the pending list. A fix is likely to need a floor under the
 high-range secondary current, sized together with the overlap at ff_hot,
 where the ratio is only 1.59.
+
+Ring core wire load far above its estimate
+------------------------------------------
+
+The first drawing of the ring core ran at 161 MHz in the high range at
+VTUNE 1.3 V (osc, tt, range=1, vtune=1.3), against 487 MHz on the schematic
+with its 3 fF wire-load estimates. Its bus ran the whole 122 um row with the
+tracks in P/N pairs at 0.5 um spacing, and every tap crossed the whole bus.
+Each phase node carried about 38 fF, 25 fF of it to the complementary and
+next tracks, where the opposite swing doubles its effect. Four changes brought
+the row back:
+
+- the tracks put in phase order, so neighbours are 45 degrees apart;
+- the secondary branch moved into a second n-well tier, which cut the cell
+  pitch from 21.6 um to 12.6 um;
+- the hold device and its dummies moved into the cells, and the converter
+  input copies stood upright at 1.6 um pitch, so the bus is 64 um long;
+- taps that end at their own track, and tracks on metal 4.
+
+Each phase now carries 16 fF to 22 fF, and high_top_core is 328.5 MHz at tt
+and 264.9 MHz at ss_hot (oliro_core spec run, range=1, vtune=1.3). The
+schematic estimate of 3 fF was low by a factor of five to seven.

@@ -1,0 +1,108 @@
+Ring core layout
+================
+
+The ring core oliro_ring is drawn by layout/ring_core.tcl, a Magic script that
+places the kit's own device generators and draws every wire as a plain
+rectangle. ``make layout`` runs the script, checks DRC and LVS through
+``signoff run signoff/oliro_core.toml --only drc,lvs``, writes the extracted
+netlist with ``signoff extract``, and repeats ``make ring`` at VTUNE 1.3 V on
+it. The GDS, the Magic cells and the extraction stay under build/.
+
+.. image:: ring_core.png
+
+Floorplan
+---------
+
+The core is 71.0 um by 21.5 um inside its guard ring. The four ring cells
+stand in one row at a pitch of 12.6 um, cell 1 on the left. Each cell is
+mirror-symmetric about its own axis, with the OUTN half on the left and the
+OUTP half on the right. From the bottom up a cell holds:
+
+- the pull-down device (W 8 um, L 1 um) on the ground rail, gated by the PD
+  line on metal 2;
+- the two primary devices, each with the hold device or its dummy beside it
+  on the same output;
+- the phase bus;
+- the first n-well tier, with the two latch devices and a ring-rail tap;
+- the second n-well tier, with the two secondary devices, their current
+  sources, the SB line on metal 2 and a second ring-rail tap.
+
+Keeping the secondary branch in its own tier above the latch halves the cell
+width, which sets the length of the phase bus. The six converter input copies
+stand upright at the right end of the row at a pitch of 1.6 um, each pair
+with one gate stub. Shorted dummies end the row on both sides: an NMOS and the
+three PMOS sizes of a cell half on the left, and a converter pair on the
+right. A p+ guard ring tied to VSS surrounds the core.
+
+Phase bus and crossings
+-----------------------
+
+Each of the eight phases has its own track on metal 4, 0.3 um wide at a pitch
+of 0.7 um, running the whole length of the cells and converter copies. Every
+device drops onto the track of its own net with a metal 2 stub that ends at
+that track. Every primary and secondary connection therefore has the same
+length, and the three wrap-around pairs (cell 4 to cell 1, cell 3 to cell 1
+and cell 4 to cell 2) are crossed only by the tracks their taps land on,
+inside the array.
+
+The tracks are ordered P1, P2, P3, P4, N1, N2, N3, N4, so neighbouring
+tracks are 45 degrees apart. Coupling between them acts with a weight of
+1 - cos 45 degrees, about 0.29, whereas a complementary pair side by side
+would count twice.
+
+Matching
+--------
+
+The four cells are drawn by the same procedure and differ only in the
+tracks their taps land on. Every output carries the same devices: its driver,
+its latch and secondary drains, one hold device or dummy, the next primary
+gate, the secondary gate two cells on, and a converter input (a copy on P1 to
+N3, the converter itself on P4 and N4). The edge tracks P1 and N4 have one
+neighbouring track instead of two, so they carry less wire capacitance.
+
+Ports
+-----
+
+Every port is labelled on metal in the top cell.
+
+=======  ======  =============================================
+Port     Layer   Place
+=======  ======  =============================================
+P1..N4   met4    left end of each phase track
+PD       met2    left end of the pull-down line
+SB       met2    left end of the secondary bias line
+VRING    met1    left end of the lower ring-rail tap
+VSS      met1    left end of the ground rail
+HOLD     met1    gate strap of the hold device, cell 1 OUTP half
+=======  ======  =============================================
+
+Extraction
+----------
+
+Extraction is capacitance only. Each phase node gets 16 fF to 22 fF of wire
+capacitance, of which about 6 fF goes to each neighbouring track, 2.7 fF to
+VRING and 2.7 fF to VSS (P2 in the extracted netlist). The schematic carried
+3 fF to VSS on each phase as its wire-load estimate (C1..C8). These estimates
+were dropped when the core was drawn, and every row in signoff/oliro.toml
+now simulates the extracted ring.
+
+The frequency at the top of the high range (RANGE 1, VTUNE 1.3 V) falls by a
+third from the schematic to the extracted core. The locked row high_top_core
+(250 MHz or more) holds at every corner.
+
+=========  ===========================  ===============
+Corner     Schematic with C1..C8 (MHz)  Extracted (MHz)
+=========  ===========================  ===============
+tt         486.9                        328.5
+ss_hot     389.6                        264.9
+ss_cold                                 273.8
+ff_cold                                 407.6
+ff_hot                                  344.6
+=========  ===========================  ===============
+
+The extracted figures come from ``signoff run signoff/oliro_core.toml --only
+spec`` (bench osc, range=1, vtune=1.3, every corner). The schematic figures
+come from ``signoff sim signoff/oliro.toml osc --schematic`` at the same point
+on the commit before the core was drawn. On the extracted core the eight
+phases are up to 13 degrees off at tt (phase_err_deg), against 1.9 degrees on
+the schematic, mostly from the edge tracks.
