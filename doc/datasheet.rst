@@ -9,8 +9,9 @@ so the PLL sees one gain sign. CLK_OUT is a CMOS clock on VDDA.
 
 Every figure in this datasheet comes from the schematic (transistor level,
 with junction areas and estimated wire loads) in ngspice, in one whole run of
-``make check`` on a clean clone, unless it says otherwise. No figure comes
-from an extracted layout or from a model yet.
+``make check`` on a clean clone, unless it says otherwise. That run predates
+the drawn ring core, which is about a third slower at the top of the high
+range (see layout.rst). No figure comes from a model yet.
 
 Ports
 -----

@@ -33,8 +33,10 @@ Every figure below comes from the schematic: the transistor-level circuit
 with junction areas and estimated wire loads, simulated by ngspice in one
 whole run of `make check` (`signoff run signoff/oliro.toml`) on a clean clone,
 at the five corners of the limits file and, where a row asks for it, eight
-fixed-seed mismatch samples at tt. No layout exists yet, so no figure comes
-from an extracted layout, and the Verilog-A model is not built.
+fixed-seed mismatch samples at tt. The table predates the drawn ring core.
+Every row now simulates the extracted ring with the other leaves as
+schematics, and doc/layout.rst gives the high-range top on the extracted core
+(328.5 MHz at tt, 264.9 MHz at ss_hot). The Verilog-A model is not built.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
@@ -88,7 +90,8 @@ make ring RANGE=1 VTUNE=0.85 CORNER=tt
 make check
 ```
 
-`make tune` sweeps VTUNE over one range, and `make push` and `make ripple` run
+`make layout` draws the ring core, checks DRC and LVS, extracts it and runs
+`make ring` at VTUNE 1.3 V on the extracted core. `make tune` sweeps VTUNE over one range, and `make push` and `make ripple` run
 those benches at one point, all with the same three settings. `make test` runs
 only the extractor and schematic tests (`tclsh tests/run.tcl`, which ends with
 a line `N passed, N failed`).
@@ -100,6 +103,8 @@ a line `N passed, N failed`).
 | signoff | the project's sign-off: runs every bench at every corner and mismatch sample and holds each figure to the limits in signoff/oliro.limits.toml. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands in signoff/pending. |
 | ngspice | every simulation, through signoff |
 | xschem | netlists of the leaf schematics |
+| magic | the ring core layout (layout/ring_core.tcl), and through signoff its DRC and extraction |
+| netgen, KLayout | LVS and the kit's DRC deck, through signoff; KLayout's Python module also draws doc/ring_core.png (tools/plot_layout.py) |
 | tclsh (tcltest) | the extractor, the bench scripts, the schematic generator and the tests |
 | gnuplot | the tuning plot of the datasheet (tools/plot_tuning.tcl), not needed by the tests |
 | make | the targets above |
@@ -115,7 +120,8 @@ machine.
 | xschem | leaf schematics and symbols, written by tools/schgen.tcl from the cell descriptions in xschem/src, and xschemrc |
 | spice | oliro.spice, the hand-written top level |
 | benches | the ngspice decks and their Tcl scripts |
-| tools | extract.tcl (period, phase and deviation extractor), schgen.tcl (schematics from the cell descriptions), plot_tuning.tcl |
-| signoff | oliro.toml, the locked oliro.limits.toml, pending |
+| layout | ring_core.tcl, the Magic script of the ring core |
+| tools | extract.tcl (period, phase and deviation extractor), schgen.tcl (schematics from the cell descriptions), plot_tuning.tcl, plot_layout.py |
+| signoff | oliro.toml, oliro_core.toml (the extracted ring core), the locked limits files, pending |
 | tests | extractor and schematic tests; cases holds inputs written here, faults the planted faults |
-| doc | datasheet.rst, design_review.rst, failures.rst |
+| doc | datasheet.rst, design_review.rst, failures.rst, layout.rst |
