@@ -74,7 +74,7 @@ set pmos_y [expr {$bus_top + 1.4}]
 set stack_y [expr {$bus_top + 3.0}]
 set rail_y [expr {$bus_top + 4.3}]
 set tier 4.8
-set pitch 12.6
+set pitch 12.0
 set first 13.3
 set left 0.0
 set phases {P1 N1 P2 N2 P3 N3 P4 N4}
@@ -131,7 +131,7 @@ proc cell_half {axis side input output other secondary hold} {
     rect m1 [at 5.035] [expr {$pmos_y - 0.9}] [at 4.805] $pmos_y
     pmos_stub [at 1.7] [expr {$pmos_y - 0.22}] $output
     pmos_stub [at 4.92] [expr {$pmos_y - 0.75}] $other
-    rect m1 [at 3.9] [expr {$pmos_y + 0.2}] [at 1.5] $rail_y
+    rect m1 [at 3.9] [expr {$pmos_y + 0.2}] [at 2.6] $rail_y
 
     # secondary device and its current source, one tier up
     set sy [expr {$pmos_y + $tier}]
@@ -163,8 +163,8 @@ cell [lindex $axes 1] P1 N1 P2 N2 N4 P4
 cell [lindex $axes 2] P2 N2 P3 N3 P1 N1
 cell [lindex $axes 3] P3 N3 P4 N4 P2 N2
 set core_end [expr {[lindex $axes 3] + $pitch / 2}]
-set bus_left [expr {$first - $pitch / 2}]
-set bus_right [expr {$core_end + 10.4}]
+set bus_left [expr {$first - 5.2}]
+set bus_right [expr {$core_end + 9.5}]
 set right [expr {$core_end + 11.8}]
 
 # converter input copies at the right end, one gate stub for each pair
