@@ -200,11 +200,12 @@ the row back:
 
 - the tracks put in phase order, so neighbours are 45 degrees apart;
 - the secondary branch moved into a second n-well tier, which cut the cell
-  pitch from 21.6 um to 12.6 um;
+  pitch from 21.6 um to 12 um;
 - the hold device and its dummies moved into the cells, and the converter
-  input copies stood upright at 1.6 um pitch, so the bus is 64 um long;
+  input copies stood upright at 1.6 um pitch, so the bus is 57 um long;
 - taps that end at their own track, and tracks on metal 4.
 
-Each phase now carries 16 fF to 22 fF, and high_top_core is 328.5 MHz at tt
-and 264.9 MHz at ss_hot (oliro_core spec run, range=1, vtune=1.3). The
+Each phase now carries 16 fF to 21 fF, and high_top_core is 332.7 MHz at tt
+and 268.3 MHz at ss_hot (osc in the whole oliro_core run, range=1,
+vtune=1.3). The
 schematic estimate of 3 fF was low by a factor of five to seven.

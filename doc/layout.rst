@@ -13,8 +13,8 @@ it. The GDS, the Magic cells and the extraction stay under build/.
 Floorplan
 ---------
 
-The core is 71.0 um by 21.5 um inside its guard ring. The four ring cells
-stand in one row at a pitch of 12.6 um, cell 1 on the left. Each cell is
+The core is 69.0 um by 21.5 um over its guard ring. The four ring cells
+stand in one row at a pitch of 12 um, cell 1 on the left. Each cell is
 mirror-symmetric about its own axis, with the OUTN half on the left and the
 OUTP half on the right. From the bottom up a cell holds:
 
@@ -38,7 +38,8 @@ Phase bus and crossings
 -----------------------
 
 Each of the eight phases has its own track on metal 4, 0.3 um wide at a pitch
-of 0.7 um, running the whole length of the cells and converter copies. Every
+of 0.7 um, running the whole length of the cells and converter copies
+(57 um). Every
 device drops onto the track of its own net with a metal 2 stub that ends at
 that track. Every primary and secondary connection therefore has the same
 length, and the three wrap-around pairs (cell 4 to cell 1, cell 3 to cell 1
@@ -79,9 +80,10 @@ HOLD     met1    gate strap of the hold device, cell 1 OUTP half
 Extraction
 ----------
 
-Extraction is capacitance only. Each phase node gets 16 fF to 22 fF of wire
-capacitance, of which about 6 fF goes to each neighbouring track, 2.7 fF to
-VRING and 2.7 fF to VSS (P2 in the extracted netlist). The schematic carried
+Extraction is capacitance only. Each phase node gets 16 fF to 21 fF of wire
+capacitance, of which 5.7 fF goes to each neighbouring track, 2.6 fF to
+VRING and 2.6 fF to VSS (P2 in the extracted netlist). The whole core carries
+226 fF of wiring (oliro_ring.wiring_fF). The schematic carried
 3 fF to VSS on each phase as its wire-load estimate (C1..C8). These estimates
 were dropped when the core was drawn, and every row in signoff/oliro.toml
 now simulates the extracted ring.
@@ -93,15 +95,15 @@ third from the schematic to the extracted core. The locked row high_top_core
 =========  ===========================  ===============
 Corner     Schematic with C1..C8 (MHz)  Extracted (MHz)
 =========  ===========================  ===============
-tt         486.9                        328.5
-ss_hot     389.6                        264.9
-ss_cold                                 273.8
-ff_cold                                 407.6
-ff_hot                                  344.6
+tt         486.9                        332.7
+ss_hot     389.6                        268.3
+ss_cold                                 277.2
+ff_cold                                 412.6
+ff_hot                                  348.6
 =========  ===========================  ===============
 
-The extracted figures come from ``signoff run signoff/oliro_core.toml --only
-spec`` (bench osc, range=1, vtune=1.3, every corner). The schematic figures
+The extracted figures come from the whole ``signoff run
+signoff/oliro_core.toml`` (bench osc, range=1, vtune=1.3, every corner). The schematic figures
 come from ``signoff sim signoff/oliro.toml osc --schematic`` at the same point
 on the commit before the core was drawn. On the extracted core the eight
 phases are up to 13 degrees off at tt (phase_err_deg), against 1.9 degrees on
