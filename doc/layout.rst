@@ -106,5 +106,8 @@ The extracted figures come from the whole ``signoff run
 signoff/oliro_core.toml`` (bench osc, range=1, vtune=1.3, every corner). The schematic figures
 come from ``signoff sim signoff/oliro.toml osc --schematic`` at the same point
 on the commit before the core was drawn. On the extracted core the eight
-phases are up to 13 degrees off at tt (phase_err_deg), against 1.9 degrees on
-the schematic, mostly from the edge tracks.
+phases are 12.8 degrees off at tt and up to 14.5 degrees at ss_cold
+(phase_err_deg, same runs), against 1.9 degrees on the schematic at tt. The phase nodes are not loaded
+equally. P4 and N4 carry about 2 fF less than the others, because the bench
+loads them with the converter and no wire, and P1 and N4 sit at the edges of
+the bus.
