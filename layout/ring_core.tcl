@@ -1,5 +1,5 @@
 # magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ring_core.tcl
-# every coordinate is in um; x runs along the row, y from the ground rail up
+# every coordinate is in um, x along the row and y up from the ground rail
 
 proc rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -83,24 +83,22 @@ foreach phase $order {
     set track($phase) [expr {$bus_bottom + 0.5 + $track_pitch * [lsearch $order $phase]}]
 }
 
-# a stub runs across the whole bus whichever track it drops onto, so every
-# phase carries the same metal
+# taps end at their own track
 proc nmos_stub {x y phase} {
-    global bus_top track
+    global track
     via1 $x $y
-    stub $x $y [expr {$phase eq "" ? $bus_top : $track($phase) + 0.14}]
-    if {$phase ne ""} {via2 $x $track($phase)}
+    stub $x $y [expr {$track($phase) + 0.14}]
+    via2 $x $track($phase)
 }
 
 proc pmos_stub {x y phase} {
-    global bus_bottom track
+    global track
     via1 $x $y
-    stub $x [expr {$phase eq "" ? $bus_bottom : $track($phase) - 0.14}] $y
-    if {$phase ne ""} {via2 $x $track($phase)}
+    stub $x [expr {$track($phase) - 0.14}] $y
+    via2 $x $track($phase)
 }
 
-# one ring cell, mirror-symmetric about its axis; side -1 draws the
-# outn half, side 1 the outp half
+# half a ring cell, mirrored about the cell axis (side -1 draws the outn half)
 proc cell_half {axis side input output other secondary hold} {
     global pd_y nmos_y pmos_y stack_y rail_y tier
     set flip [expr {$side < 0 ? "" : "h"}]
