@@ -33,7 +33,7 @@ proc via2 {x y} {
 }
 
 proc stub {x y1 y2} {
-    rect m2 [expr {$x - 0.1}] [expr {min($y1, $y2)}] [expr {$x + 0.1}] [expr {max($y1, $y2)}]
+    rect m2 [expr {$x - 0.07}] [expr {min($y1, $y2)}] [expr {$x + 0.07}] [expr {max($y1, $y2)}]
 }
 
 proc tap {diffusion contact x1 y1 x2 y2} {
@@ -83,24 +83,25 @@ foreach phase $order {
     set track($phase) [expr {$bus_bottom + 0.5 + $track_pitch * [lsearch $order $phase]}]
 }
 
-# taps end at their own track
+# every tap crosses the whole bus, so each connection carries the same metal
+# whichever track it lands on
 proc nmos_stub {x y phase} {
-    global track
+    global track bus_top
     via1 $x $y
-    stub $x $y [expr {$track($phase) + 0.14}]
+    stub $x $y [expr {$bus_top - 0.25}]
     via2 $x $track($phase)
 }
 
 proc pmos_stub {x y phase} {
-    global track
+    global track bus_bottom
     via1 $x $y
-    stub $x [expr {$track($phase) - 0.14}] $y
+    stub $x [expr {$bus_bottom + 0.25}] $y
     via2 $x $track($phase)
 }
 
 # half a ring cell, mirrored about the cell axis (side -1 draws the outn half)
 proc cell_half {axis side input output other secondary hold} {
-    global pd_y nmos_y pmos_y stack_y rail_y tier
+    global pd_y nmos_y pmos_y stack_y rail_y tier track
     set flip [expr {$side < 0 ? "" : "h"}]
     set outward [expr {$side < 0 ? "h" : ""}]
     proc at {offset} [list expr "$axis + $side * \$offset"]
@@ -110,12 +111,11 @@ proc cell_half {axis side input output other secondary hold} {
     rect m1 [at 1.265] [expr {$nmos_y - 0.145}] [at 0.72] [expr {$nmos_y + 0.145}]
     rect m1 [at 2.4] [expr {$pd_y + 0.6}] [at 1.9] [expr {$nmos_y - 0.2}]
     nmos_stub [at 0.9] $nmos_y $input
-    nmos_stub [at 2.45] [expr {$nmos_y + 0.22}] $output
     via1 [at 4.275] $pd_y
 
     # hold device, or its dummy, on the output
     place ring_nfet_1 90$outward [at 5.1] $nmos_y
-    rect m1 [at 2.3] [expr {$nmos_y + 0.08}] [at 4.95] [expr {$nmos_y + 0.36}]
+    rect m1 [at 2.0] [expr {$nmos_y + 0.08}] [at 4.95] [expr {$nmos_y + 0.36}]
     rect m1 [at 4.6] 0.7 [at 5.3] [expr {$nmos_y - 0.2}]
     if {$hold eq "VSS"} {
         rect m1 [at 5.605] 0.7 [at 5.835] $nmos_y
@@ -127,7 +127,6 @@ proc cell_half {axis side input output other secondary hold} {
     # latch device
     place ring_pfet_4 270$flip [at 2.78] $pmos_y
     rect m1 [at 5.035] [expr {$pmos_y - 0.9}] [at 4.805] $pmos_y
-    pmos_stub [at 1.7] [expr {$pmos_y - 0.22}] $output
     pmos_stub [at 4.92] [expr {$pmos_y - 0.75}] $other
     rect m1 [at 3.9] [expr {$pmos_y + 0.2}] [at 2.6] $rail_y
 
@@ -136,13 +135,19 @@ proc cell_half {axis side input output other secondary hold} {
     set ty [expr {$stack_y + $tier}]
     place ring_pfet_lvt_3 270$flip [at 2.78] $sy
     rect m1 [at 4.535] [expr {$sy - 1.0}] [at 4.305] $sy
-    pmos_stub [at 1.7] [expr {$sy - 0.395}] $output
     pmos_stub [at 4.42] [expr {$sy - 0.85}] $secondary
     place ring_pfet_lvt_4 270$flip [at 3.28] $ty
     rect m1 [at 3.9] [expr {$sy + 0.3}] [at 1.3] [expr {$ty - 0.3}]
     rect m1 [at 5.85] [expr {$ty - 0.155}] [at 5.305] [expr {$ty + 0.155}]
     via1 [at 5.65] $ty
     rect m1 [at 4.4] [expr {$ty + 0.3}] [at 2.0] [expr {$rail_y + $tier}]
+
+    # output spine from the primary drain to the secondary drain
+    foreach y [list [expr {$nmos_y + 0.22}] [expr {$pmos_y - 0.22}] [expr {$sy - 0.395}]] {
+        via1 [at 2.1] $y
+    }
+    stub [at 2.1] [expr {$nmos_y + 0.22}] [expr {$sy - 0.395}]
+    via2 [at 2.1] $track($output)
 }
 
 proc cell {axis inp inn outp outn secp secn {hold VSS}} {
