@@ -203,9 +203,12 @@ the row back:
   pitch from 21.6 um to 12 um;
 - the hold device and its dummies moved into the cells, and the converter
   input copies stood upright at 1.6 um pitch, so the bus is 57 um long;
-- taps that end at their own track, and tracks on metal 4.
+- tracks on metal 4, taps 0.14 um wide, and one spine for each output in
+  place of separate drain taps.
 
-Each phase now carries 16 fF to 21 fF, and high_top_core is 332.7 MHz at tt
-and 268.3 MHz at ss_hot (osc in the whole oliro_core run, range=1,
-vtune=1.3). The
+Taps that end at their own track would save about 0.8 fF more on each phase,
+but the connections would then differ in length with the track they use, so
+every tap still crosses the whole bus. Each phase now carries 17 fF to 22 fF,
+and high_top_core is 324.1 MHz at tt and 261.5 MHz at ss_hot (osc in the
+whole oliro_core run, range=1, vtune=1.3). The
 schematic estimate of 3 fF was low by a factor of five to seven.

@@ -39,12 +39,13 @@ Phase bus and crossings
 
 Each of the eight phases has its own track on metal 4, 0.3 um wide at a pitch
 of 0.7 um, running the whole length of the cells and converter copies
-(57 um). Every
-device drops onto the track of its own net with a metal 2 stub that ends at
-that track. Every primary and secondary connection therefore has the same
-length, and the three wrap-around pairs (cell 4 to cell 1, cell 3 to cell 1
-and cell 4 to cell 2) are crossed only by the tracks their taps land on,
-inside the array.
+(57 um). Every tap is a metal 2 stub, 0.14 um wide, that crosses the whole bus
+and drops onto the track of its own net through a via stack. Every primary and
+secondary connection therefore carries the same metal whichever track it
+uses, and the three wrap-around pairs (cell 4 to cell 1, cell 3 to cell 1 and
+cell 4 to cell 2) are crossed only by the tracks their taps land on, inside
+the array. Each output has one spine that runs from the primary drain across
+the bus to the latch and secondary drains.
 
 The tracks are ordered P1, P2, P3, P4, N1, N2, N3, N4, so neighbouring
 tracks are 45 degrees apart. Coupling between them acts with a weight of
@@ -80,10 +81,10 @@ HOLD     met1    gate strap of the hold device, cell 1 OUTP half
 Extraction
 ----------
 
-Extraction is capacitance only. Each phase node gets 16 fF to 21 fF of wire
-capacitance, of which 5.7 fF goes to each neighbouring track, 2.6 fF to
-VRING and 2.6 fF to VSS (P2 in the extracted netlist). The whole core carries
-226 fF of wiring (oliro_ring.wiring_fF). The schematic carried
+Extraction is capacitance only. Each phase node gets 17 fF to 22 fF of wire
+capacitance, of which 5.6 fF goes to each neighbouring track, 2.5 fF to
+VRING and 2.5 fF to VSS (P2 in the extracted netlist). The whole core carries
+229 fF of wiring (oliro_ring.wiring_fF). The schematic carried
 3 fF to VSS on each phase as its wire-load estimate (C1..C8). These estimates
 were dropped when the core was drawn, and every row in signoff/oliro.toml
 now simulates the extracted ring.
@@ -95,18 +96,18 @@ third from the schematic to the extracted core. The locked row high_top_core
 =========  ===========================  ===============
 Corner     Schematic with C1..C8 (MHz)  Extracted (MHz)
 =========  ===========================  ===============
-tt         486.9                        332.7
-ss_hot     389.6                        268.3
-ss_cold                                 277.2
-ff_cold                                 412.6
-ff_hot                                  348.6
+tt         486.9                        324.1
+ss_hot     389.6                        261.5
+ss_cold                                 269.5
+ff_cold                                 401.6
+ff_hot                                  340.0
 =========  ===========================  ===============
 
 The extracted figures come from the whole ``signoff run
 signoff/oliro_core.toml`` (bench osc, range=1, vtune=1.3, every corner). The schematic figures
 come from ``signoff sim signoff/oliro.toml osc --schematic`` at the same point
 on the commit before the core was drawn. On the extracted core the eight
-phases are 12.8 degrees off at tt and up to 14.5 degrees at ss_cold
+phases are 11.2 degrees off at tt and up to 12.7 degrees at ss_cold
 (phase_err_deg, same runs), against 1.9 degrees on the schematic at tt. The phase nodes are not loaded
 equally. P4 and N4 carry about 2 fF less than the others, because the bench
 loads them with the converter and no wire, and P1 and N4 sit at the edges of

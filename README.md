@@ -36,7 +36,7 @@ at the five corners of the limits file and, where a row asks for it, eight
 fixed-seed mismatch samples at tt. The table predates the drawn ring core.
 Every row now simulates the extracted ring with the other leaves as
 schematics, and doc/layout.rst gives the high-range top on the extracted core
-(332.7 MHz at tt, 268.3 MHz at ss_hot). The Verilog-A model is not built.
+(324.1 MHz at tt, 261.5 MHz at ss_hot). The Verilog-A model is not built.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
