@@ -112,3 +112,9 @@ phases are 11.2 degrees off at tt and up to 12.7 degrees at ss_cold
 equally. P4 and N4 carry about 2 fF less than the others, because the bench
 loads them with the converter and no wire, and P1 and N4 sit at the edges of
 the bus.
+
+The wire from P4 and N4 to the converter belongs to the top level. A trial
+that drew it inside the core, as two stubs like the copies' gate stubs between
+the copies, balanced the phases (7.5 degrees at ss_hot) and gave 256.4 MHz at
+ss_hot (osc, ss_hot, range=1, vtune=1.3). The top level should therefore keep
+that wire short, because the locked row has only 4.6 % of margin at ss_hot.
