@@ -118,3 +118,19 @@ that drew it inside the core, as two stubs like the copies' gate stubs between
 the copies, balanced the phases (7.5 degrees at ss_hot) and gave 256.4 MHz at
 ss_hot (osc, ss_hot, range=1, vtune=1.3). The top level should therefore keep
 that wire short, because the locked row has only 4.6 % of margin at ss_hot.
+
+Other rows on the extracted ring
+--------------------------------
+
+The rows below were run on the final core, each alone at every corner, with
+``signoff run signoff/oliro.toml`` limited to the row. The rest of
+signoff/oliro.toml has not been run on the extracted ring yet.
+
+===============  ==========  ===========================  ======
+Row              Limit       Worst corner                 Status
+===============  ==========  ===========================  ======
+function         6 rises     6 at every corner            met
+overlap          1.1 min     1.18 (ss_cold)               met
+startup          500 ns max  87.6 ns (ss_hot, low range)  met
+clk_clean_start  0 edges     0 at every corner            met
+===============  ==========  ===========================  ======
