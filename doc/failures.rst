@@ -297,3 +297,28 @@ floor. The low-supply window ended where VDDA crossed 1.8 V, halfway up its
 At 400 MHz to 600 MHz that reached three of the ten cycles, while the
 frequency before the ramp was steady. The window now closes where VDDA
 passes 1.64 V, and the same runs read 0.20 % (ff_cold) and 0.27 % (ss_cold).
+Ring core wire load far above its estimate
+------------------------------------------
+
+The first drawing of the ring core ran at 161 MHz in the high range at
+VTUNE 1.3 V (osc, tt, range=1, vtune=1.3), against 487 MHz on the schematic
+with its 3 fF wire-load estimates. Its bus ran the whole 122 um row with the
+tracks in P/N pairs at 0.5 um spacing, and every tap crossed the whole bus.
+Each phase node carried about 38 fF, 25 fF of it to the complementary and
+next tracks, where the opposite swing doubles its effect. Four changes brought
+the row back:
+
+- the tracks put in phase order, so neighbours are 45 degrees apart;
+- the secondary branch moved into a second n-well tier, which cut the cell
+  pitch from 21.6 um to 12 um;
+- the hold device and its dummies moved into the cells, and the converter
+  input copies stood upright at 1.6 um pitch, so the bus is 57 um long;
+- tracks on metal 4, taps 0.14 um wide, and one spine for each output in
+  place of separate drain taps.
+
+Taps that end at their own track would save about 0.8 fF more on each phase,
+but the connections would then differ in length with the track they use, so
+every tap still crosses the whole bus. Each phase now carries 17 fF to 22 fF,
+and high_top_core is 324.1 MHz at tt and 261.5 MHz at ss_hot (osc in the
+whole oliro_core run, range=1, vtune=1.3). The
+schematic estimate of 3 fF was low by a factor of five to seven.
