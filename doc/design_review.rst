@@ -161,7 +161,12 @@ waveforms at tt and ss_cold. Its findings keep the review's numbers.
        tt, phases 20 degrees off) and follows leakage. Push 12.9 % at
        ss_hot and 1.85 % at ff_cold, overlap 1.59 at ff_hot.
      - blocks push
-     - @F10@
+     - A floor of two NBIAS units beside the VTUNE mirror in the high range,
+       behind a switch gated from VRING, and the low range's weak bias
+       raised to five units of the same device, so the overlap follows a
+       5:2 ratio from one mirror. One pass of the push, overlap, osc, func
+       and switch benches at every corner met every row (overlap 1.29 at
+       ss_cold, push at most 0.59 % at ff_hot).
      - rows push, ripple, overlap, function and range_switch at every
        corner
    * - 11
