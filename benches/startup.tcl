@@ -1,6 +1,7 @@
 # t_ns: from EN to the first ring cycle after which every cycle swings
 # 90 % of the settled VRING or more on all eight outputs; clk_edges: CLK_OUT
-# edges between EN and the start of that cycle
+# edges between EN and the start of that cycle; floor_v: the lowest of VRING
+# and the ring outputs after EN
 source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 # peak-to-peak of one output in each cycle between consecutive edges
@@ -63,7 +64,17 @@ post {
     set level [expr {[extract::mean [extract::vector $raw vdda]] / 2}]
     set early [expr {[llength [extract::rises $clock_times $clock_values $level]] + [llength [extract::falls $clock_times $clock_values $level]]}]
 
+    # lowest levels after en
+    set after [extract::window $raw $enable {}]
+    set vring_min [tcl::mathfunc::min {*}[extract::vector $after vring]]
+    set ring_min [tcl::mathfunc::min {*}[lmap name {p1 n1 p2 n2 p3 n3 p4 n4} {
+        tcl::mathfunc::min {*}[extract::vector $after $name]
+    }]]
+
     report vring_v $rail
+    report vring_min_v $vring_min
+    report ring_min_v $ring_min
+    report floor_v [expr {min($vring_min, $ring_min)}]
     report t_ns [expr {1e9 * ($start - $enable)}]
     report clk_edges $early
 }

@@ -27,6 +27,17 @@ dev R7 sky130_fd_pr/res_high_po.sym {P DIVIDER3 M VSS B VSS} {W 0.69 L 41.29} {a
 
 # power down
 dev M10 sky130_fd_pr/pfet_01v8_lvt.sym {D GATE G EN S VDDA B VDDA} {W 1 L 0.35 nf 1} {parks the pass gate at vdda, only gate load to move}
-dev M11 sky130_fd_pr/nfet_01v8.sym {D VRING G EN_N S VSS B VSS} {W 2 L 0.15 nf 1} {discharges the rail in about 25 ns}
+dev M11 sky130_fd_pr/nfet_01v8.sym {D VRING G DISCHARGE S VSS B VSS} {W 2 L 0.15 nf 1} {discharges the rail in about 25 ns}
 dev M12 sky130_fd_pr/nfet_01v8.sym {D EN_N G EN S VSS B VSS} {W 0.42 L 0.15 nf 1} {minimum logic}
 dev M13 sky130_fd_pr/pfet_01v8.sym {D EN_N G EN S VDDA B VDDA} {W 0.84 L 0.15 nf 1} {twice the nfet}
+
+# rail release
+# the rail stays clamped after en rises until the pass device conducts,
+# because the miller capacitor carries the gate's first fall onto a floating
+# rail and takes it below ground. en low resets the latch.
+dev M14 sky130_fd_pr/pfet_01v8_lvt.sym {D SENSE G GATE S VDDA B VDDA} {W 1 L 0.5 nf 1} {1/200 of m9, trips near 120 ua of pass current}
+dev M15 sky130_fd_pr/nfet_01v8.sym {D SENSE G NBIAS S VSS B VSS} {W 0.5 L 4 nf 1} {0.6 ua, keeps sense low until m14 conducts}
+dev M16 sky130_fd_pr/nfet_01v8.sym {D SENSE G EN_N S VSS B VSS} {W 1 L 0.15 nf 1} {reset, stronger than m14 and m17}
+dev M17 sky130_fd_pr/pfet_01v8.sym {D SENSE G DISCHARGE S VDDA B VDDA} {W 0.42 L 1 nf 1} {weak, holds the release at light load}
+dev M18 sky130_fd_pr/nfet_01v8.sym {D DISCHARGE G SENSE S VSS B VSS} {W 0.42 L 0.15 nf 1} {minimum logic}
+dev M19 sky130_fd_pr/pfet_01v8.sym {D DISCHARGE G SENSE S VDDA B VDDA} {W 0.84 L 0.15 nf 1} {twice the nfet}
