@@ -1,8 +1,8 @@
-* ldo_check: LDO loop gain on the LDO alone, .ac against the transient
-* multi-tone injection, at 540 uA and 60 uA of resistive load
+* ldo_check: LDO loop gain on the LDO alone, .ac over a sweep of resistive
+* loads, and the transient multi-tone injection against .ac at two of them
 
 * bias and LDO with their own sources and load
-.subckt regulator VRING FB FBIN rload=2.407k
+.subckt regulator VRING SENSE rload=2.407k
 vvdda vdda_src 0 {vdd}
 rvdda vdda_src vdda 1
 ven en 0 {vdd}
@@ -10,66 +10,77 @@ vvref vref_src 0 1.2
 rvref vref_src vref 1k
 ibias 0 ibias 10u
 xbias vdda 0 en ibias nbias oliro_bias
-xldo vdda 0 en 0 vref nbias VRING FB FBIN vgood oliro_ldo
+xldo vdda 0 en 0 vref nbias VRING SENSE vgood oliro_ldo
 rload VRING 0 {rload}
 cload VRING 0 2p
 .ends regulator
 
 * loop opened for .ac: the inductor closes it at DC only, the capacitor
 * carries the drive at every frequency of the sweep
-.subckt opening FB FBIN
-lbreak FB FBIN 1k
-cdrive FBIN drive 1
+.subckt opening VRING SENSE
+lbreak VRING SENSE 1k
+cdrive SENSE drive 1
 vdrive drive 0 dc 0 ac 1
 .ends opening
+.include benches/tones.sp
 
-* series injection as in benches/ldo.sp
-.subckt tones FB FBIN
-vinj1 FBIN tone1 sin(0 2m 1meg)
-vinj2 tone1 tone2 sin(0 2m 2meg)
-vinj3 tone2 tone3 sin(0 2m 3meg)
-vinj4 tone3 tone4 sin(0 2m 5meg)
-vinj5 tone4 tone5 sin(0 2m 7meg)
-vinj6 tone5 tone6 sin(0 2m 11meg)
-vinj7 tone6 tone7 sin(0 2m 13meg)
-vinj8 tone7 tone8 sin(0 2m 17meg)
-vinj9 tone8 tone9 sin(0 2m 23meg)
-vinj10 tone9 tone10 sin(0 2m 29meg)
-vinj11 tone10 tone11 sin(0 2m 37meg)
-vinj12 tone11 FB sin(0 2m 47meg)
-.ends tones
+* one copy for each load and method, so that neither analysis needs an
+* alter of the loop break. The copies share ground only. The loads span
+* 20 uA to 900 uA in even steps of log current.
+xac1 vring1 sense1 regulator rload=65k
+xopen1 vring1 sense1 opening
+xac2 vring2 sense2 regulator rload=37.2k
+xopen2 vring2 sense2 opening
+xac3 vring3 sense3 regulator rload=21.3k
+xopen3 vring3 sense3 opening
+xac4 vring4 sense4 regulator rload=12.2k
+xopen4 vring4 sense4 opening
+xac5 vring5 sense5 regulator rload=6.98k
+xopen5 vring5 sense5 opening
+xac6 vring6 sense6 regulator rload=4.0k
+xopen6 vring6 sense6 opening
+xac7 vring7 sense7 regulator rload=2.29k
+xopen7 vring7 sense7 opening
+xac8 vring8 sense8 regulator rload=1.44k
+xopen8 vring8 sense8 opening
+xtran540 vring540 sense540 regulator rload=2.407k
+xtones540 sense540 vring540 tones
+xtran60 vring60 sense60 regulator rload=21.67k
+xtones60 sense60 vring60 tones
+xac540 vring_ac540 sense_ac540 regulator rload=2.407k
+xopen540 vring_ac540 sense_ac540 opening
+xac60 vring_ac60 sense_ac60 regulator rload=21.67k
+xopen60 vring_ac60 sense_ac60 opening
 
-* one copy for each method and load, so that neither analysis needs an alter
-* of the loop break. The copies share ground only.
-xac540 vring_ac540 fb_ac540 fbin_ac540 regulator rload=2.407k
-xopen540 fb_ac540 fbin_ac540 opening
-xac60 vring_ac60 fb_ac60 fbin_ac60 regulator rload=21.67k
-xopen60 fb_ac60 fbin_ac60 opening
-xtran540 vring540 fb540 fbin540 regulator rload=2.407k
-xtones540 fb540 fbin540 tones
-xtran60 vring60 fb60 fbin60 regulator rload=21.67k
-xtones60 fb60 fbin60 tones
-
-.save v(fb_ac540) v(fbin_ac540) v(fb_ac60) v(fbin_ac60)
-.save v(fb540) v(fbin540) v(fb60) v(fbin60) v(vring540) v(vring60)
+.save v(vring1) v(sense1) v(vring2) v(sense2) v(vring3) v(sense3) v(vring4) v(sense4)
+.save v(vring5) v(sense5) v(vring6) v(sense6) v(vring7) v(sense7) v(vring8) v(sense8)
+.save v(vring_ac540) v(sense_ac540) v(vring_ac60) v(sense_ac60)
+.save v(vring540) v(sense540) v(vring60) v(sense60)
 
 .control
-ac dec 100 1k 1g
-let loop540 = -v(fb_ac540)/v(fbin_ac540)
-let loop60 = -v(fb_ac60)/v(fbin_ac60)
+ac dec 100 100k 2g
+let loop540 = -v(vring_ac540)/v(sense_ac540)
+let loop60 = -v(vring_ac60)/v(sense_ac60)
+let sweep1 = -v(vring1)/v(sense1)
+let sweep2 = -v(vring2)/v(sense2)
+let sweep3 = -v(vring3)/v(sense3)
+let sweep4 = -v(vring4)/v(sense4)
+let sweep5 = -v(vring5)/v(sense5)
+let sweep6 = -v(vring6)/v(sense6)
+let sweep7 = -v(vring7)/v(sense7)
+let sweep8 = -v(vring8)/v(sense8)
 set wr_singlescale
 set wr_vecnames
-wrdata ac.data loop540 loop60
+wrdata ac.data loop540 loop60 sweep1 sweep2 sweep3 sweep4 sweep5 sweep6 sweep7 sweep8
 
-* 4 us of settling ahead of the 2 us window
-tran 0.2n 6u 0 0.2n
-let fb = v(fb540)
-let fbin = v(fbin540)
-let vring = v(vring540)
-write tran540.raw fb fbin vring
-let fb = v(fb60)
-let fbin = v(fbin60)
-let vring = v(vring60)
-write tran60.raw fb fbin vring
+* 0.6 us of settling ahead of the 2 us window, 17 samples in a period of
+* the top tone
+tran 80p 2.6u 0 80p
+let rail = v(vring540)
+let sense = v(sense540)
+write tran540.raw rail sense
+let rail = v(vring60)
+let sense = v(sense60)
+write tran60.raw rail sense
 .endc
 .end

@@ -1,5 +1,5 @@
-# LDO loop gain on the LDO alone: unity crossing and phase margin from .ac
-# and from the transient multi-tone injection, for both loads
+# LDO loop gain on the LDO alone: phase and gain margins from .ac over the
+# load sweep, and the transient multi-tone method against .ac at two loads
 source [file join [file dirname [file normalize [info script]]] post.tcl]
 source [file join [file dirname [file normalize [info script]]] loop.tcl]
 
@@ -28,33 +28,49 @@ proc read_table {path} {
     return $table
 }
 
-# first unity crossing of a complex response in the .ac table
-proc ac_crossing {table name} {
+# frequency, magnitude and phase of a complex vector in the .ac table
+proc ac_response {table name} {
     if {![dict exists $table $name] || [llength [dict get $table $name]] != 2} {
         error "no complex vector $name in the .ac table"
     }
     lassign [dict get $table $name] reals imaginaries
-    set gains [polar $reals $imaginaries]
-    if {[lindex $gains 0] < 1} { error "$name is below unity at the start of the sweep" }
-    if {[catch {unity [lindex [dict get $table frequency] 0] $gains} result]} {
-        error "$name does not cross unity in the .ac sweep"
+    set response {}
+    foreach frequency [lindex [dict get $table frequency] 0] {magnitude phase} [polar $reals $imaginaries] {
+        lappend response $frequency $magnitude $phase
     }
-    return $result
+    if {[lindex $response 1] < 1} { error "$name is below unity at the start of the sweep" }
+    return $response
 }
 
 post {
     set folder [lindex $argv 0]
     set table [read_table [file join $folder ac.data]]
+
+    # load sweep
+    set phases {}
+    set gains {}
+    foreach index {1 2 3 4 5 6 7 8} {
+        set response [ac_response $table sweep$index]
+        lappend phases {*}[lmap {frequency margin} [unity_crossings $response] { set margin }]
+        lappend gains [gain_margin $response]
+    }
+    report pm_sweep_deg [tcl::mathfunc::min {*}$phases]
+    report gm_sweep_db [tcl::mathfunc::min {*}$gains]
+
+    # method check
     set differences {}
     foreach load {60 540} {
-        lassign [ac_crossing $table loop$load] frequency margin
+        set response [ac_response $table loop$load]
+        lassign [unity_crossings $response] frequency margin
         report ugf_ac_${load}_mhz [expr {$frequency / 1e6}]
         report pm_ac_${load}_deg $margin
+        report gm_ac_${load}_db [gain_margin $response]
 
-        set raw [extract::read_raw [file join $folder tran$load.raw]]
-        lassign [crossing [loop_gain $raw]] frequency transient
+        set response [loop_gain [extract::read_raw [file join $folder tran$load.raw]]]
+        lassign [unity_crossings $response] frequency transient
         report ugf_tran_${load}_mhz [expr {$frequency / 1e6}]
         report pm_tran_${load}_deg $transient
+        report gm_tran_${load}_db [gain_margin $response]
         lappend differences [expr {abs($margin - $transient)}]
     }
     report pm_diff_deg [tcl::mathfunc::max {*}$differences]

@@ -1,35 +1,97 @@
-# tones of the series injection at FBIN, as in the decks
-set tones {1e6 2e6 3e6 5e6 7e6 11e6 13e6 17e6 23e6 29e6 37e6 47e6}
+# tone frequencies of the series injection, from the deck's own list
 set pi [expr {acos(-1)}]
+set tones {}
+set channel [open [file join [file dirname [file normalize [info script]]] tones.sp] r]
+foreach line [split [read $channel] \n] {
+    if {[regexp {sin\(0 \S+ (\d+)meg\)} $line -> megahertz]} { lappend tones [expr {$megahertz * 1e6}] }
+}
+close $channel
 
-# magnitude and unwrapped phase in degrees of T at each tone
+# Hann-weighted Fourier amplitudes of several vectors at one frequency, in
+# one pass over the samples, as a list of {re im}
+proc amplitudes {times columns frequency} {
+    global pi
+    set omega [expr {2 * $pi * $frequency}]
+    set sums [lrepeat [llength $columns] {0.0 0.0}]
+    set index 0
+    foreach time $times {
+        set c [expr {cos($omega * $time)}]
+        set s [expr {sin($omega * $time)}]
+        if {$index > 0} {
+            set step [expr {0.5 * ($time - $before)}]
+            set column 0
+            foreach values $columns {
+                set value [lindex $values $index]
+                set previous [lindex $values $index-1]
+                lassign [lindex $sums $column] re im
+                lset sums $column [list [expr {$re + $step * ($value * $c + $previous * $cbefore)}] \
+                                        [expr {$im - $step * ($value * $s + $previous * $sbefore)}]]
+                incr column
+            }
+        }
+        set before $time
+        set cbefore $c
+        set sbefore $s
+        incr index
+    }
+    return $sums
+}
+
+# loop gain T = -rail/sense at each tone that stands clear of the ring's
+# own lines, as a flat list of frequency, magnitude and phase in degrees
+# unwrapped from the first tone. A tone is clear when both vectors, 1 MHz to
+# either side where no tone lies, carry less than a tenth of their level at
+# the tone.
 proc loop_gain {raw} {
     global tones pi
     set times [extract::vector $raw time]
     set window [extract::window $raw [expr {[lindex $times end] - 2e-6}] [lindex $times end]]
     set times [extract::vector $window time]
 
-    # a Hann window keeps the ring's own lines out of the tone bins
     set start [lindex $times 0]
     set span [expr {[lindex $times end] - $start}]
     set weights [lmap time $times { expr {0.5 * (1 - cos(2 * $pi * ($time - $start) / $span))} }]
-    foreach name {fb fbin} {
-        set $name [lmap value [extract::vector $window $name] weight $weights { expr {$value * $weight} }]
+    set columns {}
+    foreach name {rail sense} {
+        lappend columns [lmap value [extract::vector $window $name] weight $weights { expr {$value * $weight} }]
     }
 
+    set result {}
+    foreach tone $tones {
+        lassign [amplitudes $times $columns $tone] rail sense
+        set levels [lmap pair [list $rail $sense] { expr {hypot(0.0 + [lindex $pair 0], [lindex $pair 1])} }]
+        if {[lindex $levels 1] == 0} { error "no injection seen at [expr {$tone / 1e6}] MHz" }
+
+        set clear 1
+        foreach side [list [expr {$tone - 1e6}] [expr {$tone + 1e6}]] {
+            if {$side < 1.5e6 || [lsearch -real $tones $side] >= 0} continue
+            foreach pair [amplitudes $times $columns $side] level $levels {
+                if {hypot(0.0 + [lindex $pair 0], [lindex $pair 1]) > 0.1 * $level} { set clear 0 }
+            }
+        }
+        if {!$clear} continue
+
+        lassign $rail railre railim
+        lassign $sense sensere senseim
+        set denominator [expr {$sensere * $sensere + $senseim * $senseim}]
+        set re [expr {-($railre * $sensere + $railim * $senseim) / $denominator}]
+        set im [expr {-($railim * $sensere - $railre * $senseim) / $denominator}]
+        lappend result $tone $re $im
+    }
+    if {[llength $result] < 6} { error "fewer than two tones clear of the ring's lines" }
+    set frequencies {}
     set reals {}
     set imaginaries {}
-    foreach tone $tones {
-        lassign [extract::fourier $times $fb $tone] fbre fbim
-        lassign [extract::fourier $times $fbin $tone] inre inim
-        set denominator [expr {$inre * $inre + $inim * $inim}]
-        if {$denominator == 0} { error "no injection seen at [expr {$tone / 1e6}] MHz" }
-        set re [expr {-($fbre * $inre + $fbim * $inim) / $denominator}]
-        set im [expr {-($fbim * $inre - $fbre * $inim) / $denominator}]
+    foreach {frequency re im} $result {
+        lappend frequencies $frequency
         lappend reals $re
         lappend imaginaries $im
     }
-    return [polar $reals $imaginaries]
+    set response {}
+    foreach frequency $frequencies {magnitude phase} [polar $reals $imaginaries] {
+        lappend response $frequency $magnitude $phase
+    }
+    return $response
 }
 
 # magnitude and phase in degrees of a complex response, as one flat list,
@@ -50,25 +112,52 @@ proc polar {reals imaginaries} {
     return $result
 }
 
-# first unity crossing and phase margin, by interpolation in log frequency
-proc unity {frequencies gains} {
-    set index 0
-    foreach {magnitude phase} $gains {
-        if {$index > 0 && $before >= 1 && $magnitude < 1} {
-            set fraction [expr {log($before) / (log($before) - log($magnitude))}]
-            set low [lindex $frequencies $index-1]
-            set frequency [expr {$low * pow([lindex $frequencies $index] / $low, $fraction)}]
-            set margin [expr {180 + $phasebefore + $fraction * ($phase - $phasebefore)}]
-            return [list $frequency $margin]
+# every unity crossing of a response (frequency, magnitude, phase), with its
+# phase margin, by interpolation in log frequency
+proc unity_crossings {response} {
+    set crossings {}
+    set before {}
+    foreach {frequency magnitude phase} $response {
+        if {$before ne "" && ($gain >= 1) != ($magnitude >= 1)} {
+            set fraction [expr {log($gain) / (log($gain) - log($magnitude))}]
+            set at [expr {$before * pow($frequency / $before, $fraction)}]
+            set lag [expr {$phasebefore + $fraction * ($phase - $phasebefore)}]
+            lappend crossings $at [expr {180 + $lag}]
         }
-        set before $magnitude
+        set before $frequency
+        set gain $magnitude
         set phasebefore $phase
-        incr index
     }
-    error "loop gain does not cross unity between [expr {[lindex $frequencies 0] / 1e6}] MHz and [expr {[lindex $frequencies end] / 1e6}] MHz"
+    if {[llength $crossings] == 0} {
+        error "loop gain does not cross unity between [expr {[lindex $response 0] / 1e6}] MHz and [expr {[lindex $response end-2] / 1e6}] MHz"
+    }
+    return $crossings
 }
 
-proc crossing {gains} {
-    global tones
-    unity $tones $gains
+# gain margin in dB: the smallest distance below unity where the phase
+# passes -180 degrees (or -540), and at the top of the span if the phase has
+# not passed it there; an error unless the span ends 10 dB below unity
+proc gain_margin {response} {
+    set margins {}
+    set before {}
+    foreach {frequency magnitude phase} $response {
+        if {$before ne ""} {
+            foreach level {-180 -540} {
+                if {($phasebefore > $level) != ($phase > $level)} {
+                    set fraction [expr {($phasebefore - $level) / ($phasebefore - $phase)}]
+                    set decibels [expr {20 * log10($gain) + $fraction * 20 * log10($magnitude / $gain)}]
+                    lappend margins [expr {-$decibels}]
+                }
+            }
+        }
+        set before $frequency
+        set gain $magnitude
+        set phasebefore $phase
+    }
+    set top [expr {-20 * log10([lindex $response end-1])}]
+    if {$top < 10} {
+        error "loop gain still within 10 dB of unity at [expr {[lindex $response end-2] / 1e6}] MHz, the top clear tone"
+    }
+    if {[lindex $response end] > -180} { lappend margins $top }
+    return [tcl::mathfunc::min {*}$margins]
 }

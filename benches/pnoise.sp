@@ -38,7 +38,7 @@ venn enn 0 {vdd}
 ibiasn 0 ibiasn 10u
 xbiasn vdda_src 0 enn ibiasn nbiasn oliro_bias
 vholdn holdn 0 0
-xldon vdda_src 0 enn holdn vref nbiasn vringn fbn fbn goodn oliro_ldo
+xldon vdda_src 0 enn holdn vref nbiasn vringn vringn goodn oliro_ldo
 rloadn vringn 0 2.6k
 vrailn railn 0 1.3
 vrangen rangen 0 {vdd}

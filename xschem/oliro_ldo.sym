@@ -31,12 +31,9 @@ T {NBIAS} -75 54 0 0 0.15 0.15 {}
 B 5 97.5 37.5 102.5 42.5 {name=VRING dir=out}
 L 4 80 40 100 40 {}
 T {VRING} 75 34 0 1 0.15 0.15 {}
-B 5 97.5 57.5 102.5 62.5 {name=FB dir=out}
-L 4 80 60 100 60 {}
-T {FB} 75 54 0 1 0.15 0.15 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=FBIN dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=SENSE dir=in}
 L 4 -100 80 -80 80 {}
-T {FBIN} -75 74 0 0 0.15 0.15 {}
-B 5 97.5 77.5 102.5 82.5 {name=VGOOD dir=out}
-L 4 80 80 100 80 {}
-T {VGOOD} 75 74 0 1 0.15 0.15 {}
+T {SENSE} -75 74 0 0 0.15 0.15 {}
+B 5 97.5 57.5 102.5 62.5 {name=VGOOD dir=out}
+L 4 80 60 100 60 {}
+T {VGOOD} 75 54 0 1 0.15 0.15 {}
