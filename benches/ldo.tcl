@@ -10,12 +10,15 @@ post {
     set gains {}
     foreach end {low high} index {0 1} {
         set raw [extract::read_raw [file join $folder ring$index.raw]]
-        set figures [extract::figures $raw {cycles 10} {freq}]
         set response [loop_gain $raw]
         set crossings [unity_crossings $response]
         set phases [lmap {frequency margin} $crossings { set margin }]
         set gain [gain_margin $response]
-        report f_ring_${end}_mhz [dict get $figures freq_mhz]
+        # the cold low-range bottom may run less than a cycle in the window
+        set edges [ring_edges $raw [expr {[lindex [extract::vector $raw time] end] - 2e-6}]]
+        if {[llength $edges] > 2} {
+            report f_ring_${end}_mhz [expr {1e-6 * ([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+        }
         report gain_1mhz_${end}_db [expr {20 * log10([lindex $response 1])}]
         report ugf_${end}_mhz [expr {[lindex $crossings 0] / 1e6}]
         report crossings_${end} [expr {[llength $crossings] / 2}]

@@ -3,7 +3,7 @@ set pi [expr {acos(-1)}]
 set tones {}
 set channel [open [file join [file dirname [file normalize [info script]]] tones.sp] r]
 foreach line [split [read $channel] \n] {
-    if {[regexp {sin\(0 \S+ (\d+)meg\)} $line -> megahertz]} { lappend tones [expr {$megahertz * 1e6}] }
+    if {[regexp {sin\(0 \S+ (\d+)meg } $line -> megahertz]} { lappend tones [expr {$megahertz * 1e6}] }
 }
 close $channel
 

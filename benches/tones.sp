@@ -1,32 +1,34 @@
 * series tones between the rail and the divider's top, whole MHz so that a
-* 2 us window holds whole periods of each; benches/loop.tcl reads this list
+* 2 us window holds whole periods of each; benches/loop.tcl reads this list.
+* The phases are scattered because tones that start in phase add to a sharp
+* burst every microsecond, which slews the error amplifier.
 .subckt tones SENSE RETURN
-vtone1 SENSE tone1 sin(0 2m 1meg)
-vtone2 tone1 tone2 sin(0 2m 2meg)
-vtone3 tone2 tone3 sin(0 2m 3meg)
-vtone4 tone3 tone4 sin(0 2m 5meg)
-vtone5 tone4 tone5 sin(0 2m 7meg)
-vtone6 tone5 tone6 sin(0 2m 10meg)
-vtone7 tone6 tone7 sin(0 2m 13meg)
-vtone8 tone7 tone8 sin(0 2m 17meg)
-vtone9 tone8 tone9 sin(0 2m 21meg)
-vtone10 tone9 tone10 sin(0 2m 26meg)
-vtone11 tone10 tone11 sin(0 2m 31meg)
-vtone12 tone11 tone12 sin(0 2m 37meg)
-vtone13 tone12 tone13 sin(0 2m 44meg)
-vtone14 tone13 tone14 sin(0 2m 53meg)
-vtone15 tone14 tone15 sin(0 2m 64meg)
-vtone16 tone15 tone16 sin(0 2m 77meg)
-vtone17 tone16 tone17 sin(0 2m 93meg)
-vtone18 tone17 tone18 sin(0 2m 112meg)
-vtone19 tone18 tone19 sin(0 2m 135meg)
-vtone20 tone19 tone20 sin(0 2m 163meg)
-vtone21 tone20 tone21 sin(0 2m 197meg)
-vtone22 tone21 tone22 sin(0 2m 238meg)
-vtone23 tone22 tone23 sin(0 2m 287meg)
-vtone24 tone23 tone24 sin(0 2m 347meg)
-vtone25 tone24 tone25 sin(0 2m 419meg)
-vtone26 tone25 tone26 sin(0 2m 506meg)
-vtone27 tone26 tone27 sin(0 2m 611meg)
-vtone28 tone27 RETURN sin(0 2m 738meg)
+vtone1 SENSE tone1 sin(0 2m 1meg 0 0 138)
+vtone2 tone1 tone2 sin(0 2m 2meg 0 0 355)
+vtone3 tone2 tone3 sin(0 2m 3meg 0 0 146)
+vtone4 tone3 tone4 sin(0 2m 5meg 0 0 108)
+vtone5 tone4 tone5 sin(0 2m 7meg 0 0 293)
+vtone6 tone5 tone6 sin(0 2m 10meg 0 0 168)
+vtone7 tone6 tone7 sin(0 2m 13meg 0 0 98)
+vtone8 tone7 tone8 sin(0 2m 17meg 0 0 103)
+vtone9 tone8 tone9 sin(0 2m 21meg 0 0 341)
+vtone10 tone9 tone10 sin(0 2m 26meg 0 0 346)
+vtone11 tone10 tone11 sin(0 2m 31meg 0 0 233)
+vtone12 tone11 tone12 sin(0 2m 37meg 0 0 100)
+vtone13 tone12 tone13 sin(0 2m 44meg 0 0 256)
+vtone14 tone13 tone14 sin(0 2m 53meg 0 0 78)
+vtone15 tone14 tone15 sin(0 2m 64meg 0 0 116)
+vtone16 tone15 tone16 sin(0 2m 77meg 0 0 195)
+vtone17 tone16 tone17 sin(0 2m 93meg 0 0 144)
+vtone18 tone17 tone18 sin(0 2m 112meg 0 0 126)
+vtone19 tone18 tone19 sin(0 2m 135meg 0 0 351)
+vtone20 tone19 tone20 sin(0 2m 163meg 0 0 61)
+vtone21 tone20 tone21 sin(0 2m 197meg 0 0 221)
+vtone22 tone21 tone22 sin(0 2m 238meg 0 0 14)
+vtone23 tone22 tone23 sin(0 2m 287meg 0 0 33)
+vtone24 tone23 tone24 sin(0 2m 347meg 0 0 76)
+vtone25 tone24 tone25 sin(0 2m 419meg 0 0 357)
+vtone26 tone25 tone26 sin(0 2m 506meg 0 0 262)
+vtone27 tone26 tone27 sin(0 2m 611meg 0 0 312)
+vtone28 tone27 RETURN sin(0 2m 738meg 0 0 18)
 .ends tones

@@ -14,8 +14,14 @@ dev M8 sky130_fd_pr/nfet_01v8.sym {D TAIL G HOLD S BOOST B VSS} {W 2 L 0.15 nf 1
 
 # pass device and compensation
 dev M9 sky130_fd_pr/pfet_01v8_lvt.sym {D VRING G GATE S VDDA B VDDA} {W 200 L 0.5 nf 20} {540 ua with 0.15 v to spare at 1.62 v ss_cold, no larger because of ff_hot leakage}
-dev R1 sky130_fd_pr/res_high_po.sym {P GATE M ZERO B VSS} {W 0.69 L 2} {about 1.1 kohm. above the zero the loop gain flattens at gm1 times r1, which must stay well below unity at heavy load}
+dev R1 sky130_fd_pr/res_high_po.sym {P GATE M ZERO B VSS} {W 0.69 L 3} {about 1.9 kohm. above the zero the loop gain flattens near gm1 times r1, which must stay well below unity at heavy load}
 dev C1 sky130_fd_pr/cap_mim_m3_1.sym {c0 ZERO c1 VRING} {W 30 L 30 MF 1} {miller capacitor, 1.8 pf for 20 mhz and up with a 40 ua tail}
+
+# minimum load
+# the pass device needs 40 ua or more for its gm, because below about 1/r1 the
+# nulling zero moves into the right half plane. the ring draws almost nothing
+# at the low-range bottom at cold corners.
+dev M21 sky130_fd_pr/nfet_01v8.sym {D VRING G NBIAS S VSS B VSS} {W 8 L 1 nf 1} {40 ua, four nbias units}
 
 # feedback divider
 # its top is a port, tied to vring at the top level, so that the loop can be
