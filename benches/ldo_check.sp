@@ -25,23 +25,24 @@ vdrive drive 0 dc 0 ac 1
 .include benches/tones.sp
 
 * one copy for each load and method, so that neither analysis needs an
-* alter of the loop break. The copies share ground only. The loads span
-* 20 uA to 900 uA in even steps of log current.
-xac1 vring1 sense1 regulator rload=65k
+* alter of the loop break. The copies share ground only. The sweep runs
+* from 1 uA to 600 uA in even steps of log current, beyond what the ring
+* draws at the two range ends.
+xac1 vring1 sense1 regulator rload=1.3meg
 xopen1 vring1 sense1 opening
-xac2 vring2 sense2 regulator rload=37.2k
+xac2 vring2 sense2 regulator rload=520k
 xopen2 vring2 sense2 opening
-xac3 vring3 sense3 regulator rload=21.3k
+xac3 vring3 sense3 regulator rload=210k
 xopen3 vring3 sense3 opening
-xac4 vring4 sense4 regulator rload=12.2k
+xac4 vring4 sense4 regulator rload=83.9k
 xopen4 vring4 sense4 opening
-xac5 vring5 sense5 regulator rload=6.98k
+xac5 vring5 sense5 regulator rload=33.7k
 xopen5 vring5 sense5 opening
-xac6 vring6 sense6 regulator rload=4.0k
+xac6 vring6 sense6 regulator rload=13.5k
 xopen6 vring6 sense6 opening
-xac7 vring7 sense7 regulator rload=2.29k
+xac7 vring7 sense7 regulator rload=5.42k
 xopen7 vring7 sense7 opening
-xac8 vring8 sense8 regulator rload=1.44k
+xac8 vring8 sense8 regulator rload=2.17k
 xopen8 vring8 sense8 opening
 xtran540 vring540 sense540 regulator rload=2.407k
 xtones540 sense540 vring540 tones
