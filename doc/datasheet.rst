@@ -92,33 +92,48 @@ Enable and start-up
 
 With EN low the pass gate is pulled to VDDA, VRING is discharged, the bias and
 the converter are off, and HOLD pins P1 low. When EN rises, the bias and the
-LDO start and HOLD switches a 60 uA tail boost into the error amplifier. A
-comparator releases HOLD and the boost together when VGOOD passes VREF, and a
-latch keeps them released until EN falls, with the comparator switched off.
-Because cell 1 was held against the ring, the release starts a wave around
-the loop, and the even-stage ring cannot stay latched.
+LDO start and HOLD switches a 60 uA tail boost into the error amplifier. The
+rail stays clamped to VSS until a small copy of the pass device sees it
+conduct, because the Miller capacitor would otherwise carry the pass gate's
+fall onto the floating rail. A comparator releases HOLD and the boost
+together when VGOOD passes VREF, and a latch keeps them released until EN
+falls, with the comparator switched off. Because cell 1 was held against the
+ring, the release starts a wave around the loop, and the even-stage ring
+cannot stay latched.
 
-.. list-table:: Start-up, EN to full-swing oscillation at VTUNE 0.85 V (startup bench)
+.. list-table:: Start-up at VTUNE 0.85 V (startup bench, one run per corner and range)
    :header-rows: 1
 
    * - Corner
-     - Low range
+     - EN to full swing, low range
+     - High range
+     - Lowest VRING or ring output, low range
      - High range
    * - tt
-     - 72 ns
-     - 61 ns
-   * - ss_cold
-     - 106 ns
-     - 102 ns
-   * - ss_hot
-     - 87 ns
-     - 69 ns
-   * - ff_cold
-     - 58 ns
+     - 67 ns
      - 55 ns
-   * - ff_hot
+     - -23 mV
+     - -23 mV
+   * - ss_cold
+     - 71 ns
      - 61 ns
-     - 54 ns
+     - -46 mV
+     - -31 mV
+   * - ss_hot
+     - 80 ns
+     - 61 ns
+     - -24 mV
+     - -26 mV
+   * - ff_cold
+     - 55 ns
+     - 51 ns
+     - -30 mV
+     - -25 mV
+   * - ff_hot
+     - 58 ns
+     - 49 ns
+     - -13 mV
+     - -4 mV
 
 Tuning
 ------
@@ -208,51 +223,98 @@ supply, and the push row is not met at ss_hot and ff_cold.
 Ring supply regulator
 ---------------------
 
-The LDO's loop gain is measured in transient with the ring running (ldo
-bench), by twelve 2 mV tones injected in series between the divider tap and
-the error amplifier's feedback gate, at the VTUNE that gives 20 MHz in the
-low range and 250 MHz in the high range.
+The regulator is a five-transistor error amplifier on a 40 uA tail, a 200 um
+pfet_01v8_lvt pass device and a 1.8 pF Miller capacitor with a 1.9 kohm
+nulling resistor. A 40 uA sink mirrored from NBIAS is its minimum load,
+because at the low-range bottom the ring draws almost nothing. With the 15
+uA divider that makes 95 uA of quiescent current by design. After EN rises,
+the rail stays clamped to VSS until the pass device conducts, so that the
+pass gate's fall does not pull it below ground through the Miller capacitor.
 
-.. list-table:: LDO loop with the ring as load (ldo bench)
+The loop gain is measured in transient with the ring running (ldo bench).
+Twenty-eight 2 mV tones from 1 MHz to 738 MHz are injected in series between
+VRING and the top of the feedback divider, at the two range ends (low range
+at VTUNE 0.4 V, high range at 1.3 V), which bracket the ring's current. A
+tone is used only where the ring's own lines 1 MHz to either side stay below
+a tenth of its level. The phase margin is the smallest at any unity
+crossing, and the gain margin is read where the phase passes -180 degrees.
+Every run below crossed unity once.
+
+.. list-table:: LDO loop with the ring as load (ldo bench, one run per corner)
    :header-rows: 1
 
    * - Corner
-     - UGF, ring at 20 MHz
+     - UGF, low range
      - Phase margin
-     - UGF, ring at 250 MHz
+     - Gain margin
+     - UGF, high range
      - Phase margin
+     - Gain margin
    * - tt
-     - 15.7 MHz
-     - 116 deg
-     - 12.6 MHz
-     - 115 deg
-   * - ss_cold
-     - 18.9 MHz
+     - 26.7 MHz
      - 127 deg
-     - 15.1 MHz
-     - 125 deg
+     - 32.3 dB
+     - 21.8 MHz
+     - 103 deg
+     - 25.5 dB
+   * - ss_cold
+     - 27.1 MHz
+     - 104 deg
+     - 25.3 dB
+     - 25.1 MHz
+     - 111 deg
+     - 20.2 dB
    * - ss_hot
-     - 10.9 MHz
-     - 117 deg
-     - 9.9 MHz
-     - 116 deg
+     - 18.3 MHz
+     - 96 deg
+     - 28.6 dB
+     - 16.4 MHz
+     - 103 deg
+     - 25.7 dB
    * - ff_cold
-     - 19.8 MHz
-     - 113 deg
-     - 15.9 MHz
-     - 114 deg
+     - 31.3 MHz
+     - 92 deg
+     - 27.7 dB
+     - 28.9 MHz
+     - 102 deg
+     - 22.4 dB
    * - ff_hot
-     - 12.3 MHz
-     - 105 deg
-     - 10.6 MHz
-     - 106 deg
+     - 19.8 MHz
+     - 90 deg
+     - 32.8 dB
+     - 18.2 MHz
+     - 96 deg
+     - 30.5 dB
 
-VRING settles between 1.2997 V (ff_hot) and 1.3016 V (ff_cold) in the high-range runs.
+The supply current at the two ends is 106 uA to 125 uA in the low range and
+284 uA (ss_cold) to 401 uA (ff_cold) in the high range, from the same runs.
 
-The same injection on the LDO alone, with resistive loads of 60 uA and
-540 uA, agrees with an .ac analysis of the opened loop within 0.06 degree of
-phase margin at tt (ldo_check bench, whole run) and within 0.08 degree at
-ss_cold (one run of the same bench).
+The ldo_check bench repeats the measurement on the LDO alone with a 2 pF
+and resistive load. Its .ac sweep over loads from 1 uA to 600 uA finds no
+smaller margin between the range ends, and its transient tones agree with
+.ac within 0.56 degree of phase margin at 60 uA and 540 uA.
+
+.. list-table:: LDO alone over the load sweep (ldo_check bench, one run per corner)
+   :header-rows: 1
+
+   * - Corner
+     - Smallest phase margin
+     - Smallest gain margin
+   * - tt
+     - 74.0 deg
+     - 17.3 dB
+   * - ss_cold
+     - 86.3 deg
+     - 13.4 dB
+   * - ss_hot
+     - 78.1 deg
+     - 19.1 dB
+   * - ff_cold
+     - 70.9 deg
+     - 17.4 dB
+   * - ff_hot
+     - 70.1 deg
+     - 24.0 dB
 
 Supply sensitivity
 ------------------

@@ -186,3 +186,48 @@ none was kept:
 The row stands on the pending list. A fix is likely to need a floor under the
 high-range secondary current, sized together with the overlap at ff_hot,
 where the ratio is only 1.59.
+
+Rail below ground at enable
+---------------------------
+
+When EN rose, M11 let go of VRING at once while the pass device was still
+off. The error amplifier then pulled the pass gate down from VDDA, and the
+Miller capacitor carried that fall onto the floating rail. The startup bench
+at ss_cold (low range, VTUNE 0.85 V) took VRING to -0.36 V and the ring
+outputs to -0.23 V, which forward-biases n-wells and drains at every enable.
+M11 is now driven from a latch that releases the rail only once a 1/200
+copy of the pass device (M14, gate on the pass gate) conducts, near 120 uA
+of pass current. EN low resets the latch and HOLD low sets it, so an
+operating point with HOLD low, as in the .ac runs of ldo_check, has a
+single solution. Without the HOLD input the .op of ldo_check settled with
+the latch at mid-level and M11 half on. The same startup run then gives
+-0.031 V on VRING and -0.046 V on the ring outputs, the lowest at any
+corner, and the row rail_floor holds both at -0.1 V or above.
+
+LDO loop gain near unity above the crossing
+-------------------------------------------
+
+With a 4.8 kohm nulling resistor and a 20 uA tail the loop gain flattened
+above the zero at about gm1 times R1, 0.6 dB to 2.6 dB below unity from
+30 MHz to 180 MHz at 540 uA and ss_cold, and its phase reached -180 degrees
+near 300 MHz. The ldo bench stopped at 47 MHz and took the first crossing,
+so a second crossing with little margin would have passed. Its injection
+point was also wrong for high frequencies, because the divider's FB node
+(about 10 kohm) drives the feedback gate's capacitance there.
+
+The bench now opens the loop between VRING and the top of the divider,
+which is a port of oliro_ldo tied to VRING in oliro, so the rail's low
+impedance drives the divider's high one. It injects 28 tones from 1 MHz to
+738 MHz with scattered phases, because tones that start in phase add up to
+a burst every microsecond that slews the amplifier. It takes the smallest
+phase margin over every unity crossing and reads the gain margin where the
+phase passes -180 degrees, and it fails when the gain has not fallen 10 dB
+below unity by the top clear tone.
+
+The amplifier's tail was doubled to 40 uA for loop gain at 1 MHz, and the
+nulling resistor was cut to 1.9 kohm so that the plateau stays well below
+unity. Below a pass current of about 1/R1 in gm the zero then moves into the
+right half plane, and the low range at VTUNE 0.4 V at the cold corners
+draws almost nothing from the rail. An .ac run of the LDO alone at ss_cold
+with 1.1 kohm and only the divider as load gave 25 degrees. A 40 uA sink
+mirrored from NBIAS (M21) now keeps the pass device's gm up at every load.
