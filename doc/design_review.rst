@@ -66,11 +66,11 @@ Findings of the plan review
        and a failed .op falls back silently.
      - blocks ldo_pm
      - Loop gain is measured in transient with the ring running, by a
-       series multi-tone injection between FB and FBIN, at the VTUNE found
-       by bisection for 20 MHz and 250 MHz.
-     - row ldo_pm at every corner; row ldo_method, the transient method
-       against .ac on the LDO alone at tt (ldo_check bench), which agreed
-       within 0.08 degree at tt and ss_cold
+       series multi-tone injection between VRING and the divider's top, at
+       the two range ends (low range at 0.4 V, high range at 1.3 V).
+     - rows ldo_pm and ldo_gm at every corner; row ldo_method, the
+       transient method against .ac on the LDO alone at tt (ldo_check
+       bench), which agreed within 0.56 degree at every corner
    * - 7
      - Model at ss_cold, low range: evenly spaced fit points miss the
        midpoint near 0.46 V by 7 % to 11 %.
