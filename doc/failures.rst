@@ -228,6 +228,7 @@ The amplifier's tail was doubled to 40 uA for loop gain at 1 MHz, and the
 nulling resistor was cut to 1.9 kohm so that the plateau stays well below
 unity. Below a pass current of about 1/R1 in gm the zero then moves into the
 right half plane, and the low range at VTUNE 0.4 V at the cold corners
-draws almost nothing from the rail. An .ac run of the LDO alone at ss_cold
-with 1.1 kohm and only the divider as load gave 25 degrees. A 40 uA sink
-mirrored from NBIAS (M21) now keeps the pass device's gm up at every load.
+draws almost nothing from the rail. With 1.1 kohm and no other load than
+the divider, ldo_check at ss_cold gave 17 degrees and 3.3 dB at 1 uA of
+load. A 40 uA sink mirrored from NBIAS (M21) now keeps the pass device's gm
+up at every load.
