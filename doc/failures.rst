@@ -232,3 +232,54 @@ draws almost nothing from the rail. With 1.1 kohm and no other load than
 the divider, ldo_check at ss_cold gave 17 degrees and 3.3 dB at 1 uA of
 load. A 40 uA sink mirrored from NBIAS (M21) now keeps the pass device's gm
 up at every load.
+
+Supply ripple, third attempt
+----------------------------
+
+The third attempt lowers the LDO's ripple at 1 MHz once its loop was
+reshaped (see the two notes above). The 40 uA tail raises the loop gain at
+1 MHz, and the smaller nulling resistor and the 40 uA minimum load keep the
+margins. At ss_cold in the low range at VTUNE 0.4 V, VRING now carries
+0.59 mV of the 15 mV at 1 MHz, against 1.05 mV before. The ripple bench
+gives the figures below (one run per corner and point, the fit window
+lengthened as in the next note).
+
+.. list-table:: Peak frequency deviation for 15 mV at 1 MHz on VDDA (ripple bench)
+   :header-rows: 1
+
+   * - Corner
+     - Low range, 0.4 V
+     - High range, 0.4 V
+   * - tt
+     - 0.16 %
+     - 0.98 %
+   * - ss_cold
+     - 0.61 %
+     - 0.26 %
+   * - ss_hot
+     - 0.10 %
+     - 0.06 %
+   * - ff_cold
+     - 0.30 %
+     - 0.39 %
+   * - ff_hot
+     - 0.03 %
+     - 0.14 %
+
+At ss_cold the two points at VTUNE 1.3 V give 0.04 % (low range) and
+0.13 % (high range). The failing point is met, and the row leaves the
+pending list. The high range at VTUNE 0.4 V at tt is left with little
+margin. There VRING carries 0.61 mV against 1.07 mV with the first-cut LDO,
+yet the first cut gives 0.79 % on the same bench, so most of that deviation
+comes from VDDA directly through the converter and SB, as at the same point
+in the push bench, and it follows the high-range floor current rather than
+the LDO.
+
+Ripple window at the high-range bottom
+--------------------------------------
+
+With a 2.2 us span after 0.5 us of settling, the ripple bench gave no figure
+in the high range at VTUNE 0.4 V at tt and ss_hot ("the window holds 1.98
+ripple periods, 2 or more needed"). The fit counts from the first to the
+last ring edge in the window and loses up to a ring period at each end,
+which is 0.29 us at 3.5 MHz. The span is now 2.7 us.
