@@ -323,9 +323,11 @@ S is the ring's frequency sensitivity to its rail, (df/f)/(dV/V). It was
 measured once, outside the project's benches, on the ring and the range
 selector alone with an ideal VRING stepped from 1.3 V to 1.313 V, in the high
 range at VTUNE 1.3 V: S = 1.8 at tt and S = 2.85 at ss_cold. At the bottoms
-of the ranges S is far larger. From the ripple bench, where VRING carries
-1.05 mV of the 15 mV at 1 MHz, it comes to about 13 at ss_cold in both
-ranges at VTUNE 0.4 V, which is why the ripple row is not met there.
+of the ranges S is far larger. From the ripple bench with the first-cut
+LDO, where VRING carried 1.05 mV of the 15 mV at 1 MHz, it came to about 13
+at ss_cold in both ranges at VTUNE 0.4 V. The reshaped LDO lets 0.59 mV
+through at that point (ripple bench, ss_cold, low range, 0.4 V), and the
+deviation there falls from 1.08 % to 0.61 %.
 
 Sign-off figures
 ----------------

@@ -241,8 +241,9 @@ reshaped (see the two notes above). The 40 uA tail raises the loop gain at
 1 MHz, and the smaller nulling resistor and the 40 uA minimum load keep the
 margins. At ss_cold in the low range at VTUNE 0.4 V, VRING now carries
 0.59 mV of the 15 mV at 1 MHz, against 1.05 mV before. The ripple bench
-gives the figures below (one run per corner and point, the fit window
-lengthened as in the next note).
+gives the figures below (one run per corner and point). The high range at
+tt and ss_hot ran with the window lengthened as in the next note, the other
+points with the 2.2 us span.
 
 .. list-table:: Peak frequency deviation for 15 mV at 1 MHz on VDDA (ripple bench)
    :header-rows: 1
