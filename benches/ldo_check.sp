@@ -24,55 +24,35 @@ vdrive drive 0 dc 0 ac 1
 .ends opening
 .include benches/tones.sp
 
-* one copy for each load and method, so that neither analysis needs an
-* alter of the loop break. The copies share ground only. The sweep runs
-* from 1 uA to 600 uA in even steps of log current, beyond what the ring
-* draws at the two range ends.
-xac1 vring1 sense1 regulator rload=1.3meg
-xopen1 vring1 sense1 opening
-xac2 vring2 sense2 regulator rload=520k
-xopen2 vring2 sense2 opening
-xac3 vring3 sense3 regulator rload=210k
-xopen3 vring3 sense3 opening
-xac4 vring4 sense4 regulator rload=83.9k
-xopen4 vring4 sense4 opening
-xac5 vring5 sense5 regulator rload=33.7k
-xopen5 vring5 sense5 opening
-xac6 vring6 sense6 regulator rload=13.5k
-xopen6 vring6 sense6 opening
-xac7 vring7 sense7 regulator rload=5.42k
-xopen7 vring7 sense7 opening
-xac8 vring8 sense8 regulator rload=2.17k
-xopen8 vring8 sense8 opening
+* one .ac copy whose load is altered, and one transient copy for each of
+* the two loads of the method check. The copies share ground only. The
+* sweep runs from 1 uA to 600 uA in even steps of log current, beyond what
+* the ring draws at the two range ends, and ends at the method's two loads.
+xac vring_ac sense_ac regulator rload=2.407k
+xopen vring_ac sense_ac opening
 xtran540 vring540 sense540 regulator rload=2.407k
 xtones540 sense540 vring540 tones
 xtran60 vring60 sense60 regulator rload=21.67k
 xtones60 sense60 vring60 tones
-xac540 vring_ac540 sense_ac540 regulator rload=2.407k
-xopen540 vring_ac540 sense_ac540 opening
-xac60 vring_ac60 sense_ac60 regulator rload=21.67k
-xopen60 vring_ac60 sense_ac60 opening
 
-.save v(vring1) v(sense1) v(vring2) v(sense2) v(vring3) v(sense3) v(vring4) v(sense4)
-.save v(vring5) v(sense5) v(vring6) v(sense6) v(vring7) v(sense7) v(vring8) v(sense8)
-.save v(vring_ac540) v(sense_ac540) v(vring_ac60) v(sense_ac60)
-.save v(vring540) v(sense540) v(vring60) v(sense60)
+.save v(vring_ac) v(sense_ac) v(vring540) v(sense540) v(vring60) v(sense60)
 
+* acK.data holds the loop gain at the Kth load; the state lives in the const
+* plot, because every analysis opens a new plot
 .control
-ac dec 100 100k 2g
-let loop540 = -v(vring_ac540)/v(sense_ac540)
-let loop60 = -v(vring_ac60)/v(sense_ac60)
-let sweep1 = -v(vring1)/v(sense1)
-let sweep2 = -v(vring2)/v(sense2)
-let sweep3 = -v(vring3)/v(sense3)
-let sweep4 = -v(vring4)/v(sense4)
-let sweep5 = -v(vring5)/v(sense5)
-let sweep6 = -v(vring6)/v(sense6)
-let sweep7 = -v(vring7)/v(sense7)
-let sweep8 = -v(vring8)/v(sense8)
 set wr_singlescale
 set wr_vecnames
-wrdata ac.data loop540 loop60 sweep1 sweep2 sweep3 sweep4 sweep5 sweep6 sweep7 sweep8
+setplot const
+let index = 0
+foreach resistance 1.3e6 520e3 210e3 83.9e3 33.7e3 13.5e3 5.42e3 2.17e3 21.67e3 2.407e3
+  alter r.xac.rload = $resistance
+  ac dec 100 100k 2g
+  let loop = -v(vring_ac)/v(sense_ac)
+  set name = "$&index"
+  wrdata ac{$name}.data loop
+  setplot const
+  let index = index + 1
+end
 
 * 0.6 us of settling ahead of the 2 us window, 17 samples in a period of
 * the top tone

@@ -28,29 +28,29 @@ proc read_table {path} {
     return $table
 }
 
-# frequency, magnitude and phase of a complex vector in the .ac table
-proc ac_response {table name} {
-    if {![dict exists $table $name] || [llength [dict get $table $name]] != 2} {
-        error "no complex vector $name in the .ac table"
+# frequency, magnitude and phase of the complex loop gain in an .ac table
+proc ac_response {path} {
+    set table [read_table $path]
+    if {![dict exists $table loop] || [llength [dict get $table loop]] != 2} {
+        error "no complex loop gain in $path"
     }
-    lassign [dict get $table $name] reals imaginaries
+    lassign [dict get $table loop] reals imaginaries
     set response {}
     foreach frequency [lindex [dict get $table frequency] 0] {magnitude phase} [polar $reals $imaginaries] {
         lappend response $frequency $magnitude $phase
     }
-    if {[lindex $response 1] < 1} { error "$name is below unity at the start of the sweep" }
+    if {[lindex $response 1] < 1} { error "$path: below unity at the start of the sweep" }
     return $response
 }
 
 post {
     set folder [lindex $argv 0]
-    set table [read_table [file join $folder ac.data]]
 
     # load sweep
     set phases {}
     set gains {}
-    foreach index {1 2 3 4 5 6 7 8} {
-        set response [ac_response $table sweep$index]
+    foreach index {0 1 2 3 4 5 6 7} {
+        set response [ac_response [file join $folder ac$index.data]]
         lappend phases {*}[lmap {frequency margin} [unity_crossings $response] { set margin }]
         lappend gains [gain_margin $response]
     }
@@ -59,8 +59,8 @@ post {
 
     # method check
     set differences {}
-    foreach load {60 540} {
-        set response [ac_response $table loop$load]
+    foreach load {60 540} index {8 9} {
+        set response [ac_response [file join $folder ac$index.data]]
         lassign [unity_crossings $response] frequency margin
         report ugf_ac_${load}_mhz [expr {$frequency / 1e6}]
         report pm_ac_${load}_deg $margin
