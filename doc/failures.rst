@@ -267,9 +267,9 @@ points with the 2.2 us span.
      - 0.03 %
      - 0.14 %
 
-At ss_cold the two points at VTUNE 1.3 V give 0.04 % (low range) and
-0.13 % (high range). The failing point is met, and the row leaves the
-pending list. The high range at VTUNE 0.4 V at tt is left with little
+At VTUNE 1.3 V every corner gives 0.20 % or less in both ranges (ripple
+bench, one run per corner and range, 2.7 us span). The failing point is
+met, and the row leaves the pending list. The high range at VTUNE 0.4 V at tt is left with little
 margin. There VRING carries 0.61 mV against 1.07 mV with the first-cut LDO,
 yet the first cut gives 0.79 % on the same bench, so most of that deviation
 comes from VDDA directly through the converter and SB, as at the same point
