@@ -202,7 +202,9 @@ operating point with HOLD low, as in the .ac runs of ldo_check, has a
 single solution. Without the HOLD input the .op of ldo_check settled with
 the latch at mid-level and M11 half on. The same startup run then gives
 -0.031 V on VRING and -0.046 V on the ring outputs, the lowest at any
-corner, and the row rail_floor holds both at -0.1 V or above.
+corner, and the row rail_floor holds both at -0.1 V or above. A copy of the
+startup deck at VTUNE 0.4 V, run for 0.5 us from EN, gave -0.044 V or above
+at ss_cold and ff_cold in both ranges.
 
 LDO loop gain near unity above the crossing
 -------------------------------------------
@@ -232,6 +234,13 @@ draws almost nothing from the rail. With 1.1 kohm and no other load than
 the divider, ldo_check at ss_cold gave 17 degrees and 3.3 dB at 1 uA of
 load. A 40 uA sink mirrored from NBIAS (M21) now keeps the pass device's gm
 up at every load.
+
+On the new benches at ss_cold the first-cut values (20 uA tail, 4.8 kohm, no
+minimum load) give 97 degrees and 17.4 dB with the ring as load (ldo bench),
+because the ring draws less than 200 uA at the high-range top, but only
+10.6 dB over the resistive sweep (ldo_check, at 540 uA). The new values give
+104 degrees and 20.2 dB (ldo bench) and 86 degrees and 13.4 dB (ldo_check)
+at the same corner.
 
 Supply ripple, third attempt
 ----------------------------
