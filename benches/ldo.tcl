@@ -14,6 +14,7 @@ post {
         set crossings [unity_crossings $response]
         set phases [lmap {frequency margin} $crossings { set margin }]
         set gain [gain_margin $response]
+
         # the cold low-range bottom may run less than a cycle in the window
         set edges [ring_edges $raw [expr {[lindex [extract::vector $raw time] end] - 2e-6}]]
         if {[llength $edges] > 2} {
