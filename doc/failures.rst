@@ -211,8 +211,8 @@ LDO loop gain near unity above the crossing
 
 With a 4.8 kohm nulling resistor and a 20 uA tail the loop gain flattened
 above the zero at about gm1 times R1, 0.6 dB to 2.6 dB below unity from
-30 MHz to 180 MHz at 540 uA and ss_cold, and its phase reached -180 degrees
-near 300 MHz. The ldo bench stopped at 47 MHz and took the first crossing,
+30 MHz to 180 MHz, and its phase reached -180 degrees near 300 MHz (.ac of
+ldo_check at ss_cold and 540 uA, run in the design review). The ldo bench stopped at 47 MHz and took the first crossing,
 so a second crossing with little margin would have passed. Its injection
 point was also wrong for high frequencies, because the divider's FB node
 (about 10 kohm) drives the feedback gate's capacitance there.
@@ -228,7 +228,7 @@ below unity by the top clear tone.
 
 The amplifier's tail was doubled to 40 uA for loop gain at 1 MHz, and the
 nulling resistor was cut to 1.9 kohm so that the plateau stays well below
-unity. Below a pass current of about 1/R1 in gm the zero then moves into the
+unity. Once 1/gm of the pass device exceeds R1 the zero moves into the
 right half plane, and the low range at VTUNE 0.4 V at the cold corners
 draws almost nothing from the rail. With 1.1 kohm and no other load than
 the divider, ldo_check at ss_cold gave 17 degrees and 3.3 dB at 1 uA of
@@ -278,9 +278,10 @@ points with the 2.2 us span.
 
 At VTUNE 1.3 V every corner gives 0.20 % or less in both ranges (ripple
 bench, one run per corner and range, 2.7 us span). The failing point is
-met, and the row leaves the pending list. The high range at VTUNE 0.4 V at tt is left with little
-margin. There VRING carries 0.61 mV against 1.07 mV with the first-cut LDO,
-yet the first cut gives 0.79 % on the same bench, so most of that deviation
+met, and the row leaves the pending list. The high range at VTUNE 0.4 V at
+tt is left with little margin. There VRING carries 0.61 mV against 1.07 mV
+with the first-cut LDO, yet the first-cut circuit gives 0.79 % on the same
+bench and point, so most of that deviation
 comes from VDDA directly through the converter and SB, as at the same point
 in the push bench, and it follows the high-range floor current rather than
 the LDO.
