@@ -281,10 +281,9 @@ bench, one run per corner and range, 2.7 us span). The failing point is
 met, and the row leaves the pending list. The high range at VTUNE 0.4 V at
 tt is left with little margin. There VRING carries 0.61 mV against 1.07 mV
 with the first-cut LDO, yet the first-cut circuit gives 0.79 % on the same
-bench and point, so most of that deviation
-comes from VDDA directly through the converter and SB, as at the same point
-in the push bench, and it follows the high-range floor current rather than
-the LDO.
+bench and point, so most of that deviation comes from VDDA directly
+through the converter and SB, as at the same point in the push bench, and
+it follows the high-range floor current rather than the LDO.
 
 Ripple window at the high-range bottom
 --------------------------------------
