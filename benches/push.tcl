@@ -12,7 +12,10 @@ post {
     if {[llength $steps] != 1} { error "no single VDDA step in the run" }
     set split [lindex $steps 0]
 
-    set low [extract::figures $raw [list to $split cycles 10] {freq clk}]
+    # the first window ends where the ramp starts, because the rail kicks
+    # up during the ramp and cycles there read fast
+    set start [lindex [extract::rises $times [extract::vector $raw vdda] 1.63] 0]
+    set low [extract::figures $raw [list to $start cycles 10] {freq clk}]
     set high [extract::figures $raw [list from [expr {$split + $recover}] cycles 10] {freq clk}]
     set change [expr {100 * ([dict get $high freq_mhz] - [dict get $low freq_mhz]) / [dict get $low freq_mhz]}]
 

@@ -293,3 +293,13 @@ in the high range at VTUNE 0.4 V at tt and ss_hot ("the window holds 1.98
 ripple periods, 2 or more needed"). The fit counts from the first to the
 last ring edge in the window and loses up to a ring period at each end,
 which is 0.29 us at 3.5 MHz. The span is now 2.7 us.
+
+Push window across the supply ramp
+----------------------------------
+
+The push bench ended its first window at the last ring edge before VDDA
+crossed 1.8 V, halfway up the 10 ns ramp, where the rail kicks up. In the
+high range at VTUNE 1.3 V at tt it read 0.51 % with the first-cut LDO and
+1.03 % with the reshaped one (push bench, one run each), mostly from the
+last cycles of that window. The window now ends where the ramp starts, and
+the same two runs give 0.27 % and 0.26 %.
