@@ -245,6 +245,7 @@ of 152 MHz. In settle at ss_cold, low range, SB no longer stayed within its
 figures moved by less than 3 ns or 0.1 % (startup 70.3 ns against 72.6 ns at
 ss_cold in the low range, power 0.3799 mW against 0.3800 mW at tt), run at
 1e-3.
+
 Supply pushing at the high-range bottom, fixed by a floor
 ---------------------------------------------------------
 
@@ -287,6 +288,113 @@ the ripple at the same point, 0.09 % at ss_cold (ripple bench) against
 (sample 6) to 2.38 (a standard deviation of about 12 %), so the 1.29 at
 ss_cold would leave little margin if mismatch were ever run there.
 
+Rail below ground at enable
+---------------------------
+
+When EN rose, M11 let go of VRING at once while the pass device was still
+off. The error amplifier then pulled the pass gate down from VDDA, and the
+Miller capacitor carried that fall onto the floating rail. The startup bench
+at ss_cold (low range, VTUNE 0.85 V) took VRING to -0.36 V and the ring
+outputs to -0.23 V, which forward-biases n-wells and drains at every enable.
+M11 is now driven from a latch that releases the rail only once a 1/200
+copy of the pass device (M14, gate on the pass gate) conducts, near 120 uA
+of pass current. EN low resets the latch and HOLD low sets it, so an
+operating point with HOLD low, as in the .ac runs of ldo_check, has a
+single solution. Without the HOLD input the .op of ldo_check settled with
+the latch at mid-level and M11 half on. The same startup run then gives
+-0.031 V on VRING and -0.046 V on the ring outputs, the lowest at any
+corner, and the row rail_floor holds both at -0.1 V or above. A copy of the
+startup deck at VTUNE 0.4 V, run for 0.5 us from EN, gave -0.044 V or above
+at ss_cold and ff_cold in both ranges.
+
+LDO loop gain near unity above the crossing
+-------------------------------------------
+
+With a 4.8 kohm nulling resistor and a 20 uA tail the loop gain flattened
+above the zero at about gm1 times R1, 0.6 dB to 2.6 dB below unity from
+30 MHz to 180 MHz, and its phase reached -180 degrees near 300 MHz (.ac of
+ldo_check at ss_cold and 540 uA, run in the design review). The ldo bench stopped at 47 MHz and took the first crossing,
+so a second crossing with little margin would have passed. Its injection
+point was also wrong for high frequencies, because the divider's FB node
+(about 10 kohm) drives the feedback gate's capacitance there.
+
+The bench now opens the loop between VRING and the top of the divider,
+which is a port of oliro_ldo tied to VRING in oliro, so the rail's low
+impedance drives the divider's high one. It injects 28 tones from 1 MHz to
+738 MHz with scattered phases, because tones that start in phase add up to
+a burst every microsecond that slews the amplifier. It takes the smallest
+phase margin over every unity crossing and reads the gain margin where the
+phase passes -180 degrees, and it fails when the gain has not fallen 10 dB
+below unity by the top clear tone.
+
+The amplifier's tail was doubled to 40 uA for loop gain at 1 MHz, and the
+nulling resistor was cut to 1.9 kohm so that the plateau stays well below
+unity. Once 1/gm of the pass device exceeds R1 the zero moves into the
+right half plane, and the low range at VTUNE 0.4 V at the cold corners
+draws almost nothing from the rail. With 1.1 kohm and no other load than
+the divider, ldo_check at ss_cold gave 17 degrees and 3.3 dB at 1 uA of
+load. A 40 uA sink mirrored from NBIAS (M21) now keeps the pass device's gm
+up at every load.
+
+On the new benches at ss_cold the first-cut values (20 uA tail, 4.8 kohm, no
+minimum load) give 97 degrees and 17.4 dB with the ring as load (ldo bench),
+because the ring draws less than 200 uA at the high-range top, but only
+10.6 dB over the resistive sweep (ldo_check, at 540 uA). The new values give
+104 degrees and 20.2 dB (ldo bench) and 86 degrees and 13.4 dB (ldo_check)
+at the same corner.
+
+Supply ripple, third attempt
+----------------------------
+
+The third attempt lowers the LDO's ripple at 1 MHz once its loop was
+reshaped (see the two notes above). The 40 uA tail raises the loop gain at
+1 MHz, and the smaller nulling resistor and the 40 uA minimum load keep the
+margins. At ss_cold in the low range at VTUNE 0.4 V, VRING now carries
+0.59 mV of the 15 mV at 1 MHz, against 1.05 mV before. The ripple bench
+gives the figures below (one run per corner and point). The high range at
+tt and ss_hot ran with the window lengthened as in the next note, the other
+points with the 2.2 us span.
+
+.. list-table:: Peak frequency deviation for 15 mV at 1 MHz on VDDA (ripple bench)
+   :header-rows: 1
+
+   * - Corner
+     - Low range, 0.4 V
+     - High range, 0.4 V
+   * - tt
+     - 0.16 %
+     - 0.98 %
+   * - ss_cold
+     - 0.61 %
+     - 0.26 %
+   * - ss_hot
+     - 0.10 %
+     - 0.06 %
+   * - ff_cold
+     - 0.30 %
+     - 0.39 %
+   * - ff_hot
+     - 0.03 %
+     - 0.14 %
+
+At VTUNE 1.3 V every corner gives 0.20 % or less in both ranges (ripple
+bench, one run per corner and range, 2.7 us span). The failing point is
+met, and the row leaves the pending list. The high range at VTUNE 0.4 V at
+tt is left with little margin. There VRING carries 0.61 mV against 1.07 mV
+with the first-cut LDO, yet the first-cut circuit gives 0.79 % on the same
+bench and point, so most of that deviation comes from VDDA directly
+through the converter and SB, as at the same point in the push bench, and
+it follows the high-range floor current rather than the LDO.
+
+Ripple window at the high-range bottom
+--------------------------------------
+
+With a 2.2 us span after 0.5 us of settling, the ripple bench gave no figure
+in the high range at VTUNE 0.4 V at tt and ss_hot ("the window holds 1.98
+ripple periods, 2 or more needed"). The fit counts from the first to the
+last ring edge in the window and loses up to a ring period at each end,
+which is 0.29 us at 3.5 MHz. The span is now 2.7 us.
+
 Push window across the supply ramp
 ----------------------------------
 
@@ -297,6 +405,7 @@ floor. The low-supply window ended where VDDA crossed 1.8 V, halfway up its
 At 400 MHz to 600 MHz that reached three of the ten cycles, while the
 frequency before the ramp was steady. The window now closes where VDDA
 passes 1.64 V, and the same runs read 0.20 % (ff_cold) and 0.27 % (ss_cold).
+
 Ring core wire load far above its estimate
 ------------------------------------------
 
@@ -322,3 +431,9 @@ every tap still crosses the whole bus. Each phase now carries 17 fF to 22 fF,
 and high_top_core is 324.1 MHz at tt and 261.5 MHz at ss_hot (osc in the
 whole oliro_core run, range=1, vtune=1.3). The
 schematic estimate of 3 fF was low by a factor of five to seven.
+The push bench ended its first window at the last ring edge before VDDA
+crossed 1.8 V, halfway up the 10 ns ramp, where the rail kicks up. In the
+high range at VTUNE 1.3 V at tt it read 0.51 % with the first-cut LDO and
+1.03 % with the reshaped one (push bench, one run each), mostly from the
+last cycles of that window. The window now ends where the ramp starts, and
+the same two runs give 0.27 % and 0.26 %.
