@@ -14,6 +14,9 @@ vrange range_src 0 pwl(0 0)
 vvtune vtune_src 0 pwl(0 0.85)
 .include spice/oliro.spice
 .include benches/fixture.sp
+* the ring is simulated from its layout, which holds no cell subcircuit, so
+* the copies below take the cell from its schematic
+.include build/netlist/oliro_cell.spice
 .save v(xdut.xcore.sb) v(cp) v(kp) v(vringn) v(sbn) onoise_spectrum
 
 * cell at its switching point: inputs and outputs at mid-rail, the outputs

@@ -175,15 +175,23 @@ waveforms at tt and ss_cold. Its findings keep the review's numbers.
        300 MHz, while the ring-loaded bench stopped at 47 MHz and took the
        first crossing.
      - risks ldo_pm
-     - @F11@
-     - rows ldo_pm and ldo_gm at every corner; ldo_check load sweep
+     - The loop is opened between VRING and the top of the divider, 28 tones
+       from 1 MHz to 738 MHz clear of the ring's lines, the ldo bench run
+       at the two range ends without its searches, pm_deg taken over every
+       unity crossing and the gain margin printed. The tail went to 40 uA,
+       the nulling resistor to 1.9 kohm, and a 40 uA minimum load from
+       NBIAS keeps the zero in the left half plane at the empty low-range
+       bottom. ldo_check sweeps a resistive load from 1 uA to 600 uA.
+     - rows ldo_pm, ldo_gm, ldo_sweep_pm and ldo_sweep_gm at every corner
    * - 12
      - EN rises: the rail clamp lets go of VRING while the pass device is
        still off, and the Miller capacitor carries the pass gate's fall
        onto the rail (-0.17 V at tt, -0.40 V at ss_cold, ring outputs
        -0.25 V), which forward-biases n-wells and drains at every enable.
      - reliability
-     - @F12@
+     - The rail clamp is driven from a latch that lets go of VRING only
+       once a 1/200 copy of the pass device conducts, near 120 uA. EN low
+       resets the latch and HOLD low sets it.
      - row rail_floor at every corner in both ranges
    * - 13
      - osc at tt, high range, VTUNE 1.3 V: CLK_OUT rises 1 ns after EN and
@@ -206,14 +214,19 @@ waveforms at tt and ss_cold. Its findings keep the review's numbers.
      - wrong figure (stretch row)
      - The LDO's output noise and the SB node's noise are estimated from
        .noise, converted through df/dVRING and df/dSB, and printed with
-       their sum. The sum, -87.8 dBc/Hz at tt, misses the stretch goal
-       through the SB path, as the design failures record.
+       their sum. The sum, -95.1 dBc/Hz at tt on the extracted core, misses
+       the stretch goal through the SB path and the rail, as the design
+       failures record.
      - stretch row phase_noise, on the pending list
    * - 16
      - ripple 1.08 % at ss_cold, low range, VTUNE 0.4 V, from a rail
        sensitivity of about 13, after two attempts.
      - blocks ripple
-     - @F16@
+     - Third attempt: the reshaped LDO loop of finding 11 halves the rail's
+       share of the ripple at 1 MHz (0.59 mV of the 15 mV on VDDA at
+       ss_cold, against 1.05 mV), and the floor of finding 10 removes the
+       high-range bottom's own sensitivity. One ripple run at each corner
+       and point met the row (worst 0.98 % at tt, high range, 0.4 V).
      - row ripple at every corner
    * - 17
      - The leaf schematics are grids of labelled devices written by a

@@ -217,21 +217,28 @@ parentheses, and each noise plot is destroyed once read so that a failed
 Phase noise from the SB path, not fixed
 ---------------------------------------
 
-With the rail and SB parts added, pnoise at tt gives -115.9 dBc/Hz from the
-cell's own noise, -122.8 dBc/Hz from the LDO's output noise (43.7 nV/rtHz at
-1 MHz through -23.5 MHz/V) and -87.8 dBc/Hz from the SB node (50.7 nV/rtHz
-through -1133 MHz/V), so the estimate is -87.8 dBc/Hz against the stretch
-goal of -100 dBc/Hz. A .noise breakdown of the SB node at the same point
-gives about equal shares from the VTUNE mirror device MT (33.6 nV/rtHz, 60 %
-of it drain thermal noise), the SB diode MD (33.1 nV/rtHz) and the
-degeneration resistor RT (18.4 nV/rtHz). Flicker noise is not the main
-part, so larger devices alone do not help. The frequency follows the SB
-current, and the fractional thermal noise of a 16 uA reference is about
-1e-7 per rtHz for each device, which alone gives about -92 dBc/Hz. Reaching
--100 dBc/Hz needs about six times the reference current with a matching
-change of the mirror ratio into the cells, or a filter whose corner lies
-below 1 MHz, which tune_settle (200 ns) does not allow. Neither is taken, and
-the stretch row stands on the pending list with the estimate.
+With the rail and SB parts added, pnoise at tt on the first cut gave
+-115.9 dBc/Hz from the cell's own noise, -122.8 dBc/Hz from the LDO's output
+noise (43.7 nV/rtHz at 1 MHz through -23.5 MHz/V) and -87.8 dBc/Hz from the SB
+node (50.7 nV/rtHz through -1133 MHz/V). A .noise breakdown of the SB node at
+the same point gave about equal shares from the VTUNE mirror device MT
+(33.6 nV/rtHz, 60 % of it drain thermal noise), the SB diode MD
+(33.1 nV/rtHz) and the degeneration resistor RT (18.4 nV/rtHz). Flicker
+noise is not the main part, so larger devices alone do not help. The
+frequency follows the SB current, and the fractional thermal noise of a
+16 uA reference is about 1e-7 per rtHz for each device, which alone gives
+about -92 dBc/Hz.
+
+With the floor, the reshaped LDO and the extracted ring core, pnoise at tt
+(one signoff sim run at VTUNE 0.91 V, 249 MHz) gives -109.1 dBc/Hz from the
+cell, -101.7 dBc/Hz from the rail (41.9 nV/rtHz through 277 MHz/V) and
+-96.5 dBc/Hz from SB (40.7 nV/rtHz through -524 MHz/V), -95.1 dBc/Hz in
+all, against the stretch goal of -100 dBc/Hz. The cell part takes one cell
+from its schematic, without the wire load of the drawn core. Reaching the
+goal needs several times the SB reference current with a matching change of
+the mirror ratio into the cells, and a quieter rail, or a filter whose corner
+lies below 1 MHz, which tune_settle (200 ns) does not allow. None is taken,
+and the stretch row stands on the pending list with the estimate.
 
 Loose tolerance on the frequency benches
 ----------------------------------------
