@@ -1,8 +1,5 @@
 * power: high range at 250 MHz into the 50 fF clock load
 .csparam vddc = {vdd}
-* the default tolerance is ample for these rows, while osc, func, settle,
-* overlap, push, ripple and the loop-gain benches keep the project-wide 1e-4
-.option reltol=1e-3
 
 xdut vdda 0 en range vtune vref ibias clk_out oliro
 vvdda vdda_src 0 {vdd}

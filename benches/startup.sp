@@ -1,8 +1,8 @@
 * startup: EN rises at 20 ns with VTUNE at 0.85 V
 .csparam vddc = {vdd}
 .csparam rangec = {range}
-* the default tolerance is ample for these rows, while osc, func, settle,
-* overlap, push, ripple and the loop-gain benches keep the project-wide 1e-4
+* the default tolerance is ample for the start-up time and the rail floor,
+* while every other bench keeps the project-wide 1e-4
 .option reltol=1e-3
 
 xdut vdda 0 en range vtune vref ibias clk_out oliro

@@ -1,9 +1,6 @@
 * switch: RANGE changed both ways at VTUNE 0.4 V and 1.3 V while the ring
 * runs; each point starts from EN and switches at 0.4 us
 .csparam vddc = {vdd}
-* the default tolerance is ample for these rows, while osc, func, settle,
-* overlap, push, ripple and the loop-gain benches keep the project-wide 1e-4
-.option reltol=1e-3
 
 xdut vdda 0 en range vtune vref ibias clk_out oliro
 vvdda vdda_src 0 {vdd}

@@ -248,10 +248,12 @@ reltol of 1e-3 instead of the project's 1e-4. In func at tt the low range at
 VTUNE 0.7 V read 25.8 MHz instead of 19.0 MHz and the high range at 0.4 V lost
 its clock, and in osc at ss_cold the low range at 1.3 V read 162 MHz instead
 of 152 MHz. In settle at ss_cold, low range, SB no longer stayed within its
-1 mV band at the end of the run. Only switch, power and startup, whose
-figures moved by less than 3 ns or 0.1 % (startup 70.3 ns against 72.6 ns at
-ss_cold in the low range, power 0.3799 mW against 0.3800 mW at tt), run at
-1e-3.
+1 mV band at the end of the run. In a whole run on the extracted core, switch
+at ss_cold dropped one CLK_OUT pulse at the low-range bottom (the same point
+at 1e-4 runs clean), and power's own run at the VTUNE found by its search
+read 247.7 MHz, outside its 0.5 % window. Only startup, whose figures moved
+by less than 3 ns (70.3 ns against 72.6 ns at ss_cold in the low range),
+runs at 1e-3.
 
 Supply pushing at the high-range bottom, fixed by a floor
 ---------------------------------------------------------
