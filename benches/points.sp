@@ -6,7 +6,8 @@
 * to its own at tstep while the ring runs. With the variable supply_points
 * set, point_vdda sets VDDA and the logic levels too, and the variable
 * extra_vectors names more vectors for the raw file. A point's transient
-* lasts tsettle plus ncycles ring cycles (and at least tspan). The first
+* lasts tsettle plus ncycles ring cycles (and at least tspan, plus
+* span_cycles ring cycles where that variable is set). The first
 * pass takes the period from a rough tuning curve and later passes from
 * the cycles seen, four passes at most.
 .control
@@ -61,8 +62,12 @@ while k < npoints
   let nlast = ncycles - 1
   while found = 0
     let tstop = tsettle + (ncycles + 1)*period
-    if tstop < tsettle + tspan
-      let tstop = tsettle + tspan
+    let tleast = tsettle + tspan
+    if $?span_cycles
+      let tleast = tleast + $span_cycles*period
+    end
+    if tstop < tleast
+      let tstop = tleast
     end
     let tmax = period/48
     if tmax > 10n

@@ -12,9 +12,9 @@ vvtune vtune_src 0 pwl(0 0.85)
 .include benches/fixture.sp
 
 * the fit window opens at tsettle and spans at least two ripple periods
-* and four ring cycles. The fit counts from the first to the last ring edge,
-* so tspan keeps 0.7 us beyond two ripple periods for the slow high-range
-* bottom (3.5 MHz at tt).
+* and four ring cycles. The fit counts from the first to the last ring edge
+* and loses up to a ring period at each end, so the span is two ripple
+* periods and two ring cycles.
 .control
 let point_range = rangec
 let point_vtune = vtunec
@@ -22,7 +22,8 @@ let start_range = rangec
 let start_vtune = vtunec
 let tstep = 300n
 let tsettle = 0.5u
-let tspan = 2.7u
+let tspan = 2.05u
+set span_cycles = 2
 let ncycles = 5
 .endc
 .include benches/points.sp
