@@ -2,10 +2,19 @@
 # Runs each block's shortest bench at the crossings of the specification's
 # ranges and writes doc/crossings.rst. Outside CI: make crossings.
 #
-#   tclsh tools/crossings.tcl ?-j cores?
+#   tclsh tools/crossings.tcl ?-j cores? ?-report?
+#
+# -report writes the page again from the logs of the last run.
 
 set cores 4
-if {[lindex $argv 0] eq "-j"} {set cores [lindex $argv 1]}
+set report_only 0
+for {set i 0} {$i < [llength $argv]} {incr i} {
+    switch -- [lindex $argv $i] {
+        -j {set cores [lindex $argv [incr i]]}
+        -report {set report_only 1}
+        default {error "unknown option [lindex $argv $i]"}
+    }
+}
 
 # name process temp vdd rc (rc empty: the kit's typical passives)
 set crossings {
@@ -69,8 +78,10 @@ foreach {bench at about} $runs {
     set log $dir/$bench.log
     set command [list signoff sim $dir/oliro.toml $bench --corner [join $names ,] \
         --samples 0 -j $cores --out $dir/$bench {*}$at]
-    puts "running $bench"
-    catch {exec {*}$command >& $log}
+    if {!$report_only} {
+        puts "running $bench"
+        catch {exec {*}$command >& $log}
+    }
     foreach line [split [slurp $log] \n] {
         if {[regexp "^$bench (\\S+)(.*?): (.*)$" $line -> corner point figures]} {
             lappend lines [list $bench $corner [string trim $point] $figures]
@@ -87,7 +98,8 @@ append rst "not edited by hand. The specification's corners pair slow devices wi
 append rst "high resistance and capacitance at low supply and fast devices with low\n"
 append rst "resistance and capacitance. The crossings below take the other\n"
 append rst "combinations that its ranges allow, and each block's shortest bench is\n"
-append rst "run once at each of them on the schematic, without mismatch.\n\n"
+append rst "run once at each of them, without mismatch, on the extracted ring core with\n"
+append rst "the other leaves from their schematics.\n\n"
 append rst ".. list-table::\n   :header-rows: 1\n\n"
 append rst "   * - Crossing\n     - Process\n     - Temperature (C)\n     - VDDA (V)\n     - R and C\n"
 foreach {name process temp vdd rc} $crossings {
