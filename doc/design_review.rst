@@ -83,7 +83,7 @@ Findings of the plan review
        the wrong sign and the ring latches.
      - blocks function
      - All three wrap-around pairs are crossed.
-     - row function_tt with the planted fault
+     - row high_top with the planted fault
        tests/faults/secondary_uncrossed.patch; phase_err_deg from osc
    * - 9
      - CI time: about 140 runs, long on two cores.
