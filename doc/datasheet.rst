@@ -7,11 +7,10 @@ covers 20 MHz to 250 MHz in two ranges without trim. RANGE selects the range
 and VTUNE tunes within it, and the frequency rises with VTUNE in both ranges,
 so the PLL sees one gain sign. CLK_OUT is a CMOS clock on VDDA.
 
-Every figure in this datasheet comes from the schematic (transistor level,
-with junction areas and estimated wire loads) in ngspice, in one whole run of
-``make check`` on a clean clone, unless it says otherwise. That run predates
-the drawn ring core, which is about a third slower at the top of the high
-range (see layout.rst). No figure comes from a model yet.
+Every figure in this datasheet comes from ngspice at transistor level, with
+the ring core as drawn and extracted (capacitance only) and the other leaves
+from their schematics, in one whole run of ``make check`` on a clean clone
+(2026-12-25), unless it says otherwise. No figure comes from a model yet.
 
 Ports
 -----
@@ -149,26 +148,26 @@ fixture clamps it one diode above VDDA). Most of the leakage at ff_hot is that
 of the 200 um pass device, whose gate is pulled to VDDA while VRING is held at
 ground.
 
-.. list-table:: Current with EN low at the VDDA of each corner, RANGE high, VTUNE 1.3 V (disabled bench, one run a corner)
+.. list-table:: Current with EN low at the VDDA of each corner, RANGE high, VTUNE 1.3 V (signoff sim of the disabled bench, one run a corner, which make check does not run)
    :header-rows: 1
 
    * - Corner
      - From VDDA
      - Into IBIAS
    * - tt
-     - 11.0 nA
+     - 11.4 nA
      - 0.047 nA
    * - ss_hot
-     - 143 nA
+     - 146 nA
      - 0.17 nA
    * - ss_cold
-     - 0.055 nA
+     - 0.063 nA
      - 0.0023 nA
    * - ff_cold
-     - 0.76 nA
+     - 0.81 nA
      - 0.059 nA
    * - ff_hot
-     - 6.0 uA
+     - 6.1 uA
      - 10.5 nA
 
 Tuning
@@ -251,11 +250,13 @@ Tuning
    mark 20 MHz and 250 MHz.
 
 Below the threshold of the pull-down the low range rises exponentially with
-VTUNE, and its bottom spreads from 60 kHz (ss_cold) to 6.7 MHz (ff_hot) in
+VTUNE, and its bottom spreads from 40 kHz (ss_cold) to 4.9 MHz (ff_hot) in
 the osc bench. The high range at 0.4 V runs on the floor and starts at
-55 MHz (ss_hot) to 245 MHz (ff_cold) in the same bench. Its overlap with the
-low range is thinnest at the cold corners, 1.29 at ss_cold (overlap bench),
-where the ring's frequency is steepest in SB current.
+61 MHz (ss_hot) to 190 MHz (ff_cold) in the func bench. Its overlap with the
+low range is thinnest at the cold corners, 1.17 at ss_cold and 1.19 at
+ff_cold (overlap bench), where the ring's frequency is steepest in SB
+current. The top of the high range is 266 MHz at ss_hot (osc bench), 6 %
+above 250 MHz.
 
 Ring supply regulator
 ---------------------
@@ -364,7 +365,11 @@ of the ranges S is far larger. From the ripple bench with the first-cut
 LDO, where VRING carried 1.05 mV of the 15 mV at 1 MHz, it came to about 13
 at ss_cold in both ranges at VTUNE 0.4 V. The reshaped LDO lets 0.59 mV
 through at that point (ripple bench, ss_cold, low range, 0.4 V), and the
-deviation there falls from 1.08 % to 0.61 %.
+deviation there fell from 1.08 % to 0.61 % on the schematic ring with its
+wire-load estimates. On the extracted core the same point gives 1.26 %,
+above the 1 % limit, while every other ripple point stays at 0.39 % or less
+(ripple bench, whole run). The S figures above were measured on the
+schematic ring.
 
 Sign-off figures
 ----------------

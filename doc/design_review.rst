@@ -164,9 +164,10 @@ waveforms at tt and ss_cold. Its findings keep the review's numbers.
      - A floor of two NBIAS units beside the VTUNE mirror in the high range,
        behind a switch gated from VRING, and the low range's weak bias
        raised to five units of the same device, so the overlap follows a
-       5:2 ratio from one mirror. One pass of the push, overlap, osc, func
-       and switch benches at every corner met every row (overlap 1.29 at
-       ss_cold, push at most 0.59 % at ff_hot).
+       5:2 ratio from one mirror. In the whole run on the extracted core
+       the overlap is 1.17 at ss_cold and push at most 0.39 % (ff_cold,
+       low range, 0.4 V). The overlap stays below its 1.25 sizing target
+       at ss_cold and ff_cold (1.19) on the drawn core.
      - rows push, ripple, overlap, function and range_switch at every
        corner
    * - 11
@@ -225,8 +226,10 @@ waveforms at tt and ss_cold. Its findings keep the review's numbers.
      - Third attempt: the reshaped LDO loop of finding 11 halves the rail's
        share of the ripple at 1 MHz (0.59 mV of the 15 mV on VDDA at
        ss_cold, against 1.05 mV), and the floor of finding 10 removes the
-       high-range bottom's own sensitivity. One ripple run at each corner
-       and point met the row (worst 0.98 % at tt, high range, 0.4 V).
+       high-range bottom's own sensitivity. On the schematic ring this met
+       the row at every point (0.61 % at ss_cold), but on the extracted
+       core the low-range bottom at ss_cold gives 1.26 %, so the row stays
+       on the pending list.
      - row ripple at every corner
    * - 17
      - The leaf schematics are grids of labelled devices written by a

@@ -446,3 +446,37 @@ high range at VTUNE 1.3 V at tt it read 0.51 % with the first-cut LDO and
 1.03 % with the reshaped one (push bench, one run each), mostly from the
 last cycles of that window. The window now ends where the ramp starts, and
 the same two runs give 0.27 % and 0.26 %.
+
+Ripple at the low-range bottom on the drawn core, not fixed
+-----------------------------------------------------------
+
+After the third ripple attempt the schematic ring with its 3 fF wire-load
+estimates gave 0.61 % at ss_cold in the low range at VTUNE 0.4 V. With every
+row on the extracted core, whose phase nodes carry 17 fF to 22 fF of wiring,
+the same point gives 1.26 % in the whole run of make check, and 1.26 % in one
+signoff sim run. The slow, starved ring at 40 kHz is more sensitive to its
+rail with the heavier nodes. No fourth attempt has been run, and the row
+stands on the pending list.
+
+Low-range bottom at the fs crossing, not fixed
+----------------------------------------------
+
+At the crossing fs, 105 C and VDDA 1.98 V (make crossings), the low range at
+VTUNE 0.4 V runs at 14.3 MHz with its outputs between 0.91 V and 1.32 V
+(29 % of VRING), and CLK_OUT stays high. The likely cause, not yet checked
+by a run, is that with fast NMOS and slow PMOS at high temperature the five
+weak-bias units give each secondary branch more current than the starved
+pull-down sinks, as the fixed weak bias once did at tt (section Partial
+swing in the low range). The five corners of the
+specification do not show it, because there NMOS and PMOS move together. A
+fix must shrink the weak bias at this crossing without losing the overlap at
+ss_cold, and it stands on the pending list.
+
+ldo_check at the fs cold crossing
+---------------------------------
+
+At the crossing fs, -40 C and VDDA 1.62 V, ldo_check gives no figure: its
+transient stops 13 fs after the start with a time step too small at the
+fixture's VDDA node. The .ac sweep of the same deck is therefore not judged
+there either. The cause is not found yet, and the case stands on the pending
+list.
