@@ -96,16 +96,17 @@ third from the schematic to the extracted core. The locked row high_top_core
 =========  ===========================  ===============
 Corner     Schematic with C1..C8 (MHz)  Extracted (MHz)
 =========  ===========================  ===============
-tt         486.9                        324.1
-ss_hot     389.6                        261.5
-ss_cold                                 269.5
-ff_cold                                 401.6
-ff_hot                                  340.0
+tt         486.9                        329.5
+ss_hot     389.6                        265.8
+ss_cold                                 274.7
+ff_cold                                 408.8
+ff_hot                                  346.0
 =========  ===========================  ===============
 
-The extracted figures come from the whole ``signoff run
-signoff/oliro_core.toml`` (bench osc, range=1, vtune=1.3, every corner). The schematic figures
-come from ``signoff sim signoff/oliro.toml osc --schematic`` at the same point
+The extracted figures come from the whole run of ``make check`` on a clean
+clone (signoff/oliro_core.toml, bench osc, range=1, vtune=1.3, every corner),
+and signoff/oliro.toml gives the same figures on the same core. The schematic
+figures come from ``signoff sim signoff/oliro.toml osc --schematic`` at the same point
 on the commit before the core was drawn. On the extracted core the eight
 phases are 11.2 degrees off at tt and up to 12.7 degrees at ss_cold
 (phase_err_deg, same runs), against 1.9 degrees on the schematic at tt. The phase nodes are not loaded
@@ -117,20 +118,11 @@ The wire from P4 and N4 to the converter belongs to the top level. A trial
 that drew it inside the core, as two stubs like the copies' gate stubs between
 the copies, balanced the phases (7.5 degrees at ss_hot) and gave 256.4 MHz at
 ss_hot (osc, ss_hot, range=1, vtune=1.3). The top level should therefore keep
-that wire short, because the locked row has only 4.6 % of margin at ss_hot.
+that wire short, because the locked row has only 6.3 % of margin at ss_hot (265.8 MHz).
 
 Other rows on the extracted ring
 --------------------------------
 
-The rows below were run on the final core, each alone at every corner, with
-``signoff run signoff/oliro.toml`` limited to the row. The rest of
-signoff/oliro.toml has not been run on the extracted ring yet.
-
-===============  ==========  ===========================  ======
-Row              Limit       Worst corner                 Status
-===============  ==========  ===========================  ======
-function         6 rises     6 at every corner            met
-overlap          1.1 min     1.18 (ss_cold)               met
-startup          500 ns max  87.6 ns (ss_hot, low range)  met
-clk_clean_start  0 edges     0 at every corner            met
-===============  ==========  ===========================  ======
+Every row of signoff/oliro.toml simulates the extracted ring with the other
+leaves from their schematics, and the README (section Results) gives their
+figures from the whole run of make check.
