@@ -108,7 +108,7 @@ clone (signoff/oliro_core.toml, bench osc, range=1, vtune=1.3, every corner),
 and signoff/oliro.toml gives the same figures on the same core. The schematic
 figures come from ``signoff sim signoff/oliro.toml osc --schematic`` at the same point
 on the commit before the core was drawn. On the extracted core the eight
-phases are 11.2 degrees off at tt and up to 12.7 degrees at ss_cold
+phases are 10.9 degrees off at tt and up to 12.3 degrees at ss_cold
 (phase_err_deg, same runs), against 1.9 degrees on the schematic at tt. The phase nodes are not loaded
 equally. P4 and N4 carry about 2 fF less than the others, because the bench
 loads them with the converter and no wire, and P1 and N4 sit at the edges of
