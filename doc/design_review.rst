@@ -83,7 +83,7 @@ Findings of the plan review
        the wrong sign and the ring latches.
      - blocks function
      - All three wrap-around pairs are crossed.
-     - row high_top with the planted fault
+     - row function_tt with the planted fault
        tests/faults/secondary_uncrossed.patch; phase_err_deg from osc
    * - 9
      - CI time: about 140 runs, long on two cores.
@@ -144,7 +144,10 @@ Review of the first cut
 The first whole circuit was read at a review: the netlists of every leaf,
 the decks and their scripts, the failure notes, the osc waveforms at tt at
 both range ends, the .ac loop gain of ldo_check at ss_cold and the start-up
-waveforms at tt and ss_cold. Its findings keep the review's numbers.
+waveforms at tt and ss_cold. Its findings keep the review's numbers. The
+failing cases were seen on the schematic ring with its wire-load estimates,
+and the figures given with the fixes come from the whole run of make check
+on the extracted ring core unless they name the schematic.
 
 .. list-table::
    :header-rows: 1

@@ -480,3 +480,13 @@ transient stops 13 fs after the start with a time step too small at the
 fixture's VDDA node. The .ac sweep of the same deck is therefore not judged
 there either. The cause is not found yet, and the case stands on the pending
 list.
+
+Planted fault on the osc bench
+------------------------------
+
+To save the 6 CPU minutes that func takes at tt on the faulty ring, the
+crossed-pair fault was aimed at high_top on the osc bench, where the faulty
+ring runs near 1 MHz at tt instead of 329 MHz. In the whole run the faulty
+ring dropped CLK_OUT pulses at ss_hot, so that corner gave no value rather
+than a failed figure, and signoff did not count the row as turned from met
+to failed. The fault is aimed at function_tt again.

@@ -73,7 +73,7 @@ tt), so high_top keeps 6 % of margin at ss_hot. The ripple row misses only at
 the slow low-range bottom at ss_cold, where the extracted ring is more
 sensitive to its rail than the schematic was (0.61 % there on the schematic
 ring). The planted fault (secondary wrap-around pairs left uncrossed in the
-schematic and the drawn core) turns high_top from met to failed, and the
+schematic and the drawn core) turns function_tt from met to failed, and the
 planted layout fault (one secondary pair drawn uncrossed) turns lvs of
 oliro_core from pass to fail. doc/crossings.rst holds the crossings run
 outside the check (make crossings) with its two findings, which stand on the
@@ -86,10 +86,9 @@ summed over their runs of one core each, were @TOP5@. Run length was cut
 without dropping a row, corner or sample: push steps VDDA once within one
 run, ripple fits two ripple periods and two ring cycles, the ldo bench runs
 at the two range ends without searches, settle and switch end 0.3 us after
-their steps, every window starts from a rough tuning curve on the slow side,
-and the planted fault is judged on osc. startup alone runs at ngspice's
-default tolerance (see the design failures, section Loose tolerance on the
-frequency benches).
+their steps, and every window starts from a rough tuning curve on the slow
+side. startup alone runs at ngspice's default tolerance (see the design
+failures, section Loose tolerance on the frequency benches).
 
 ## Use
 
