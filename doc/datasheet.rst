@@ -107,7 +107,7 @@ falls, with the comparator switched off. Because cell 1 was held against the
 ring, the release starts a wave around the loop, and the even-stage ring
 cannot stay latched.
 
-.. list-table:: Start-up at VTUNE 0.85 V (startup bench, one run per corner and range)
+.. list-table:: Start-up at VTUNE 0.85 V (startup bench, whole run)
    :header-rows: 1
 
    * - Corner
@@ -116,30 +116,30 @@ cannot stay latched.
      - Lowest VRING or ring output, low range
      - High range
    * - tt
-     - 67 ns
-     - 55 ns
-     - -23 mV
-     - -23 mV
-   * - ss_cold
-     - 71 ns
-     - 61 ns
-     - -46 mV
-     - -31 mV
-   * - ss_hot
-     - 80 ns
-     - 61 ns
-     - -24 mV
+     - 65 ns
+     - 64 ns
+     - -42 mV
      - -26 mV
+   * - ss_cold
+     - 70 ns
+     - 89 ns
+     - -45 mV
+     - -37 mV
+   * - ss_hot
+     - 73 ns
+     - 70 ns
+     - -23 mV
+     - -23 mV
    * - ff_cold
-     - 55 ns
-     - 51 ns
-     - -30 mV
-     - -25 mV
-   * - ff_hot
      - 58 ns
-     - 49 ns
-     - -13 mV
-     - -4 mV
+     - 59 ns
+     - -37 mV
+     - -32 mV
+   * - ff_hot
+     - 59 ns
+     - 58 ns
+     - -38 mV
+     - -21 mV
 
 With EN low the macro draws leakage only. The IBIAS diode returns through a
 switch driven by EN, so the bias pin carries only the leakage of that switch,
@@ -173,7 +173,7 @@ ground.
 Tuning
 ------
 
-.. list-table:: Frequency in MHz against VTUNE (func bench)
+.. list-table:: Frequency in MHz against VTUNE (func bench, whole run)
    :header-rows: 1
 
    * - Corner
@@ -184,64 +184,64 @@ Tuning
      - 1.3 V
    * - tt
      - low
-     - 0.82
-     - 19.0
-     - 43.8
-     - 57.7
+     - 0.63
+     - 45.8
+     - 154
+     - 170
    * - tt
      - high
-     - 3.50
-     - 193
-     - 399
-     - 487
+     - 123
+     - 178
+     - 272
+     - 329
    * - ss_cold
      - low
-     - 0.059
-     - 19.3
-     - 127
-     - 152
+     - 0.04
+     - 60.3
+     - 150
+     - 161
    * - ss_cold
      - high
-     - 63.0
-     - 182
-     - 339
-     - 410
+     - 138
+     - 153
+     - 222
+     - 275
    * - ss_hot
      - low
-     - 1.38
-     - 15.0
-     - 26.5
-     - 30.8
+     - 1.16
+     - 30.9
+     - 99.7
+     - 115
    * - ss_hot
      - high
-     - 6.50
-     - 120
-     - 319
-     - 390
+     - 61.2
+     - 136
+     - 223
+     - 266
    * - ff_cold
      - low
-     - 0.37
-     - 24.2
-     - 143
-     - 193
+     - 0.27
+     - 86.0
+     - 211
+     - 228
    * - ff_cold
      - high
-     - 14.7
-     - 269
-     - 489
-     - 600
+     - 190
+     - 225
+     - 331
+     - 409
    * - ff_hot
      - low
-     - 5.69
-     - 25.9
-     - 51.3
-     - 65.6
+     - 4.91
+     - 42.4
+     - 115
+     - 141
    * - ff_hot
      - high
-     - 41.3
-     - 176
-     - 394
-     - 490
+     - 87.4
+     - 178
+     - 285
+     - 346
 
 .. figure:: tuning.png
 
@@ -278,7 +278,7 @@ a tenth of its level. The phase margin is the smallest at any unity
 crossing, and the gain margin is read where the phase passes -180 degrees.
 Every run below crossed unity once.
 
-.. list-table:: LDO loop with the ring as load (ldo bench, one run per corner)
+.. list-table:: LDO loop with the ring as load (ldo bench, whole run)
    :header-rows: 1
 
    * - Corner
@@ -289,50 +289,50 @@ Every run below crossed unity once.
      - Phase margin
      - Gain margin
    * - tt
-     - 26.7 MHz
-     - 127 deg
-     - 32.3 dB
-     - 21.8 MHz
+     - 22.9 MHz
+     - 91 deg
+     - 31.7 dB
+     - 21.7 MHz
      - 103 deg
-     - 25.5 dB
+     - 24.3 dB
    * - ss_cold
      - 27.1 MHz
-     - 104 deg
-     - 25.3 dB
-     - 25.1 MHz
+     - 103 deg
+     - 25.2 dB
+     - 24.9 MHz
      - 111 deg
-     - 20.2 dB
+     - 17.5 dB
    * - ss_hot
-     - 18.3 MHz
-     - 96 deg
+     - 20.7 MHz
+     - 100 deg
      - 28.6 dB
-     - 16.4 MHz
+     - 16.3 MHz
      - 103 deg
      - 25.7 dB
    * - ff_cold
-     - 31.3 MHz
+     - 31.2 MHz
      - 92 deg
      - 27.7 dB
-     - 28.9 MHz
+     - 28.7 MHz
      - 102 deg
-     - 22.4 dB
+     - 22.9 dB
    * - ff_hot
-     - 19.8 MHz
-     - 90 deg
-     - 32.8 dB
-     - 18.2 MHz
+     - 19.9 MHz
+     - 91 deg
+     - 33.5 dB
+     - 18.1 MHz
      - 96 deg
-     - 30.5 dB
+     - 27.4 dB
 
-The supply current at the two ends is 106 uA to 125 uA in the low range and
-284 uA (ss_cold) to 401 uA (ff_cold) in the high range, from the same runs.
+The supply current at the two ends is 106 uA to 128 uA in the low range and
+271 uA (ss_cold) to 380 uA (ff_hot) in the high range, from the same runs.
 
 The ldo_check bench repeats the measurement on the LDO alone with a 2 pF
 and resistive load. Its .ac sweep over loads from 1 uA to 600 uA finds no
 smaller margin between the range ends, and its transient tones agree with
 .ac within 0.56 degree of phase margin at 60 uA and 540 uA.
 
-.. list-table:: LDO alone over the load sweep (ldo_check bench, one run per corner)
+.. list-table:: LDO alone over the load sweep (ldo_check bench, whole run)
    :header-rows: 1
 
    * - Corner

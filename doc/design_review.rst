@@ -245,7 +245,14 @@ on the extracted ring core unless they name the schematic.
      - The whole check took 286 CPU minutes, 42 to 46 minutes on 8 cores,
        beyond CI's 120 minutes on 2 cores.
      - blocks landing on a 2-core machine
-     - @F18@
+     - Run length cut, never a row, corner or sample: push steps VDDA once
+       in one run, ripple spans two ripple periods and two ring cycles,
+       the ldo bench runs at the two range ends without searches, settle
+       and switch end 0.3 us after their steps, every window starts from a
+       rough tuning curve on the slow side, and startup runs at the default
+       tolerance. The whole .ci/run then took 27.2 minutes on 8 cores and
+       148.6 CPU minutes with the extracted core and both planted faults,
+       inside the budget of 150 by a thin margin.
      - user and system time of make check in the README
 
 Changes to the plan

@@ -60,7 +60,7 @@ signoff/oliro_core.toml. Only SIGNOFF PASS is signed off.
 | duty (stretch) | 47 % to 53 % | | 58.4 % (ff_hot, low range, 0.4 V), 4 of 20 points outside | missed, gates nothing, pending |
 | phase_noise (stretch) | -100 dBc/Hz max | -95.1 dBc/Hz, an estimate from .noise | typical corner only | missed, gates nothing, pending |
 | range_switch (project) | 5 of 5 | 5 | 5 at every corner | met |
-| tune_settle (project) | 200 ns max | @SETTLE_TT@ | @SETTLE_WORST@ | met |
+| tune_settle (project) | 200 ns max | 32.8 ns | 44.3 ns (ss_hot, low range) | met |
 | clk_clean_start (project) | no edge | 0 | 0 at every corner | met |
 | rail_floor (project) | -0.1 V min | -0.042 V | -0.045 V (ss_cold, low range) | met |
 | ldo_gm (project) | 10 dB min | 24.3 dB | 17.5 dB (ss_cold) | met |
@@ -79,16 +79,20 @@ oliro_core from pass to fail. doc/crossings.rst holds the crossings run
 outside the check (make crossings) with its two findings, which stand on the
 pending list.
 
-The whole `.ci/run` took @REAL@ minutes on 8 cores, with @CPU@ CPU minutes
-(user @USER@, system @SYS@, as bash's `time` reports them), against a budget
-of 150 CPU minutes and 30 minutes. The most expensive benches in that run,
-summed over their runs of one core each, were @TOP5@. Run length was cut
-without dropping a row, corner or sample: push steps VDDA once within one
-run, ripple fits two ripple periods and two ring cycles, the ldo bench runs
-at the two range ends without searches, settle and switch end 0.3 us after
-their steps, and every window starts from a rough tuning curve on the slow
-side. startup alone runs at ngspice's default tolerance (see the design
-failures, section Loose tolerance on the frequency benches).
+The whole `.ci/run` took 27.2 minutes on 8 cores, with 148.6 CPU minutes (user
+148.1, system 0.4, as bash's `time` reports them for `.ci/run`, which adds
+only the package step to `make check`), against a budget of 150 CPU minutes
+and 30 minutes, so the margin is thin. The most expensive benches in that run,
+by the wall time of their one-core runs summed, were ripple (28.6 minutes over
+20 runs), ldo (16.2 over 5), push (15.9 over 20), settle (15.1 over 10) and
+func (14.2 over 5), and the planted fault took 8.7 minutes (func at tt on the
+faulty ring). Run length was cut without dropping a row, corner or sample:
+push steps VDDA once within one run, ripple fits two ripple periods and two
+ring cycles, the ldo bench runs at the two range ends without searches, settle
+and switch end 0.3 us after their steps, and every window starts from a rough
+tuning curve on the slow side. startup alone runs at ngspice's default
+tolerance (see the design failures, section Loose tolerance on the frequency
+benches).
 
 ## Use
 
