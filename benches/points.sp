@@ -44,18 +44,7 @@ while k < npoints
   alter @vrange[pwl] = [ 0 $&rprevious $&tstep $&rprevious $&tedge $&rangelevel ]
   alter @vvtune[pwl] = [ 0 $&vprevious $&tstep $&vprevious $&tedge $&vnow ]
 
-  * rough tuning curve of the extracted ring, on the slow side, because a
-  * window that ends too early costs a whole second pass
-  let fguess = 50e6 + 2.2e8*(vnow - 0.4)
-  if rnow < 0.5
-    let fguess = 1e6*exp(10.7*(vnow - 0.4))
-    if vnow > 0.7
-      let fguess = 25e6*exp(2.9*(vnow - 0.7))
-    end
-    if vnow > 1.0
-      let fguess = 60e6*exp(vnow - 1.0)
-    end
-  end
+.include benches/guess.sp
   let period = 1/fguess
   let found = 0
   let pass = 0

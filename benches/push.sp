@@ -20,19 +20,10 @@ let trecover = 0.3u
 let vtunelevel = vtunec
 alter @vvtune[pwl] = [ 0 $&vtunelevel ]
 
-* rough tuning curve of the extracted ring, on the slow side, because a
-* window that ends too early costs a whole second pass; then the
-* period seen
-let fguess = 50e6 + 2.2e8*(vtunec - 0.4)
-if rangec < 0.5
-  let fguess = 1e6*exp(10.7*(vtunec - 0.4))
-  if vtunec > 0.7
-    let fguess = 25e6*exp(2.9*(vtunec - 0.7))
-  end
-  if vtunec > 1.0
-    let fguess = 60e6*exp(vtunec - 1.0)
-  end
-end
+* rough tuning curve, then the period seen
+let rnow = rangec
+let vnow = vtunec
+.include benches/guess.sp
 let period = 1/fguess
 let found = 0
 let pass = 0
