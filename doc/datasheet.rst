@@ -363,10 +363,11 @@ selector alone with an ideal VRING stepped from 1.3 V to 1.313 V, in the high
 range at VTUNE 1.3 V: S = 1.8 at tt and S = 2.85 at ss_cold. At the bottoms
 of the ranges S is far larger. From the ripple bench with the first-cut
 LDO, where VRING carried 1.05 mV of the 15 mV at 1 MHz, it came to about 13
-at ss_cold in both ranges at VTUNE 0.4 V. The reshaped LDO lets 0.59 mV
-through at that point (ripple bench, ss_cold, low range, 0.4 V), and the
-deviation there fell from 1.08 % to 0.61 % on the schematic ring with its
-wire-load estimates. On the extracted core the same point gives 1.26 %,
+at ss_cold in both ranges at VTUNE 0.4 V (whole run of the first cut, on the
+schematic). The reshaped LDO lets 0.59 mV through at that point, and the
+deviation there fell from 1.08 % to 0.61 % (one signoff sim run of the ripple
+bench at ss_cold, low range, 0.4 V, on the schematic ring with its wire-load
+estimates). On the extracted core the same point gives 1.26 %,
 above the 1 % limit, while every other ripple point stays at 0.39 % or less
 (ripple bench, whole run). The S figures above were measured on the
 schematic ring.

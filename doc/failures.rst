@@ -490,3 +490,12 @@ ring runs near 1 MHz at tt instead of 329 MHz. In the whole run the faulty
 ring dropped CLK_OUT pulses at ss_hot, so that corner gave no value rather
 than a failed figure, and signoff did not count the row as turned from met
 to failed. The fault is aimed at function_tt again.
+
+Phase-noise bench without the cell subcircuit
+---------------------------------------------
+
+Once the ring was simulated from its layout, pnoise stopped with "unknown
+subckt oliro_cell", because the extracted ring is flat and the bench's cell
+copies named the cell's subcircuit. The bench now includes the cell's own
+schematic netlist for those copies, so the cell part of the estimate comes
+from the schematic cell without wire load.
