@@ -250,9 +250,10 @@ on the extracted ring core unless they name the schematic.
        the ldo bench runs at the two range ends without searches, settle
        and switch end 0.3 us after their steps, every window starts from a
        rough tuning curve on the slow side, and startup runs at the default
-       tolerance. The whole .ci/run then took 27.2 minutes on 8 cores and
-       148.6 CPU minutes with the extracted core and both planted faults,
-       inside the budget of 150 by a thin margin.
+       tolerance. Two whole runs of .ci/run with the extracted core and both
+       planted faults then took 148.6 and 151.7 CPU minutes (27.2 and 27.6
+       minutes on 8 cores), so the check lies at the budget of 150 and the
+       last run misses it; the item stands on the pending list.
      - user and system time of make check in the README
 
 Changes to the plan

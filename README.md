@@ -79,20 +79,22 @@ oliro_core from pass to fail. doc/crossings.rst holds the crossings run
 outside the check (make crossings) with its two findings, which stand on the
 pending list.
 
-The whole `.ci/run` took 27.2 minutes on 8 cores, with 148.6 CPU minutes (user
-148.1, system 0.4, as bash's `time` reports them for `.ci/run`, which adds
-only the package step to `make check`), against a budget of 150 CPU minutes
-and 30 minutes, so the margin is thin. The most expensive benches in that run,
-by the wall time of their one-core runs summed, were ripple (28.6 minutes over
-20 runs), ldo (16.2 over 5), push (15.9 over 20), settle (15.1 over 10) and
-func (14.2 over 5), and the planted fault took 8.7 minutes (func at tt on the
-faulty ring). Run length was cut without dropping a row, corner or sample:
-push steps VDDA once within one run, ripple fits two ripple periods and two
-ring cycles, the ldo bench runs at the two range ends without searches, settle
-and switch end 0.3 us after their steps, and every window starts from a rough
-tuning curve on the slow side. startup alone runs at ngspice's default
-tolerance (see the design failures, section Loose tolerance on the frequency
-benches).
+The last whole `.ci/run` on a clean clone took 27.6 minutes on 8 cores and
+151.7 CPU minutes (user 151.2, system 0.4, as bash's `time` reports them for
+`.ci/run`, which adds only the package step to `make check`). That is over the
+budget of 150 CPU minutes, and the item stands on the pending list. The run
+before it, with the same benches and figures, took 27.2 minutes and 148.6 CPU
+minutes, so the whole check lies at the budget and varies by about 2 % from
+run to run. The most expensive benches in the last run, by the wall time of
+their one-core runs summed, were ripple (29.6 minutes over 20 runs), ldo (16.6
+over 5), push (16.5 over 20), settle (15.4 over 10) and func (14.3 over 5),
+and the planted fault took 8.8 minutes (func at tt on the faulty ring). Run
+length was cut without dropping a row, corner or sample: push steps VDDA once
+within one run, ripple fits two ripple periods and two ring cycles, the ldo
+bench runs at the two range ends without searches, settle and switch end 0.3
+us after their steps, and every window starts from a rough tuning curve on the
+slow side. startup alone runs at ngspice's default tolerance (see the design
+failures, section Loose tolerance on the frequency benches).
 
 ## Use
 
