@@ -11,14 +11,14 @@ vvtune vtune_src 0 pwl(0 0.4)
 .include benches/fixture.sp
 
 * each point starts from EN, and VTUNE steps from the previous point's
-* value to its own at 300 ns, while the ring runs
+* value to its own at 200 ns, while the ring runs
 .control
 compose point_range values 0 0 0 0 1 1 1 1
 compose point_vtune values 0.4 0.7 1.0 1.3 0.4 0.7 1.0 1.3
 let start_range = 0
 let start_vtune = 0.4
-let tstep = 300n
-let tsettle = 0.4u
+let tstep = 200n
+let tsettle = 0.3u
 let tspan = 0
 let ncycles = 14
 .endc

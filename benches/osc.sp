@@ -16,8 +16,8 @@ let point_range = rangec
 let point_vtune = vtunec
 let start_range = rangec
 let start_vtune = vtunec
-let tstep = 300n
-let tsettle = 0.4u
+let tstep = 200n
+let tsettle = 0.3u
 let tspan = 0
 let ncycles = 14
 .endc

@@ -15,8 +15,8 @@ let start_range = 0
 let start_vtune = 1.3
 let point_range = 1
 let point_vtune = 0.4
-let tstep = 0.8u
-let tsettle = 1.2u
+let tstep = 0.5u
+let tsettle = 0.8u
 let tspan = 0
 let ncycles = 14
 .endc

@@ -15,7 +15,7 @@ vvtune vtune_src 0 pwl(0 0.85)
 * the LDO's recovery from a 0.36 V step
 .control
 let ncycles = 14
-let tsettle = 0.4u
+let tsettle = 0.3u
 let trecover = 0.3u
 let vtunelevel = vtunec
 alter @vvtune[pwl] = [ 0 $&vtunelevel ]

@@ -20,8 +20,8 @@ let point_range = rangec
 let point_vtune = vtunec
 let start_range = rangec
 let start_vtune = vtunec
-let tstep = 300n
-let tsettle = 0.5u
+let tstep = 200n
+let tsettle = 0.3u
 let tspan = 2.05u
 set span_cycles = 2
 let ncycles = 5

@@ -1,5 +1,5 @@
 * settle: VTUNE steps of 0.25 V between 0.7 V and 1.2 V while the ring
-* runs; each point starts from EN and steps at 0.3 us
+* runs; each point starts from EN and steps at 0.2 us
 .csparam vddc = {vdd}
 .csparam rangec = {range}
 
@@ -17,8 +17,8 @@ let start_range = rangec
 let start_vtune = 0.7
 compose point_range values $&rangec $&rangec $&rangec
 compose point_vtune values 0.95 1.2 0.95
-let tstep = 0.3u
-let tsettle = 0.6u
+let tstep = 0.2u
+let tsettle = 0.5u
 let tspan = 0
 let ncycles = 14
 set extra_vectors = ( v(xdut.xcore.pd) v(xdut.xcore.sb) )

@@ -1,5 +1,5 @@
 * switch: RANGE changed both ways at VTUNE 0.4 V and 1.3 V while the ring
-* runs; each point starts from EN and switches at 0.3 us
+* runs; each point starts from EN and switches at 0.2 us
 .csparam vddc = {vdd}
 
 xdut vdda 0 en range vtune vref ibias clk_out oliro
@@ -17,8 +17,8 @@ let start_range = 0
 let start_vtune = 0.4
 compose point_range values 1 0 0 1 0
 compose point_vtune values 0.4 0.4 1.3 1.3 1.3
-let tstep = 0.3u
-let tsettle = 0.6u
+let tstep = 0.2u
+let tsettle = 0.5u
 let tspan = 0
 let ncycles = 14
 .endc
