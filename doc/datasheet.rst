@@ -190,7 +190,7 @@ Tuning
      - 170
    * - tt
      - high
-     - 123
+     - 124
      - 178
      - 272
      - 329
@@ -214,7 +214,7 @@ Tuning
      - 115
    * - ss_hot
      - high
-     - 61.2
+     - 61.3
      - 136
      - 223
      - 266

@@ -252,8 +252,15 @@ on the extracted ring core unless they name the schematic.
        rough tuning curve on the slow side, and startup runs at the default
        tolerance. Two whole runs of .ci/run with the extracted core and both
        planted faults then took 148.6 and 151.7 CPU minutes (27.2 and 27.6
-       minutes on 8 cores), so the check lies at the budget of 150 and the
-       last run misses it; the item stands on the pending list.
+       minutes on 8 cores), at the budget of 150. The windows then opened
+       earlier, 0.3 us after EN or a step, where the raw files of those runs
+       showed the ring frequency and PD and SB settled within 0.15 us, and
+       the next whole run took 120.4 CPU minutes and 23.0 minutes on 8
+       cores. Each row's worst figure stayed (high_top 265.8 MHz, push
+       0.393 %, ripple 1.26 %, overlap 1.168; tune_settle 44.7 ns against
+       44.3 ns). Single push points in the high range at VTUNE 0.4 V moved
+       by up to 0.09 points, the spread of one ten-cycle window there
+       (123.44 MHz to 123.55 MHz at tt in that run).
      - user and system time of make check in the README
 
 Changes to the plan

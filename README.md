@@ -52,7 +52,7 @@ signoff/oliro_core.toml. Only SIGNOFF PASS is signed off.
 | overlap | 1.1 min | 1.37 | 1.17 (ss_cold) | met |
 | overlap_mm | 1.1 min | | 1.36 (tt, sample 3) | met |
 | push | 1 % max | 0.33 % | 0.39 % (ff_cold, low range, 0.4 V) | met |
-| ripple | 1 % max | 0.20 % | 1.26 % (ss_cold, low range, 0.4 V) | not met, pending |
+| ripple | 1 % max | 0.18 % | 1.26 % (ss_cold, low range, 0.4 V) | not met, pending |
 | ldo_pm | 50 deg min | 91.3 deg | 90.6 deg (ff_hot) | met |
 | startup | 500 ns max | 64.6 ns | 89 ns (ss_cold, high range) | met |
 | power | 1.5 mW max | 0.52 mW | typical corner only | met |
@@ -60,7 +60,7 @@ signoff/oliro_core.toml. Only SIGNOFF PASS is signed off.
 | duty (stretch) | 47 % to 53 % | | 58.4 % (ff_hot, low range, 0.4 V), 4 of 20 points outside | missed, gates nothing, pending |
 | phase_noise (stretch) | -100 dBc/Hz max | -95.1 dBc/Hz, an estimate from .noise | typical corner only | missed, gates nothing, pending |
 | range_switch (project) | 5 of 5 | 5 | 5 at every corner | met |
-| tune_settle (project) | 200 ns max | 32.8 ns | 44.3 ns (ss_hot, low range) | met |
+| tune_settle (project) | 200 ns max | 33.3 ns | 44.7 ns (ss_hot, low range) | met |
 | clk_clean_start (project) | no edge | 0 | 0 at every corner | met |
 | rail_floor (project) | -0.1 V min | -0.042 V | -0.045 V (ss_cold, low range) | met |
 | ldo_gm (project) | 10 dB min | 24.3 dB | 17.5 dB (ss_cold) | met |
@@ -79,21 +79,24 @@ oliro_core from pass to fail. doc/crossings.rst holds the crossings run
 outside the check (make crossings) with its two findings, which stand on the
 pending list.
 
-The last whole `.ci/run` on a clean clone took 27.6 minutes on 8 cores and
-151.7 CPU minutes (user 151.2, system 0.4, as bash's `time` reports them for
-`.ci/run`, which adds only the package step to `make check`). That is over the
-budget of 150 CPU minutes, and the item stands on the pending list. The run
-before it, with the same benches and figures, took 27.2 minutes and 148.6 CPU
-minutes, so the whole check lies at the budget and varies by about 2 % from
-run to run. The most expensive benches in the last run, by the wall time of
-their one-core runs summed, were ripple (29.6 minutes over 20 runs), ldo (16.6
-over 5), push (16.5 over 20), settle (15.4 over 10) and func (14.3 over 5),
-and the planted fault took 8.8 minutes (func at tt on the faulty ring). Run
-length was cut without dropping a row, corner or sample: push steps VDDA once
-within one run, ripple fits two ripple periods and two ring cycles, the ldo
-bench runs at the two range ends without searches, settle and switch end 0.3
-us after their steps, and every window starts from a rough tuning curve on the
-slow side. startup alone runs at ngspice's default tolerance (see the design
+The last whole `.ci/run` on a clean clone took 23.0 minutes on 8 cores and
+120.4 CPU minutes (user 120.0, system 0.35, as bash's `time` reports them for
+`.ci/run`, which adds only the package step to `make check`), inside the
+budget of 150 CPU minutes and 30 minutes. The most expensive benches in that
+run, by the wall time of their one-core runs summed, were ripple (22.8 minutes
+over 20 runs), push (12.8 over 20), ldo (12.5 over 5), settle (12.4 over 10)
+and switch (10.6 over 5), and the planted fault took 8.4 minutes (func at tt
+on the faulty ring). Run length was cut without dropping a row, corner or
+sample: push steps VDDA once within one run, ripple fits two ripple periods
+and two ring cycles, the ldo bench runs at the two range ends without
+searches, settle and switch end 0.3 us after their steps, every window starts
+from a rough tuning curve on the slow side, and the windows open 0.3 us after
+EN (osc, push, ripple, and func 0.1 us after its step) or 0.3 us after a step
+(settle, switch; overlap 0.25 us after its RANGE step), because in the raw
+files of the whole run before, read at the slow, fast and typical corners in
+both ranges, the per-cycle ring frequency and PD and SB settle within 0.15 us
+of EN and of a step. Two whole runs before that cut took 148.6 and 151.7 CPU
+minutes. startup alone runs at ngspice's default tolerance (see the design
 failures, section Loose tolerance on the frequency benches).
 
 ## Use
