@@ -7,36 +7,6 @@ foreach line [split [read $channel] \n] {
 }
 close $channel
 
-# Hann-weighted Fourier amplitudes of several vectors at one frequency, in
-# one pass over the samples, as a list of {re im}
-proc amplitudes {times columns frequency} {
-    global pi
-    set omega [expr {2 * $pi * $frequency}]
-    set sums [lrepeat [llength $columns] {0.0 0.0}]
-    set index 0
-    foreach time $times {
-        set c [expr {cos($omega * $time)}]
-        set s [expr {sin($omega * $time)}]
-        if {$index > 0} {
-            set step [expr {0.5 * ($time - $before)}]
-            set column 0
-            foreach values $columns {
-                set value [lindex $values $index]
-                set previous [lindex $values $index-1]
-                lassign [lindex $sums $column] re im
-                lset sums $column [list [expr {$re + $step * ($value * $c + $previous * $cbefore)}] \
-                                        [expr {$im - $step * ($value * $s + $previous * $sbefore)}]]
-                incr column
-            }
-        }
-        set before $time
-        set cbefore $c
-        set sbefore $s
-        incr index
-    }
-    return $sums
-}
-
 # loop gain T = -rail/sense at each tone that stands clear of the ring's
 # own lines, as a flat list of frequency, magnitude and phase in degrees
 # unwrapped from the first tone. A tone is clear when both vectors, 1 MHz to
@@ -56,17 +26,20 @@ proc loop_gain {raw} {
         lappend columns [lmap value [extract::vector $window $name] weight $weights { expr {$value * $weight} }]
     }
 
-    set result {}
+    set frequencies {}
+    set reals {}
+    set imaginaries {}
     foreach tone $tones {
-        lassign [amplitudes $times $columns $tone] rail sense
+        lassign [lmap values $columns { extract::fourier $times $values $tone }] rail sense
         set levels [lmap pair [list $rail $sense] { expr {hypot(0.0 + [lindex $pair 0], [lindex $pair 1])} }]
         if {[lindex $levels 1] == 0} { error "no injection seen at [expr {$tone / 1e6}] MHz" }
 
         set clear 1
         foreach side [list [expr {$tone - 1e6}] [expr {$tone + 1e6}]] {
             if {$side < 1.5e6 || [lsearch -real $tones $side] >= 0} continue
-            foreach pair [amplitudes $times $columns $side] level $levels {
-                if {hypot(0.0 + [lindex $pair 0], [lindex $pair 1]) > 0.1 * $level} { set clear 0 }
+            foreach values $columns level $levels {
+                lassign [extract::fourier $times $values $side] re im
+                if {hypot($re, $im) > 0.1 * $level} { set clear 0 }
             }
         }
         if {!$clear} continue
@@ -74,19 +47,11 @@ proc loop_gain {raw} {
         lassign $rail railre railim
         lassign $sense sensere senseim
         set denominator [expr {$sensere * $sensere + $senseim * $senseim}]
-        set re [expr {-($railre * $sensere + $railim * $senseim) / $denominator}]
-        set im [expr {-($railim * $sensere - $railre * $senseim) / $denominator}]
-        lappend result $tone $re $im
+        lappend frequencies $tone
+        lappend reals [expr {-($railre * $sensere + $railim * $senseim) / $denominator}]
+        lappend imaginaries [expr {-($railim * $sensere - $railre * $senseim) / $denominator}]
     }
-    if {[llength $result] < 6} { error "fewer than two tones clear of the ring's lines" }
-    set frequencies {}
-    set reals {}
-    set imaginaries {}
-    foreach {frequency re im} $result {
-        lappend frequencies $frequency
-        lappend reals $re
-        lappend imaginaries $im
-    }
+    if {[llength $frequencies] < 2} { error "fewer than two tones clear of the ring's lines" }
     set response {}
     foreach frequency $frequencies {magnitude phase} [polar $reals $imaginaries] {
         lappend response $frequency $magnitude $phase
