@@ -255,8 +255,8 @@ on the extracted ring core unless they name the schematic.
        minutes on 8 cores), at the budget of 150. The windows then opened
        earlier, 0.3 us after EN or a step, where the raw files of those runs
        showed the ring frequency and PD and SB settled within 0.15 us, and
-       the next whole run took 120.4 CPU minutes and 23.0 minutes on 8
-       cores. Each row's worst figure stayed (high_top 265.8 MHz, push
+       the next two whole runs took 120.4 and 120.7 CPU minutes (23.0 and
+       22.8 minutes on 8 cores). Each row's worst figure stayed (high_top 265.8 MHz, push
        0.393 %, ripple 1.26 %, overlap 1.168; tune_settle 44.7 ns against
        44.3 ns). Single push points in the high range at VTUNE 0.4 V moved
        by up to 0.09 points, the spread of one ten-cycle window there

@@ -79,25 +79,27 @@ oliro_core from pass to fail. doc/crossings.rst holds the crossings run
 outside the check (make crossings) with its two findings, which stand on the
 pending list.
 
-The last whole `.ci/run` on a clean clone took 23.0 minutes on 8 cores and
-120.4 CPU minutes (user 120.0, system 0.35, as bash's `time` reports them for
+The last whole `.ci/run` on a clean clone took 22.8 minutes on 8 cores and
+120.7 CPU minutes (user 120.3, system 0.35, as bash's `time` reports them for
 `.ci/run`, which adds only the package step to `make check`), inside the
-budget of 150 CPU minutes and 30 minutes. The most expensive benches in that
-run, by the wall time of their one-core runs summed, were ripple (22.8 minutes
-over 20 runs), push (12.8 over 20), ldo (12.5 over 5), settle (12.4 over 10)
-and switch (10.6 over 5), and the planted fault took 8.4 minutes (func at tt
-on the faulty ring). Run length was cut without dropping a row, corner or
-sample: push steps VDDA once within one run, ripple fits two ripple periods
-and two ring cycles, the ldo bench runs at the two range ends without
-searches, settle and switch end 0.3 us after their steps, every window starts
-from a rough tuning curve on the slow side, and the windows open 0.3 us after
-EN (osc, push, ripple, and func 0.1 us after its step) or 0.3 us after a step
-(settle, switch; overlap 0.25 us after its RANGE step), because in the raw
-files of the whole run before, read at the slow, fast and typical corners in
-both ranges, the per-cycle ring frequency and PD and SB settle within 0.15 us
-of EN and of a step. Two whole runs before that cut took 148.6 and 151.7 CPU
-minutes. startup alone runs at ngspice's default tolerance (see the design
-failures, section Loose tolerance on the frequency benches).
+budget of 150 CPU minutes and 30 minutes. The run before it, with the same
+benches and figures, took 23.0 minutes and 120.4 CPU minutes. The most
+expensive benches in that run, by the wall time of their one-core runs summed,
+were ripple (23.7 minutes over 20 runs), push (13.5 over 20), ldo (12.5 over
+5), settle (11.7 over 10) and func (10.9 over 5), and the planted fault took
+8.1 minutes (func at tt on the faulty ring). Run length was cut without
+dropping a row, corner or sample: push steps VDDA once within one run, ripple
+fits two ripple periods and two ring cycles, the ldo bench runs at the two
+range ends without searches, settle and switch end 0.3 us after their steps,
+every window starts from a rough tuning curve on the slow side, and the
+windows open 0.3 us after EN (osc, push, ripple, and func 0.1 us after its
+step) or 0.3 us after a step (settle, switch; overlap 0.25 us after its RANGE
+step), because in the raw files of the last whole run before this cut, read at
+the slow, fast and typical corners in both ranges, the per-cycle ring
+frequency and PD and SB settle within 0.15 us of EN and of a step. Two whole
+runs before the windows were cut took 148.6 and 151.7 CPU minutes. startup
+alone runs at ngspice's default tolerance (see the design failures, section
+Loose tolerance on the frequency benches).
 
 ## Use
 
