@@ -64,7 +64,7 @@ crossings: $(LAYOUT) netlists
 
 JOBS ?= 4
 
-test:
+test: netlists
 	tclsh tests/run.tcl
 
 check: netlists $(LAYOUT)
