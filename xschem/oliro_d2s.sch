@@ -52,8 +52,7 @@ T {matches m10} 990 -184 0 0 0.2 0.2 {}
 T {pulls 50 ff down well
 inside a 300 mhz half
 period} 1350 -304 0 0 0.2 0.2 {}
-T {equal output rise and
-fall at ss_cold} 1350 -424 0 0 0.2 0.2 {}
+T {equal output rise and fall at ss_cold} 1350 -424 0 0 0.2 0.2 {}
 T {wire load
 estimate,
 amplifier to

@@ -70,18 +70,16 @@ carries the gate's first fall onto a floating rail
 and takes it below ground. en low resets the latch,
 and hold low sets it too, so an operating point with
 hold low has a single solution.} 700 -250 0 0 0.2 0.2 {}
-T {1/200 of m9, trips
-near 120 ua of pass
-current} 1130 -126 0 0 0.2 0.2 {}
+T {1/200 of m9, trips near 120 ua
+of pass current} 1130 -126 0 0 0.2 0.2 {}
 T {0.6 ua, keeps release
 low until m14 conducts} 1130 36 0 0 0.2 0.2 {}
 T {reset, stronger than
 m14 and m17} 1330 36 0 0 0.2 0.2 {}
-T {weak, holds the
-release at light
-load} 1510 -126 0 0 0.2 0.2 {}
-T {minimum logic} 1690 36 0 0 0.2 0.2 {}
-T {twice the nfet} 1690 -126 0 0 0.2 0.2 {}
+T {weak, holds the release at
+light load} 1510 -126 0 0 0.2 0.2 {}
+T {minimum logic} 1750 36 0 0 0.2 0.2 {}
+T {twice the nfet} 1750 -126 0 0 0.2 0.2 {}
 T {weaker than m16} 1330 -126 0 0 0.2 0.2 {}
 N 720 -760 720 -790 {}
 N 720 -790 720 -820 {}
@@ -185,14 +183,14 @@ N 1320 -160 1320 -190 {}
 N 1320 -190 1320 -220 {}
 N 1500 -160 1500 -190 {}
 N 1500 -190 1500 -220 {}
-N 1680 -160 1680 -190 {}
-N 1680 -190 1680 -220 {}
+N 1740 -160 1740 -190 {}
+N 1740 -190 1740 -220 {}
 N 1120 0 1120 30 {}
 N 1120 30 1120 60 {}
 N 1320 0 1320 30 {}
 N 1320 30 1320 60 {}
-N 1680 0 1680 30 {}
-N 1680 30 1680 60 {}
+N 1740 0 1740 30 {}
+N 1740 30 1740 60 {}
 N 1080 -160 1060 -160 {}
 N 1280 -160 1260 -160 {}
 N 1080 0 1060 0 {}
@@ -204,14 +202,14 @@ N 1320 -90 1320 -30 {}
 N 1500 -130 1500 -90 {}
 N 1120 -90 1320 -90 {}
 N 1320 -90 1500 -90 {}
-N 1500 -90 1640 -90 {}
-N 1640 -160 1640 -90 {}
-N 1640 -90 1640 0 {}
-N 1680 -130 1680 -90 {}
-N 1680 -90 1680 -30 {}
-N 1680 -90 1780 -90 {}
-N 1780 -90 1780 -260 {}
-N 1780 -260 1440 -260 {}
+N 1500 -90 1700 -90 {}
+N 1700 -160 1700 -90 {}
+N 1700 -90 1700 0 {}
+N 1740 -130 1740 -90 {}
+N 1740 -90 1740 -30 {}
+N 1740 -90 1840 -90 {}
+N 1840 -90 1840 -260 {}
+N 1840 -260 1440 -260 {}
 N 1440 -260 1440 -160 {}
 N 1440 -160 1460 -160 {}
 C {iopin.sym} 40 -900 0 1 {name=p_vdda lab=VDDA}
@@ -249,8 +247,8 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -160 0 0 {name=M14 W=1 L=0.5 nf=1 model=
 C {sky130_fd_pr/nfet_01v8.sym} 1100 0 0 0 {name=M15 W=0.5 L=4 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=M16 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1480 -160 0 0 {name=M17 W=0.42 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1660 0 0 0 {name=M18 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1660 -160 0 0 {name=M19 W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1720 0 0 0 {name=M18 W=0.42 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1720 -160 0 0 {name=M19 W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -160 0 0 {name=M20 W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -820 0 0 {name=l1 lab=VDDA}
 C {lab_pin.sym} 980 -820 0 0 {name=l2 lab=VDDA}
@@ -290,13 +288,13 @@ C {lab_pin.sym} 320 -580 0 0 {name=l24 lab=VSS}
 C {lab_pin.sym} 1120 -220 0 0 {name=l25 lab=VDDA}
 C {lab_pin.sym} 1320 -220 0 0 {name=l26 lab=VDDA}
 C {lab_pin.sym} 1500 -220 0 0 {name=l27 lab=VDDA}
-C {lab_pin.sym} 1680 -220 0 0 {name=l28 lab=VDDA}
+C {lab_pin.sym} 1740 -220 0 0 {name=l28 lab=VDDA}
 C {lab_pin.sym} 1120 60 0 0 {name=l29 lab=VSS}
 C {lab_pin.sym} 1320 60 0 0 {name=l30 lab=VSS}
-C {lab_pin.sym} 1680 60 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 1740 60 0 0 {name=l31 lab=VSS}
 C {lab_pin.sym} 1060 -160 0 0 {name=l32 lab=GATE}
 C {lab_pin.sym} 1260 -160 0 0 {name=l33 lab=HOLD}
 C {lab_pin.sym} 1060 0 0 0 {name=l34 lab=NBIAS}
 C {lab_pin.sym} 1260 0 0 0 {name=l35 lab=EN_N}
 C {lab_wire.sym} 1440 -90 0 0 {name=l47 lab=RELEASE}
-C {lab_wire.sym} 1700 -260 0 0 {name=l48 lab=DISCHARGE}
+C {lab_wire.sym} 1760 -260 0 0 {name=l48 lab=DISCHARGE}
