@@ -1,14 +1,14 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
 T {input buffers on the ring rail} 120 -940 0 0 0.3 0.3 {}
-T {they keep the amplifier's vdda-
-dependent gate charge off the ring,
-which otherwise pushes the frequency
-by 1.5 %} 120 -900 0 0 0.2 0.2 {}
+T {they keep the amplifier's
+vdda-dependent gate charge off the
+ring, which otherwise pushes the
+frequency by 1.5 %} 120 -900 0 0 0.2 0.2 {}
 T {same load as the
 ring's dummy
 inverters} 320 -680 0 0 0.2 0.2 {}
@@ -63,98 +63,98 @@ gate run} 300 -180 0 0 0.2 0.2 {}
 T {wire load
 estimate, gate
 to driver run} 1170 -300 0 0 0.2 0.2 {}
-N 180 -760 180 -640 {}
-N 220 -760 220 -790 {}
-N 220 -640 220 -610 {}
-N 220 -730 220 -670 {}
-N 180 -460 180 -340 {}
-N 220 -460 220 -490 {}
-N 220 -340 220 -310 {}
-N 220 -430 220 -370 {}
-N 60 -700 180 -700 {}
-N 60 -400 180 -400 {}
-N 220 -790 220 -820 {}
-N 220 -610 220 -580 {}
-N 220 -490 220 -520 {}
-N 220 -310 220 -280 {}
-N 220 -700 280 -700 {}
-N 220 -400 380 -400 {}
-N 380 -460 380 -400 {}
-N 380 -400 380 -340 {}
-N 620 -460 620 -400 {}
-N 620 -400 620 -340 {}
-N 420 -430 420 -370 {}
-N 420 -400 460 -400 {}
-N 660 -430 660 -370 {}
-N 420 -490 420 -520 {}
-N 420 -520 540 -520 {}
-N 540 -520 660 -520 {}
-N 660 -520 660 -490 {}
-N 540 -550 540 -520 {}
-N 420 -310 420 -280 {}
-N 420 -280 540 -280 {}
-N 540 -280 660 -280 {}
-N 660 -280 660 -310 {}
-N 540 -250 540 -280 {}
-N 540 -190 540 -130 {}
-N 540 -580 540 -610 {}
-N 540 -610 540 -640 {}
-N 500 -580 460 -580 {}
-N 500 -220 460 -220 {}
-N 460 -220 420 -220 {}
-N 460 -160 460 -140 {}
-N 540 -100 540 -70 {}
-N 540 -70 540 -40 {}
-N 60 -130 480 -130 {}
-N 480 -130 480 -100 {}
-N 480 -100 500 -100 {}
-N 420 -460 520 -460 {}
-N 660 -460 760 -460 {}
-N 420 -340 520 -340 {}
-N 660 -340 760 -340 {}
-N 540 -220 640 -220 {}
-N 660 -400 860 -400 {}
-N 860 -400 940 -400 {}
-N 940 -460 940 -400 {}
-N 940 -400 940 -340 {}
-N 860 -340 860 -320 {}
-N 980 -430 980 -400 {}
-N 980 -400 980 -370 {}
-N 1180 -430 1180 -400 {}
-N 980 -400 1180 -400 {}
-N 1180 -400 1240 -400 {}
-N 1240 -400 1300 -400 {}
-N 980 -310 980 -250 {}
-N 1240 -340 1240 -320 {}
-N 980 -460 980 -490 {}
-N 980 -490 980 -520 {}
-N 1180 -460 1180 -490 {}
-N 1180 -490 1180 -520 {}
-N 1340 -460 1340 -490 {}
-N 1340 -490 1340 -520 {}
-N 800 -160 800 -190 {}
-N 800 -190 800 -220 {}
-N 980 -220 980 -190 {}
-N 980 -190 980 -160 {}
-N 1340 -340 1340 -310 {}
-N 1340 -310 1340 -280 {}
-N 800 -40 800 -10 {}
-N 800 -10 800 20 {}
-N 980 -340 1080 -340 {}
-N 1140 -460 1120 -460 {}
-N 760 -160 760 -40 {}
-N 60 40 740 40 {}
-N 740 40 740 -100 {}
-N 740 -100 760 -100 {}
-N 800 -130 800 -70 {}
-N 800 -100 900 -100 {}
-N 900 -100 900 -220 {}
-N 900 -220 940 -220 {}
-N 1300 -460 1300 -400 {}
-N 1300 -400 1300 -340 {}
-N 1340 -430 1340 -400 {}
-N 1340 -400 1340 -370 {}
-N 1340 -400 1500 -400 {}
+N 180 -760 180 -640 {lab=INP}
+N 220 -790 220 -760 {lab=VRING}
+N 220 -640 220 -610 {lab=VSS}
+N 220 -730 220 -670 {lab=bufn}
+N 180 -460 180 -340 {lab=INN}
+N 220 -490 220 -460 {lab=VRING}
+N 220 -340 220 -310 {lab=VSS}
+N 220 -430 220 -370 {lab=bufp}
+N 60 -700 180 -700 {lab=INP}
+N 60 -400 180 -400 {lab=INN}
+N 220 -820 220 -790 {lab=VRING}
+N 220 -610 220 -580 {lab=VSS}
+N 220 -520 220 -490 {lab=VRING}
+N 220 -310 220 -280 {lab=VSS}
+N 220 -700 280 -700 {lab=bufn}
+N 220 -400 380 -400 {lab=bufp}
+N 380 -460 380 -400 {lab=bufp}
+N 380 -400 380 -340 {lab=bufp}
+N 620 -460 620 -400 {lab=bufn}
+N 620 -400 620 -340 {lab=bufn}
+N 420 -430 420 -370 {lab=bias}
+N 420 -400 460 -400 {lab=bias}
+N 660 -430 660 -370 {lab=amp}
+N 420 -520 420 -490 {lab=ptail}
+N 420 -520 540 -520 {lab=ptail}
+N 540 -520 660 -520 {lab=ptail}
+N 660 -520 660 -490 {lab=ptail}
+N 540 -550 540 -520 {lab=ptail}
+N 420 -310 420 -280 {lab=ntail}
+N 420 -280 540 -280 {lab=ntail}
+N 540 -280 660 -280 {lab=ntail}
+N 660 -310 660 -280 {lab=ntail}
+N 540 -280 540 -250 {lab=ntail}
+N 540 -190 540 -130 {lab=foot}
+N 540 -610 540 -580 {lab=VDDA}
+N 540 -640 540 -610 {lab=VDDA}
+N 460 -580 500 -580 {lab=bias}
+N 460 -220 500 -220 {lab=bias}
+N 420 -220 460 -220 {lab=bias}
+N 460 -160 460 -140 {lab=VSS}
+N 540 -100 540 -70 {lab=VSS}
+N 540 -70 540 -40 {lab=VSS}
+N 60 -130 480 -130 {lab=EN}
+N 480 -130 480 -100 {lab=EN}
+N 480 -100 500 -100 {lab=EN}
+N 420 -460 520 -460 {lab=VDDA}
+N 660 -460 760 -460 {lab=VDDA}
+N 420 -340 520 -340 {lab=VSS}
+N 660 -340 760 -340 {lab=VSS}
+N 540 -220 640 -220 {lab=VSS}
+N 660 -400 860 -400 {lab=amp}
+N 860 -400 940 -400 {lab=amp}
+N 940 -460 940 -400 {lab=amp}
+N 940 -400 940 -340 {lab=amp}
+N 860 -340 860 -320 {lab=VSS}
+N 980 -430 980 -400 {lab=gate}
+N 980 -400 980 -370 {lab=gate}
+N 1180 -430 1180 -400 {lab=gate}
+N 980 -400 1180 -400 {lab=gate}
+N 1180 -400 1240 -400 {lab=gate}
+N 1240 -400 1300 -400 {lab=gate}
+N 980 -310 980 -250 {lab=stack}
+N 1240 -340 1240 -320 {lab=VSS}
+N 980 -490 980 -460 {lab=VDDA}
+N 980 -520 980 -490 {lab=VDDA}
+N 1180 -490 1180 -460 {lab=VDDA}
+N 1180 -520 1180 -490 {lab=VDDA}
+N 1340 -490 1340 -460 {lab=VDDA}
+N 1340 -520 1340 -490 {lab=VDDA}
+N 800 -190 800 -160 {lab=VDDA}
+N 800 -220 800 -190 {lab=VDDA}
+N 980 -220 980 -190 {lab=VSS}
+N 980 -190 980 -160 {lab=VSS}
+N 1340 -340 1340 -310 {lab=VSS}
+N 1340 -310 1340 -280 {lab=VSS}
+N 800 -40 800 -10 {lab=VSS}
+N 800 -10 800 20 {lab=VSS}
+N 980 -340 1080 -340 {lab=VSS}
+N 1120 -460 1140 -460 {lab=run}
+N 760 -160 760 -40 {lab=HOLD}
+N 60 40 740 40 {lab=HOLD}
+N 740 -100 740 40 {lab=HOLD}
+N 740 -100 760 -100 {lab=HOLD}
+N 800 -130 800 -70 {lab=run}
+N 800 -100 900 -100 {lab=run}
+N 900 -220 900 -100 {lab=run}
+N 900 -220 940 -220 {lab=run}
+N 1300 -460 1300 -400 {lab=gate}
+N 1300 -400 1300 -340 {lab=gate}
+N 1340 -430 1340 -400 {lab=CLK_OUT}
+N 1340 -400 1340 -370 {lab=CLK_OUT}
+N 1340 -400 1500 -400 {lab=CLK_OUT}
 C {iopin.sym} 40 -860 0 1 {name=p_vdda lab=VDDA}
 C {iopin.sym} 40 -830 0 1 {name=p_vring lab=VRING}
 C {iopin.sym} 40 120 0 1 {name=p_vss lab=VSS}

@@ -1,4 +1,4 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
@@ -58,142 +58,142 @@ T {drives the ring hold
 devices and the ldo
 boost switch} 2330 134 0 0 0.2 0.2 {}
 T {twice m29} 2330 -4 0 0 0.2 0.2 {}
-N 720 -760 720 -790 {}
-N 720 -790 720 -820 {}
-N 980 -760 980 -790 {}
-N 980 -790 980 -820 {}
-N 760 -760 850 -760 {}
-N 850 -760 940 -760 {}
-N 720 -730 720 -690 {}
-N 720 -690 720 -650 {}
-N 720 -690 850 -690 {}
-N 850 -690 850 -760 {}
-N 980 -730 980 -690 {}
-N 980 -690 980 -650 {}
-N 720 -620 870 -620 {}
-N 870 -620 980 -620 {}
-N 720 -590 720 -560 {}
-N 980 -590 980 -560 {}
-N 720 -560 850 -560 {}
-N 850 -560 980 -560 {}
-N 850 -510 850 -560 {}
-N 850 -450 850 -410 {}
-N 850 -480 950 -480 {}
-N 850 -380 850 -350 {}
-N 850 -350 850 -320 {}
-N 680 -620 660 -620 {}
-N 1020 -620 1040 -620 {}
-N 810 -480 790 -480 {}
-N 810 -380 790 -380 {}
-N 980 -690 1180 -690 {}
-N 1180 -690 1260 -690 {}
-N 1260 -690 1420 -690 {}
-N 1420 -690 1420 -760 {}
-N 1420 -760 1460 -760 {}
-N 1180 -750 1180 -690 {}
-N 1260 -650 1260 -690 {}
-N 1180 -780 1180 -810 {}
-N 1180 -810 1180 -840 {}
-N 1260 -620 1260 -590 {}
-N 1260 -590 1260 -560 {}
-N 1140 -780 1120 -780 {}
-N 1220 -620 1200 -620 {}
-N 1500 -760 1500 -790 {}
-N 1500 -790 1500 -820 {}
-N 1500 -730 1500 -690 {}
-N 1500 -690 1500 -650 {}
-N 1500 -590 1500 -550 {}
-N 1500 -620 1600 -620 {}
-N 1500 -520 1500 -490 {}
-N 1500 -490 1500 -460 {}
-N 1460 -620 1440 -620 {}
-N 1460 -520 1440 -520 {}
-N 1500 -690 1780 -690 {}
-N 1780 -690 1900 -690 {}
-N 1780 -650 1780 -690 {}
-N 1780 -620 1780 -590 {}
-N 1780 -590 1780 -560 {}
-N 1740 -620 1720 -620 {}
-N 320 -760 320 -790 {}
-N 320 -790 320 -820 {}
-N 320 -620 320 -590 {}
-N 320 -590 320 -560 {}
-N 280 -760 280 -690 {}
-N 280 -690 280 -620 {}
-N 320 -730 320 -690 {}
-N 320 -690 320 -650 {}
-N 320 -690 360 -690 {}
-N 60 -690 280 -690 {}
-N 1940 -760 1940 -790 {}
-N 1940 -790 1940 -820 {}
-N 1940 -620 1940 -590 {}
-N 1940 -590 1940 -560 {}
-N 1900 -760 1900 -690 {}
-N 1900 -690 1900 -620 {}
-N 1940 -730 1940 -690 {}
-N 1940 -690 1940 -650 {}
-N 1940 -690 2000 -690 {}
-N 820 -100 820 -130 {}
-N 820 -130 820 -160 {}
-N 820 -70 820 -30 {}
-N 820 0 920 0 {}
-N 820 30 820 60 {}
-N 820 60 820 110 {}
-N 1040 110 1040 60 {}
-N 820 60 1040 60 {}
-N 1040 60 1100 60 {}
-N 820 140 820 170 {}
-N 820 170 820 200 {}
-N 1040 140 1040 170 {}
-N 1040 170 1040 200 {}
-N 780 -100 760 -100 {}
-N 780 140 760 140 {}
-N 780 0 760 0 {}
-N 1000 140 980 140 {}
-N 1320 -100 1320 -130 {}
-N 1320 -130 1320 -160 {}
-N 1320 -70 1320 -30 {}
-N 1320 0 1420 0 {}
-N 1320 30 1320 60 {}
-N 1320 60 1320 110 {}
-N 1540 110 1540 60 {}
-N 1320 60 1540 60 {}
-N 1540 60 1600 60 {}
-N 1320 140 1320 170 {}
-N 1320 170 1320 200 {}
-N 1540 140 1540 170 {}
-N 1540 170 1540 200 {}
-N 1280 -100 1260 -100 {}
-N 1280 140 1260 140 {}
-N 1280 0 1260 0 {}
-N 1500 140 1480 140 {}
-N 1820 -100 1820 -130 {}
-N 1820 -130 1820 -160 {}
-N 1820 -70 1820 -30 {}
-N 1820 0 1920 0 {}
-N 1820 30 1820 60 {}
-N 1820 60 1820 110 {}
-N 2040 110 2040 60 {}
-N 1820 60 2040 60 {}
-N 2040 60 2100 60 {}
-N 1820 140 1820 170 {}
-N 1820 170 1820 200 {}
-N 2040 140 2040 170 {}
-N 2040 170 2040 200 {}
-N 1780 -100 1760 -100 {}
-N 1780 140 1760 140 {}
-N 1780 0 1760 0 {}
-N 2000 140 1980 140 {}
-N 2320 -40 2320 -70 {}
-N 2320 -70 2320 -100 {}
-N 2320 100 2320 130 {}
-N 2320 130 2320 160 {}
-N 2280 -40 2280 30 {}
-N 2280 30 2280 100 {}
-N 2320 -10 2320 30 {}
-N 2320 30 2320 70 {}
-N 2320 30 2460 30 {}
-N 2280 30 2260 30 {}
+N 720 -790 720 -760 {lab=VDDA}
+N 720 -820 720 -790 {lab=VDDA}
+N 980 -790 980 -760 {lab=VDDA}
+N 980 -820 980 -790 {lab=VDDA}
+N 760 -760 850 -760 {lab=SENSE}
+N 850 -760 940 -760 {lab=SENSE}
+N 720 -730 720 -690 {lab=SENSE}
+N 720 -690 720 -650 {lab=SENSE}
+N 720 -690 850 -690 {lab=SENSE}
+N 850 -760 850 -690 {lab=SENSE}
+N 980 -730 980 -690 {lab=COMPARE}
+N 980 -690 980 -650 {lab=COMPARE}
+N 720 -620 870 -620 {lab=VSS}
+N 870 -620 980 -620 {lab=VSS}
+N 720 -590 720 -560 {lab=TAIL}
+N 980 -590 980 -560 {lab=TAIL}
+N 720 -560 850 -560 {lab=TAIL}
+N 850 -560 980 -560 {lab=TAIL}
+N 850 -560 850 -510 {lab=TAIL}
+N 850 -450 850 -410 {lab=SOURCE}
+N 850 -480 950 -480 {lab=VSS}
+N 850 -380 850 -350 {lab=VSS}
+N 850 -350 850 -320 {lab=VSS}
+N 660 -620 680 -620 {lab=VGOOD}
+N 1020 -620 1040 -620 {lab=VREF}
+N 790 -480 810 -480 {lab=ARM}
+N 790 -380 810 -380 {lab=NBIAS}
+N 980 -690 1180 -690 {lab=COMPARE}
+N 1180 -690 1260 -690 {lab=COMPARE}
+N 1260 -690 1420 -690 {lab=COMPARE}
+N 1420 -760 1420 -690 {lab=COMPARE}
+N 1420 -760 1460 -760 {lab=COMPARE}
+N 1180 -750 1180 -690 {lab=COMPARE}
+N 1260 -690 1260 -650 {lab=COMPARE}
+N 1180 -810 1180 -780 {lab=VDDA}
+N 1180 -840 1180 -810 {lab=VDDA}
+N 1260 -620 1260 -590 {lab=VSS}
+N 1260 -590 1260 -560 {lab=VSS}
+N 1120 -780 1140 -780 {lab=HOLD}
+N 1200 -620 1220 -620 {lab=EN_N}
+N 1500 -790 1500 -760 {lab=VDDA}
+N 1500 -820 1500 -790 {lab=VDDA}
+N 1500 -730 1500 -690 {lab=LOW}
+N 1500 -690 1500 -650 {lab=LOW}
+N 1500 -590 1500 -550 {lab=SINK}
+N 1500 -620 1600 -620 {lab=VSS}
+N 1500 -520 1500 -490 {lab=VSS}
+N 1500 -490 1500 -460 {lab=VSS}
+N 1440 -620 1460 -620 {lab=ARM}
+N 1440 -520 1460 -520 {lab=NBIAS}
+N 1500 -690 1780 -690 {lab=LOW}
+N 1780 -690 1900 -690 {lab=LOW}
+N 1780 -690 1780 -650 {lab=LOW}
+N 1780 -620 1780 -590 {lab=VSS}
+N 1780 -590 1780 -560 {lab=VSS}
+N 1720 -620 1740 -620 {lab=DONE}
+N 320 -790 320 -760 {lab=VDDA}
+N 320 -820 320 -790 {lab=VDDA}
+N 320 -620 320 -590 {lab=VSS}
+N 320 -590 320 -560 {lab=VSS}
+N 280 -760 280 -690 {lab=EN}
+N 280 -690 280 -620 {lab=EN}
+N 320 -730 320 -690 {lab=EN_N}
+N 320 -690 320 -650 {lab=EN_N}
+N 320 -690 360 -690 {lab=EN_N}
+N 60 -690 280 -690 {lab=EN}
+N 1940 -790 1940 -760 {lab=VDDA}
+N 1940 -820 1940 -790 {lab=VDDA}
+N 1940 -620 1940 -590 {lab=VSS}
+N 1940 -590 1940 -560 {lab=VSS}
+N 1900 -760 1900 -690 {lab=LOW}
+N 1900 -690 1900 -620 {lab=LOW}
+N 1940 -730 1940 -690 {lab=GOOD}
+N 1940 -690 1940 -650 {lab=GOOD}
+N 1940 -690 2000 -690 {lab=GOOD}
+N 820 -130 820 -100 {lab=VDDA}
+N 820 -160 820 -130 {lab=VDDA}
+N 820 -70 820 -30 {lab=STACK2}
+N 820 0 920 0 {lab=VDDA}
+N 820 30 820 60 {lab=DONE_N}
+N 820 60 820 110 {lab=DONE_N}
+N 1040 60 1040 110 {lab=DONE_N}
+N 820 60 1040 60 {lab=DONE_N}
+N 1040 60 1100 60 {lab=DONE_N}
+N 820 140 820 170 {lab=VSS}
+N 820 170 820 200 {lab=VSS}
+N 1040 140 1040 170 {lab=VSS}
+N 1040 170 1040 200 {lab=VSS}
+N 760 -100 780 -100 {lab=GOOD}
+N 760 140 780 140 {lab=GOOD}
+N 760 0 780 0 {lab=DONE}
+N 980 140 1000 140 {lab=DONE}
+N 1320 -130 1320 -100 {lab=VDDA}
+N 1320 -160 1320 -130 {lab=VDDA}
+N 1320 -70 1320 -30 {lab=STACK1}
+N 1320 0 1420 0 {lab=VDDA}
+N 1320 30 1320 60 {lab=DONE}
+N 1320 60 1320 110 {lab=DONE}
+N 1540 60 1540 110 {lab=DONE}
+N 1320 60 1540 60 {lab=DONE}
+N 1540 60 1600 60 {lab=DONE}
+N 1320 140 1320 170 {lab=VSS}
+N 1320 170 1320 200 {lab=VSS}
+N 1540 140 1540 170 {lab=VSS}
+N 1540 170 1540 200 {lab=VSS}
+N 1260 -100 1280 -100 {lab=EN_N}
+N 1260 140 1280 140 {lab=EN_N}
+N 1260 0 1280 0 {lab=DONE_N}
+N 1480 140 1500 140 {lab=DONE_N}
+N 1820 -130 1820 -100 {lab=VDDA}
+N 1820 -160 1820 -130 {lab=VDDA}
+N 1820 -70 1820 -30 {lab=STACK3}
+N 1820 0 1920 0 {lab=VDDA}
+N 1820 30 1820 60 {lab=ARM}
+N 1820 60 1820 110 {lab=ARM}
+N 2040 60 2040 110 {lab=ARM}
+N 1820 60 2040 60 {lab=ARM}
+N 2040 60 2100 60 {lab=ARM}
+N 1820 140 1820 170 {lab=VSS}
+N 1820 170 1820 200 {lab=VSS}
+N 2040 140 2040 170 {lab=VSS}
+N 2040 170 2040 200 {lab=VSS}
+N 1760 -100 1780 -100 {lab=EN_N}
+N 1760 140 1780 140 {lab=EN_N}
+N 1760 0 1780 0 {lab=DONE}
+N 1980 140 2000 140 {lab=DONE}
+N 2320 -70 2320 -40 {lab=VDDA}
+N 2320 -100 2320 -70 {lab=VDDA}
+N 2320 100 2320 130 {lab=VSS}
+N 2320 130 2320 160 {lab=VSS}
+N 2280 -40 2280 30 {lab=DONE}
+N 2280 30 2280 100 {lab=DONE}
+N 2320 -10 2320 30 {lab=HOLD}
+N 2320 30 2320 70 {lab=HOLD}
+N 2320 30 2460 30 {lab=HOLD}
+N 2260 30 2280 30 {lab=DONE}
 C {iopin.sym} 40 -960 0 1 {name=p_vdda lab=VDDA}
 C {iopin.sym} 40 280 0 1 {name=p_vss lab=VSS}
 C {ipin.sym} 60 -690 0 0 {name=p_en lab=EN}

@@ -1,4 +1,4 @@
-v {xschem version=3.4.5 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {}
 V {}
@@ -38,8 +38,8 @@ T {miller capacitor, 1.8 pf for
 20 mhz and up with a 40 ua
 tail} 1290 -560 0 0 0.2 0.2 {}
 T {minimum load} 1660 -600 0 0 0.3 0.3 {}
-T {the ring draws almost nothing at the cold low-
-range bottom, and once 1/gm of the pass device
+T {the ring draws almost nothing at the cold
+low-range bottom, and once 1/gm of the pass device
 exceeds r1 the nulling zero moves into the right
 half plane and takes the phase margin with it} 1660 -570 0 0 0.2 0.2 {}
 T {40 ua, four nbias units} 1710 -364 0 0 0.2 0.2 {}
@@ -81,137 +81,137 @@ light load} 1510 -126 0 0 0.2 0.2 {}
 T {minimum logic} 1750 36 0 0 0.2 0.2 {}
 T {twice the nfet} 1750 -126 0 0 0.2 0.2 {}
 T {weaker than m16} 1330 -126 0 0 0.2 0.2 {}
-N 720 -760 720 -790 {}
-N 720 -790 720 -820 {}
-N 980 -760 980 -790 {}
-N 980 -790 980 -820 {}
-N 760 -760 850 -760 {}
-N 850 -760 940 -760 {}
-N 720 -730 720 -690 {}
-N 720 -690 720 -650 {}
-N 720 -690 850 -690 {}
-N 850 -690 850 -760 {}
-N 980 -730 980 -690 {}
-N 980 -690 980 -650 {}
-N 720 -620 870 -620 {}
-N 870 -620 980 -620 {}
-N 720 -590 720 -560 {}
-N 720 -560 720 -510 {}
-N 980 -590 980 -560 {}
-N 980 -560 980 -510 {}
-N 720 -560 850 -560 {}
-N 850 -560 980 -560 {}
-N 680 -620 660 -620 {}
-N 1020 -620 1040 -620 {}
-N 720 -450 720 -410 {}
-N 980 -450 980 -410 {}
-N 720 -480 870 -480 {}
-N 870 -480 980 -480 {}
-N 720 -380 720 -350 {}
-N 720 -350 720 -320 {}
-N 980 -380 980 -350 {}
-N 980 -350 980 -320 {}
-N 680 -480 660 -480 {}
-N 1020 -480 1040 -480 {}
-N 680 -380 660 -380 {}
-N 1020 -380 1040 -380 {}
-N 980 -690 1100 -690 {}
-N 1100 -690 1180 -690 {}
-N 1180 -790 1180 -760 {}
-N 1180 -760 1180 -690 {}
-N 1180 -690 1180 -650 {}
-N 1180 -760 1580 -760 {}
-N 1180 -820 1180 -850 {}
-N 1180 -850 1180 -880 {}
-N 1140 -820 1120 -820 {}
-N 1180 -590 1180 -550 {}
-N 1160 -620 1140 -620 {}
-N 1620 -760 1620 -790 {}
-N 1620 -790 1620 -820 {}
-N 1620 -730 1620 -460 {}
-N 1180 -490 1180 -460 {}
-N 1180 -460 1620 -460 {}
-N 1620 -460 1700 -460 {}
-N 1700 -460 1980 -460 {}
-N 1980 -460 2080 -460 {}
-N 1700 -430 1700 -460 {}
-N 1980 -430 1980 -460 {}
-N 1700 -400 1700 -370 {}
-N 1700 -370 1700 -340 {}
-N 1980 -400 1980 -370 {}
-N 1980 -370 1980 -340 {}
-N 1660 -400 1640 -400 {}
-N 1940 -400 1920 -400 {}
-N 2220 -830 2220 -860 {}
-N 2220 -770 2220 -750 {}
-N 2220 -750 2220 -730 {}
-N 2220 -750 2440 -750 {}
-N 2220 -670 2220 -650 {}
-N 2220 -650 2220 -630 {}
-N 2220 -650 2280 -650 {}
-N 2220 -570 2220 -530 {}
-N 2220 -470 2220 -430 {}
-N 2220 -370 2220 -330 {}
-N 2220 -270 2220 -240 {}
-N 2220 -240 2220 -220 {}
-N 2200 -800 2180 -800 {}
-N 2200 -700 2180 -700 {}
-N 2200 -600 2180 -600 {}
-N 2200 -500 2180 -500 {}
-N 2200 -400 2180 -400 {}
-N 2200 -300 2180 -300 {}
-N 2180 -800 2180 -700 {}
-N 2180 -700 2180 -600 {}
-N 2180 -600 2180 -500 {}
-N 2180 -500 2180 -400 {}
-N 2180 -400 2180 -300 {}
-N 2180 -300 2180 -240 {}
-N 2180 -240 2220 -240 {}
-N 60 -700 280 -700 {}
-N 280 -760 280 -700 {}
-N 280 -700 280 -640 {}
-N 320 -730 320 -700 {}
-N 320 -700 320 -670 {}
-N 320 -700 360 -700 {}
-N 320 -760 320 -790 {}
-N 320 -790 320 -820 {}
-N 320 -640 320 -610 {}
-N 320 -610 320 -580 {}
-N 1120 -160 1120 -190 {}
-N 1120 -190 1120 -220 {}
-N 1320 -160 1320 -190 {}
-N 1320 -190 1320 -220 {}
-N 1500 -160 1500 -190 {}
-N 1500 -190 1500 -220 {}
-N 1740 -160 1740 -190 {}
-N 1740 -190 1740 -220 {}
-N 1120 0 1120 30 {}
-N 1120 30 1120 60 {}
-N 1320 0 1320 30 {}
-N 1320 30 1320 60 {}
-N 1740 0 1740 30 {}
-N 1740 30 1740 60 {}
-N 1080 -160 1060 -160 {}
-N 1280 -160 1260 -160 {}
-N 1080 0 1060 0 {}
-N 1280 0 1260 0 {}
-N 1120 -130 1120 -90 {}
-N 1120 -90 1120 -30 {}
-N 1320 -130 1320 -90 {}
-N 1320 -90 1320 -30 {}
-N 1500 -130 1500 -90 {}
-N 1120 -90 1320 -90 {}
-N 1320 -90 1500 -90 {}
-N 1500 -90 1700 -90 {}
-N 1700 -160 1700 -90 {}
-N 1700 -90 1700 0 {}
-N 1740 -130 1740 -90 {}
-N 1740 -90 1740 -30 {}
-N 1740 -90 1840 -90 {}
-N 1840 -90 1840 -260 {}
-N 1840 -260 1440 -260 {}
-N 1440 -260 1440 -160 {}
-N 1440 -160 1460 -160 {}
+N 720 -790 720 -760 {lab=VDDA}
+N 720 -820 720 -790 {lab=VDDA}
+N 980 -790 980 -760 {lab=VDDA}
+N 980 -820 980 -790 {lab=VDDA}
+N 760 -760 850 -760 {lab=MIRROR}
+N 850 -760 940 -760 {lab=MIRROR}
+N 720 -730 720 -690 {lab=MIRROR}
+N 720 -690 720 -650 {lab=MIRROR}
+N 720 -690 850 -690 {lab=MIRROR}
+N 850 -760 850 -690 {lab=MIRROR}
+N 980 -730 980 -690 {lab=GATE}
+N 980 -690 980 -650 {lab=GATE}
+N 720 -620 870 -620 {lab=VSS}
+N 870 -620 980 -620 {lab=VSS}
+N 720 -590 720 -560 {lab=TAIL}
+N 720 -560 720 -510 {lab=TAIL}
+N 980 -590 980 -560 {lab=TAIL}
+N 980 -560 980 -510 {lab=TAIL}
+N 720 -560 850 -560 {lab=TAIL}
+N 850 -560 980 -560 {lab=TAIL}
+N 660 -620 680 -620 {lab=FB}
+N 1020 -620 1040 -620 {lab=VREF}
+N 720 -450 720 -410 {lab=SOURCE}
+N 980 -450 980 -410 {lab=BOOST}
+N 720 -480 870 -480 {lab=VSS}
+N 870 -480 980 -480 {lab=VSS}
+N 720 -380 720 -350 {lab=VSS}
+N 720 -350 720 -320 {lab=VSS}
+N 980 -380 980 -350 {lab=VSS}
+N 980 -350 980 -320 {lab=VSS}
+N 660 -480 680 -480 {lab=EN}
+N 1020 -480 1040 -480 {lab=HOLD}
+N 660 -380 680 -380 {lab=NBIAS}
+N 1020 -380 1040 -380 {lab=NBIAS}
+N 980 -690 1100 -690 {lab=GATE}
+N 1100 -690 1180 -690 {lab=GATE}
+N 1180 -790 1180 -760 {lab=GATE}
+N 1180 -760 1180 -690 {lab=GATE}
+N 1180 -690 1180 -650 {lab=GATE}
+N 1180 -760 1580 -760 {lab=GATE}
+N 1180 -850 1180 -820 {lab=VDDA}
+N 1180 -880 1180 -850 {lab=VDDA}
+N 1120 -820 1140 -820 {lab=EN}
+N 1180 -590 1180 -550 {lab=ZERO}
+N 1140 -620 1160 -620 {lab=VSS}
+N 1620 -790 1620 -760 {lab=VDDA}
+N 1620 -820 1620 -790 {lab=VDDA}
+N 1620 -730 1620 -460 {lab=VRING}
+N 1180 -490 1180 -460 {lab=VRING}
+N 1180 -460 1620 -460 {lab=VRING}
+N 1620 -460 1700 -460 {lab=VRING}
+N 1700 -460 1980 -460 {lab=VRING}
+N 1980 -460 2080 -460 {lab=VRING}
+N 1700 -460 1700 -430 {lab=VRING}
+N 1980 -460 1980 -430 {lab=VRING}
+N 1700 -400 1700 -370 {lab=VSS}
+N 1700 -370 1700 -340 {lab=VSS}
+N 1980 -400 1980 -370 {lab=VSS}
+N 1980 -370 1980 -340 {lab=VSS}
+N 1640 -400 1660 -400 {lab=NBIAS}
+N 1920 -400 1940 -400 {lab=DISCHARGE}
+N 2220 -860 2220 -830 {lab=SENSE}
+N 2220 -770 2220 -750 {lab=VGOOD}
+N 2220 -750 2220 -730 {lab=VGOOD}
+N 2220 -750 2440 -750 {lab=VGOOD}
+N 2220 -670 2220 -650 {lab=FB}
+N 2220 -650 2220 -630 {lab=FB}
+N 2220 -650 2280 -650 {lab=FB}
+N 2220 -570 2220 -530 {lab=DIVIDER1}
+N 2220 -470 2220 -430 {lab=DIVIDER2}
+N 2220 -370 2220 -330 {lab=DIVIDER3}
+N 2220 -270 2220 -240 {lab=VSS}
+N 2220 -240 2220 -220 {lab=VSS}
+N 2180 -800 2200 -800 {lab=VSS}
+N 2180 -700 2200 -700 {lab=VSS}
+N 2180 -600 2200 -600 {lab=VSS}
+N 2180 -500 2200 -500 {lab=VSS}
+N 2180 -400 2200 -400 {lab=VSS}
+N 2180 -300 2200 -300 {lab=VSS}
+N 2180 -800 2180 -700 {lab=VSS}
+N 2180 -700 2180 -600 {lab=VSS}
+N 2180 -600 2180 -500 {lab=VSS}
+N 2180 -500 2180 -400 {lab=VSS}
+N 2180 -400 2180 -300 {lab=VSS}
+N 2180 -300 2180 -240 {lab=VSS}
+N 2180 -240 2220 -240 {lab=VSS}
+N 60 -700 280 -700 {lab=EN}
+N 280 -760 280 -700 {lab=EN}
+N 280 -700 280 -640 {lab=EN}
+N 320 -730 320 -700 {lab=EN_N}
+N 320 -700 320 -670 {lab=EN_N}
+N 320 -700 360 -700 {lab=EN_N}
+N 320 -790 320 -760 {lab=VDDA}
+N 320 -820 320 -790 {lab=VDDA}
+N 320 -640 320 -610 {lab=VSS}
+N 320 -610 320 -580 {lab=VSS}
+N 1120 -190 1120 -160 {lab=VDDA}
+N 1120 -220 1120 -190 {lab=VDDA}
+N 1320 -190 1320 -160 {lab=VDDA}
+N 1320 -220 1320 -190 {lab=VDDA}
+N 1500 -190 1500 -160 {lab=VDDA}
+N 1500 -220 1500 -190 {lab=VDDA}
+N 1740 -190 1740 -160 {lab=VDDA}
+N 1740 -220 1740 -190 {lab=VDDA}
+N 1120 0 1120 30 {lab=VSS}
+N 1120 30 1120 60 {lab=VSS}
+N 1320 0 1320 30 {lab=VSS}
+N 1320 30 1320 60 {lab=VSS}
+N 1740 0 1740 30 {lab=VSS}
+N 1740 30 1740 60 {lab=VSS}
+N 1060 -160 1080 -160 {lab=GATE}
+N 1260 -160 1280 -160 {lab=HOLD}
+N 1060 0 1080 0 {lab=NBIAS}
+N 1260 0 1280 0 {lab=EN_N}
+N 1120 -130 1120 -90 {lab=RELEASE}
+N 1120 -90 1120 -30 {lab=RELEASE}
+N 1320 -130 1320 -90 {lab=RELEASE}
+N 1320 -90 1320 -30 {lab=RELEASE}
+N 1500 -130 1500 -90 {lab=RELEASE}
+N 1120 -90 1320 -90 {lab=RELEASE}
+N 1320 -90 1500 -90 {lab=RELEASE}
+N 1500 -90 1700 -90 {lab=RELEASE}
+N 1700 -160 1700 -90 {lab=RELEASE}
+N 1700 -90 1700 0 {lab=RELEASE}
+N 1740 -130 1740 -90 {lab=DISCHARGE}
+N 1740 -90 1740 -30 {lab=DISCHARGE}
+N 1740 -90 1840 -90 {lab=DISCHARGE}
+N 1840 -260 1840 -90 {lab=DISCHARGE}
+N 1440 -260 1840 -260 {lab=DISCHARGE}
+N 1440 -260 1440 -160 {lab=DISCHARGE}
+N 1440 -160 1460 -160 {lab=DISCHARGE}
 C {iopin.sym} 40 -900 0 1 {name=p_vdda lab=VDDA}
 C {iopin.sym} 40 100 0 1 {name=p_vss lab=VSS}
 C {ipin.sym} 60 -700 0 0 {name=p_en lab=EN}
