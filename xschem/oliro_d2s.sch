@@ -36,10 +36,9 @@ current while disabled} 560 -70 0 0 0.2 0.2 {}
 T {minimum logic} 810 -4 0 0 0.2 0.2 {}
 T {twice the nfet} 810 -124 0 0 0.2 0.2 {}
 T {release gate and driver} 900 -940 0 0 0.3 0.3 {}
-T {hold stays asserted from en until the
-ring runs, so the amplifier biases up on
-en while clk_out stays low through the
-kick} 900 -900 0 0 0.2 0.2 {}
+T {hold stays asserted from en until the ring
+runs, so the amplifier biases up on en
+while clk_out stays low through the kick} 900 -900 0 0 0.2 0.2 {}
 T {small load on amp, trip
 point near mid-rail with
 m10 and m11} 850 -650 0 0 0.2 0.2 {}

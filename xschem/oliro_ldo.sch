@@ -34,9 +34,9 @@ T {about 1.9 kohm. above the zero
 the loop gain flattens near
 gm1 times r1, which must stay
 well below unity at heavy load} 1290 -660 0 0 0.2 0.2 {}
-T {miller capacitor, 1.8 pf for
-20 mhz and up with a 40 ua
-tail} 1290 -560 0 0 0.2 0.2 {}
+T {miller capacitor, 1.8 pf
+for 20 mhz and up with a
+40 ua tail} 1290 -560 0 0 0.2 0.2 {}
 T {minimum load} 1660 -600 0 0 0.3 0.3 {}
 T {the ring draws almost nothing at the cold
 low-range bottom, and once 1/gm of the pass device
@@ -49,8 +49,7 @@ so that the loop can be opened where a low source
 impedance drives a high load} 2120 -960 0 0 0.2 0.2 {}
 T {vgood crosses vref at
 95 % of 1.3 v} 2320 -828 0 0 0.2 0.2 {}
-T {fb crosses vref at 1.3
-v} 2320 -728 0 0 0.2 0.2 {}
+T {fb crosses vref at 1.3 v} 2320 -728 0 0 0.2 0.2 {}
 T {20 kohm segment, 87
 kohm and 15 ua in all} 2320 -628 0 0 0.2 0.2 {}
 T {as r4} 2320 -528 0 0 0.2 0.2 {}
