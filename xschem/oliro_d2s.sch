@@ -217,6 +217,6 @@ C {lab_wire.sym} 320 -400 0 0 {name=l30 lab=bufp}
 C {lab_wire.sym} 640 -520 0 0 {name=l31 lab=ptail}
 C {lab_wire.sym} 640 -280 0 0 {name=l32 lab=ntail}
 C {lab_wire.sym} 540 -170 0 0 {name=l33 lab=foot}
-C {lab_wire.sym} 760 -400 0 0 {name=l34 lab=amp}
+C {lab_wire.sym} 820 -400 0 0 {name=l34 lab=amp}
 C {lab_wire.sym} 1080 -400 0 0 {name=l35 lab=gate}
 C {lab_wire.sym} 980 -280 0 0 {name=l36 lab=stack}
