@@ -9,14 +9,9 @@ VTUNE ?= 0.85
 CORNER ?= tt
 SWEEP := 0.4,0.55,0.7,0.85,1.0,1.15,1.3
 
-.PHONY: netlists schematics ring tune push ripple layout crossings test check
+.PHONY: netlists ring tune push ripple layout crossings test check
 
 netlists: $(NETLISTS)
-
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch xschem/%.sym: xschem/src/%.tcl tools/schgen.tcl
-	tclsh tools/schgen.tcl $< xschem
 
 build/netlist/oliro_ring.spice: xschem/oliro_cell.sch xschem/oliro_cell.sym
 

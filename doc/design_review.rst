@@ -238,9 +238,19 @@ on the extracted ring core unless they name the schematic.
      - The leaf schematics are grids of labelled devices written by a
        script.
      - quality
-     - Not done yet. Each leaf is to be drawn as a schematic and its
-       netlist matched to the present one in netgen.
-     - on the pending list
+     - Each leaf is drawn as a schematic (supplies at the top, ground at
+       the bottom, signal flow from left to right, matched devices side by
+       side, wires within each branch) with the reason for each size beside
+       the device, and the .sch files are the source. The netlists of all
+       seven leaves, written by xschem from the drawn schematics, were
+       compared in netgen (sky130A setup) with those written from the
+       earlier grids at commit 38db447. Each ended in "Circuits match
+       uniquely" with no property error (oliro_ring with oliro_cell
+       below it), and apart from comment lines the two netlists of every
+       leaf are identical, junction areas and wire-load capacitors
+       included.
+     - the netgen run above, once; doc/oliro_cell.png shows the delay
+       cell
    * - 18
      - The whole check took 286 CPU minutes, 42 to 46 minutes on 8 cores,
        beyond CI's 120 minutes on 2 cores.

@@ -128,7 +128,7 @@ a line `N passed, N failed`).
 | xschem | netlists of the leaf schematics |
 | magic | the ring core layout (layout/ring_core.tcl), and through signoff its DRC and extraction |
 | netgen, KLayout | LVS and the kit's DRC deck, through signoff; KLayout's Python module also draws doc/ring_core.png (tools/plot_layout.py) |
-| tclsh (tcltest) | the extractor, the bench scripts, the schematic generator and the tests |
+| tclsh (tcltest) | the extractor, the bench scripts, the datasheet generator and the tests |
 | gnuplot | the tuning plot of the datasheet (tools/plot_tuning.tcl), not needed by the tests |
 | make | the targets above |
 
@@ -140,11 +140,11 @@ machine.
 
 | Folder | Contents |
 |---|---|
-| xschem | leaf schematics and symbols, written by tools/schgen.tcl from the cell descriptions in xschem/src, and xschemrc |
+| xschem | leaf schematics (drawn, the source of every leaf netlist) and symbols, the top-level symbol oliro.sym, and xschemrc |
 | spice | oliro.spice, the hand-written top level |
 | benches | the ngspice decks and their Tcl scripts |
 | layout | ring_core.tcl, the Magic script of the ring core |
-| tools | extract.tcl (period, phase and deviation extractor), schgen.tcl (schematics from the cell descriptions), crossings.tcl (make crossings), plot_tuning.tcl, plot_layout.py |
+| tools | extract.tcl (period, phase and deviation extractor), crossings.tcl (make crossings), plot_tuning.tcl, plot_layout.py |
 | signoff | oliro.toml, oliro_core.toml (the extracted ring core), the locked limits files, pending |
 | tests | extractor and schematic tests; cases holds inputs written here, faults the planted faults |
 | doc | datasheet.rst, design_review.rst, failures.rst, layout.rst, crossings.rst (written by tools/crossings.tcl) |
