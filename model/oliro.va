@@ -13,15 +13,15 @@ electrical phase, state, slope;
 // corner supply
 parameter real vnom = 1.8 from (0:inf);
 
-// low range: VTUNE points and ln f (Hz)
-parameter real v0_0 = 0.40 from (0:inf);
-parameter real v0_1 = 0.44 from (v0_0:inf);
-parameter real v0_2 = 0.49 from (v0_1:inf);
-parameter real v0_3 = 0.55 from (v0_2:inf);
-parameter real v0_4 = 0.63 from (v0_3:inf);
-parameter real v0_5 = 0.75 from (v0_4:inf);
-parameter real v0_6 = 0.95 from (v0_5:inf);
-parameter real v0_7 = 1.30 from (v0_6:inf);
+// low range: VTUNE points and ln f (Hz), all given by the card
+parameter real v0_0 = 0 from (0:inf);
+parameter real v0_1 = 0 from (v0_0:inf);
+parameter real v0_2 = 0 from (v0_1:inf);
+parameter real v0_3 = 0 from (v0_2:inf);
+parameter real v0_4 = 0 from (v0_3:inf);
+parameter real v0_5 = 0 from (v0_4:inf);
+parameter real v0_6 = 0 from (v0_5:inf);
+parameter real v0_7 = 0 from (v0_6:inf);
 parameter real lf0_0 = 0 from (0:inf);
 parameter real lf0_1 = 0 from (0:inf);
 parameter real lf0_2 = 0 from (0:inf);
@@ -32,14 +32,14 @@ parameter real lf0_6 = 0 from (0:inf);
 parameter real lf0_7 = 0 from (0:inf);
 
 // high range
-parameter real v1_0 = 0.400 from (0:inf);
-parameter real v1_1 = 0.529 from (v1_0:inf);
-parameter real v1_2 = 0.657 from (v1_1:inf);
-parameter real v1_3 = 0.786 from (v1_2:inf);
-parameter real v1_4 = 0.914 from (v1_3:inf);
-parameter real v1_5 = 1.043 from (v1_4:inf);
-parameter real v1_6 = 1.171 from (v1_5:inf);
-parameter real v1_7 = 1.300 from (v1_6:inf);
+parameter real v1_0 = 0 from (0:inf);
+parameter real v1_1 = 0 from (v1_0:inf);
+parameter real v1_2 = 0 from (v1_1:inf);
+parameter real v1_3 = 0 from (v1_2:inf);
+parameter real v1_4 = 0 from (v1_3:inf);
+parameter real v1_5 = 0 from (v1_4:inf);
+parameter real v1_6 = 0 from (v1_5:inf);
+parameter real v1_7 = 0 from (v1_6:inf);
 parameter real lf1_0 = 0 from (0:inf);
 parameter real lf1_1 = 0 from (0:inf);
 parameter real lf1_2 = 0 from (0:inf);

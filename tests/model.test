@@ -124,7 +124,7 @@ test model-garbled {a table with a word for a number fails the run} -body {
 } -result {1 0}
 
 test model-unordered {VTUNE points out of order fail the run} -body {
-    lassign [model_run unordered [edited unordered vnom=1.8 "vnom=1.8 v1_3=0.6"] 1 1.043] status figures
+    lassign [model_run unordered [edited unordered v1_3=0.786 v1_3=0.6] 1 1.043] status figures
     list $status [dict exists $figures freq]
 } -result {1 0}
 
@@ -138,6 +138,19 @@ test model-short {a table without its high range fails the run} -body {
     puts $channel [join $lines \n]
     close $channel
     lassign [model_run short $path 1 1.043] status figures
+    list $status [dict exists $figures freq]
+} -result {1 0}
+
+test model-no-points {a table without its VTUNE points fails the run} -body {
+    set lines {}
+    foreach line [split [slurp $table] \n] {
+        if {![string match {*v0_0=*} $line]} { lappend lines $line }
+    }
+    set path $scratch/nopoints.mod
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    lassign [model_run nopoints $path 1 1.043] status figures
     list $status [dict exists $figures freq]
 } -result {1 0}
 
