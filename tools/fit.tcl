@@ -1,0 +1,214 @@
+#!/usr/bin/env tclsh
+# Model parameter fits: the rejection biquad, clock frequency from edges and
+# the phase modulation of a clock under supply ripple.
+
+namespace eval fit {}
+
+# least squares
+
+# Rows are {x y}, x a list of size values. Normal equations with the columns
+# equilibrated, then Gaussian elimination with partial pivoting.
+proc fit::Solve {rows size} {
+    set matrix [lrepeat $size [lrepeat $size 0.0]]
+    set vector [lrepeat $size 0.0]
+    foreach item $rows {
+        lassign $item x y
+        for {set i 0} {$i < $size} {incr i} {
+            set xi [lindex $x $i]
+            lset vector $i [expr {[lindex $vector $i] + $xi * $y}]
+            for {set k 0} {$k < $size} {incr k} {
+                lset matrix $i $k [expr {[lindex $matrix $i $k] + $xi * [lindex $x $k]}]
+            }
+        }
+    }
+    set scale {}
+    for {set i 0} {$i < $size} {incr i} {
+        set d [lindex $matrix $i $i]
+        if {$d <= 0} { error "least squares: column $i is empty" }
+        lappend scale [expr {1 / sqrt($d)}]
+    }
+    for {set i 0} {$i < $size} {incr i} {
+        for {set k 0} {$k < $size} {incr k} {
+            lset matrix $i $k [expr {[lindex $matrix $i $k] * [lindex $scale $i] * [lindex $scale $k]}]
+        }
+        lset vector $i [expr {[lindex $vector $i] * [lindex $scale $i]}]
+    }
+    for {set col 0} {$col < $size} {incr col} {
+        set pivot $col
+        for {set i $col} {$i < $size} {incr i} {
+            if {abs([lindex $matrix $i $col]) > abs([lindex $matrix $pivot $col])} { set pivot $i }
+        }
+        if {abs([lindex $matrix $pivot $col]) < 1e-12} { error "least squares: the fit is singular" }
+        if {$pivot != $col} {
+            set swap [lindex $matrix $col]
+            lset matrix $col [lindex $matrix $pivot]
+            lset matrix $pivot $swap
+            set swap [lindex $vector $col]
+            lset vector $col [lindex $vector $pivot]
+            lset vector $pivot $swap
+        }
+        for {set i [expr {$col + 1}]} {$i < $size} {incr i} {
+            set factor [expr {[lindex $matrix $i $col] / [lindex $matrix $col $col]}]
+            for {set k $col} {$k < $size} {incr k} {
+                lset matrix $i $k [expr {[lindex $matrix $i $k] - $factor * [lindex $matrix $col $k]}]
+            }
+            lset vector $i [expr {[lindex $vector $i] - $factor * [lindex $vector $col]}]
+        }
+    }
+    set solution [lrepeat $size 0.0]
+    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
+        set sum [lindex $vector $i]
+        for {set k [expr {$i + 1}]} {$k < $size} {incr k} {
+            set sum [expr {$sum - [lindex $matrix $i $k] * [lindex $solution $k]}]
+        }
+        lset solution $i [expr {$sum / [lindex $matrix $i $i]}]
+    }
+    lmap value $solution factor $scale { expr {$value * $factor} }
+}
+
+proc fit::Numbers {name values} {
+    foreach value $values {
+        if {![string is double -strict $value] || abs($value) > 1e300} {
+            error "$name holds \"[string range $value 0 19]\", not a finite number"
+        }
+    }
+}
+
+# rejection biquad
+
+# H(s) = (ra0 + ra1 s + ra2 s^2) / (1 + rb1 s + rb2 s^2), s in rad/us, as
+# {re im} at FREQUENCY in Hz
+proc fit::response {coefficients frequency} {
+    foreach name {ra0 ra1 ra2 rb1 rb2} { set $name [dict get $coefficients $name] }
+    set w [expr {2 * acos(-1) * $frequency * 1e-6}]
+    set nr [expr {$ra0 - $ra2 * $w * $w}]
+    set ni [expr {$ra1 * $w}]
+    set dr [expr {1 - $rb2 * $w * $w}]
+    set di [expr {$rb1 * $w}]
+    set d2 [expr {$dr * $dr + $di * $di}]
+    list [expr {($nr * $dr + $ni * $di) / $d2}] [expr {($ni * $dr - $nr * $di) / $d2}]
+}
+
+# Levy's linear fit N - H D = 0 on the complex data, weighted by 1/|H| so
+# that every decade counts alike, then refined by Sanathanan-Koerner steps
+# (weights 1/|H D| of the step before). Where the second-order fit is not
+# stable the first-order one (ra2 and rb2 zero) is taken. Returns the
+# coefficients, order, and worst_db, the largest magnitude error over the
+# data in dB.
+proc fit::biquad {frequencies reals imaginaries {iterations 6}} {
+    Numbers frequency $frequencies
+    Numbers "real part" $reals
+    Numbers "imaginary part" $imaginaries
+    set count [llength $frequencies]
+    if {[llength $reals] != $count || [llength $imaginaries] != $count} {
+        error "biquad: $count frequencies, [llength $reals] real and [llength $imaginaries] imaginary parts"
+    }
+    if {$count < 5} { error "biquad: $count points, 5 or more needed" }
+    foreach f $frequencies hr $reals hi $imaginaries {
+        if {$f <= 0} { error "biquad: frequency $f is not positive" }
+        if {hypot($hr, $hi) == 0} { error "biquad: the response is zero at $f Hz" }
+    }
+
+    foreach order {2 1} {
+        set coefficients [Levy $frequencies $reals $imaginaries $order $iterations]
+        if {[dict get $coefficients rb1] > 0 && [dict get $coefficients rb2] >= 0} break
+    }
+    if {[dict get $coefficients rb1] <= 0 || [dict get $coefficients rb2] < 0} {
+        error "biquad: no stable fit, rb1 [format %.4g [dict get $coefficients rb1]] us at first order"
+    }
+
+    set worst 0.0
+    foreach f $frequencies hr $reals hi $imaginaries {
+        lassign [response $coefficients $f] mr mi
+        set worst [expr {max($worst, abs(20 * log10(hypot($mr, $mi) / hypot($hr, $hi))))}]
+    }
+    dict set coefficients order $order
+    dict set coefficients worst_db $worst
+    return $coefficients
+}
+
+proc fit::Levy {frequencies reals imaginaries order iterations} {
+    set pi [expr {acos(-1)}]
+    set coefficients [dict create ra0 0.0 ra1 0.0 ra2 0.0 rb1 0.0 rb2 0.0]
+    set size [expr {2 * $order + 1}]
+    for {set pass 0} {$pass < $iterations} {incr pass} {
+        set rows {}
+        foreach f $frequencies hr $reals hi $imaginaries {
+            set w [expr {2 * $pi * $f * 1e-6}]
+            set dr [expr {1 - [dict get $coefficients rb2] * $w * $w}]
+            set di [expr {[dict get $coefficients rb1] * $w}]
+            set g [expr {1 / (hypot($hr, $hi) * hypot($dr, $di))}]
+            # unknowns ra0 ra1 rb1, then ra2 rb2 at second order
+            set real [list $g 0.0 [expr {$g * $w * $hi}] [expr {-$g * $w * $w}] [expr {$g * $w * $w * $hr}]]
+            set imaginary [list 0.0 [expr {$g * $w}] [expr {-$g * $w * $hr}] 0.0 [expr {$g * $w * $w * $hi}]]
+            lappend rows [list [lrange $real 0 $size-1] [expr {$g * $hr}]]
+            lappend rows [list [lrange $imaginary 0 $size-1] [expr {$g * $hi}]]
+        }
+        lassign [concat [Solve $rows $size] 0.0 0.0] ra0 ra1 rb1 ra2 rb2
+        set coefficients [dict create ra0 $ra0 ra1 $ra1 ra2 $ra2 rb1 $rb1 rb2 $rb2]
+    }
+    return $coefficients
+}
+
+# clock edges
+
+# rising crossings of LEVEL, linearly interpolated
+proc fit::rises {times values level} {
+    set result {}
+    set t0 {}
+    foreach t $times v $values {
+        if {$t0 ne "" && $v0 < $level && $v >= $level} {
+            lappend result [expr {$t0 + double($level - $v0) / ($v - $v0) * ($t - $t0)}]
+        }
+        set t0 $t
+        set v0 $v
+    }
+    return $result
+}
+
+# Frequency in Hz over the last CYCLES whole cycles of rising edges through
+# LEVEL, or over all of them where fewer are seen, at least LEAST.
+proc fit::clock_frequency {times values level cycles {least 3}} {
+    Numbers time $times
+    Numbers value $values
+    if {[llength $times] != [llength $values]} { error "clock: [llength $times] times and [llength $values] values" }
+    set edges [rises $times $values $level]
+    set count [expr {min([llength $edges] - 1, $cycles)}]
+    if {$count < $least} {
+        error "clock: [expr {max($count, 0)}] whole cycles through $level V, $least or more needed"
+    }
+    set edges [lrange $edges end-$count end]
+    expr {$count / ([lindex $edges end] - [lindex $edges 0])}
+}
+
+# Fits t = t0 + n T + A sin(w t) + B cos(w t) + c n^2 to EDGES of one clock
+# under ripple at RIPPLE Hz and returns the peak frequency deviation in %,
+# 100 w hypot(A, B). The cycle count n runs edge to edge, so a slow drift
+# does not slip it.
+proc fit::ripple_deviation {edges ripple} {
+    Numbers edge $edges
+    if {![string is double -strict $ripple] || $ripple <= 0} { error "ripple: $ripple is not a frequency in Hz" }
+    if {[llength $edges] < 12} { error "ripple: [llength $edges] edges, 12 or more needed" }
+    set first [lindex $edges 0]
+    set span [expr {[lindex $edges end] - $first}]
+    if {$span * $ripple < 0.999} {
+        error "ripple: the edges span [format %.3g [expr {$span * $ripple}]] ripple periods, 1 or more needed"
+    }
+    set period [expr {$span / ([llength $edges] - 1)}]
+    set omega [expr {2 * acos(-1) * $ripple}]
+    set cycles [expr {round($span / $period)}]
+    set rows {}
+    set n 0
+    set previous $first
+    foreach t $edges {
+        set step [expr {round(($t - $previous) / $period)}]
+        if {$t > $first && $step < 1} { error "ripple: two edges within one cycle near $t s" }
+        incr n $step
+        set previous $t
+        set x [expr {double($n) / $cycles}]
+        lappend rows [list [list 1.0 $x [expr {sin($omega * $t)}] [expr {cos($omega * $t)}] [expr {$x * $x}]] \
+            [expr {($t - $first - $n * $period) / $period}]]
+    }
+    lassign [Solve $rows 5] - - a b
+    expr {100 * $omega * hypot($a, $b) * $period}
+}
