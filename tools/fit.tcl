@@ -68,7 +68,7 @@ proc fit::Solve {rows size} {
 
 proc fit::Numbers {name values} {
     foreach value $values {
-        if {![string is double -strict $value] || abs($value) > 1e300} {
+        if {![string is double -strict $value] || [catch {expr {abs($value) <= 1e300}} finite] || !$finite} {
             error "$name holds \"[string range $value 0 19]\", not a finite number"
         }
     }
@@ -109,8 +109,12 @@ proc fit::biquad {frequencies reals imaginaries {iterations 6}} {
         if {hypot($hr, $hi) == 0} { error "biquad: the response is zero at $f Hz" }
     }
 
+    # data of first order leave the second-order fit singular
     foreach order {2 1} {
-        set coefficients [Levy $frequencies $reals $imaginaries $order $iterations]
+        if {[catch {Levy $frequencies $reals $imaginaries $order $iterations} coefficients]} {
+            if {$order == 1} { error "biquad: $coefficients" }
+            continue
+        }
         if {[dict get $coefficients rb1] > 0 && [dict get $coefficients rb2] >= 0} break
     }
     if {[dict get $coefficients rb1] <= 0 || [dict get $coefficients rb2] < 0} {
