@@ -9,7 +9,7 @@ VTUNE ?= 0.85
 CORNER ?= tt
 SWEEP := 0.4,0.55,0.7,0.85,1.0,1.15,1.3
 
-.PHONY: netlists schematics ring tune push ripple layout crossings test check
+.PHONY: netlists schematics ring tune push ripple layout crossings model ripple-sweep test check
 
 netlists: $(NETLISTS)
 
@@ -45,6 +45,18 @@ FIGURE_ring := freq_mhz
 FIGURE_tune := freq_mhz
 FIGURE_push := df_pct
 FIGURE_ripple := dev_pct
+
+# model bench at one corner: the staircases, the fit and the model runs;
+# the fitted card and the compiled model stay in build/model/CORNER
+model: netlists $(LAYOUT)
+	@mkdir -p build
+	signoff sim signoff/oliro.toml model --corner $(CORNER) --samples 0 --out build/model/$(CORNER) | tee build/model.log
+	@grep -q 'err_pct=' build/model.log || { echo "model: no err_pct in the run"; exit 1; }
+
+# the model under 30 mVpp ripple from 10 kHz to 10 MHz at every corner,
+# beside the ripple bench at 1 MHz; writes doc/ripple_sweep.rst and .png
+ripple-sweep: netlists $(LAYOUT)
+	tclsh tools/ripple_sweep.tcl -j $(JOBS)
 
 # drawn ring core, then its drc, lvs and extraction, and make ring on it
 layout: $(LAYOUT) netlists
