@@ -155,6 +155,15 @@ test ripple-aliased {a 10 MHz ripple on a 3 MHz clock is read from the aliased e
     near [fit::ripple_deviation [modulated 3e6 10e6 0.002 20e-6] 10e6] 0.2 0.01
 } -result 1
 
+test ripple-submultiple-fails {a 1 MHz clock under 5 MHz ripple meets one ripple phase at every edge} -body {
+    fit::ripple_deviation [modulated 1e6 5e6 0.002 20e-6] 5e6
+} -returnCodes error -match glob -result {ripple: the edges do not sample the ripple phase*}
+
+test ripple-spread {edges of a 3 MHz clock spread over the phase of 10 MHz, those of 2 MHz do not} -body {
+    list [expr {[fit::phase_spread [modulated 3e6 10e6 0 20e-6] 10e6] < 0.1}] \
+        [expr {[fit::phase_spread [modulated 2e6 10e6 0 20e-6] 10e6] > 0.99}]
+} -result {1 1}
+
 test ripple-short-fails {edges over half a ripple period fail} -body {
     fit::ripple_deviation [modulated 50e6 1e6 0.005 0.5e-6] 1e6
 } -returnCodes error -match glob -result {ripple: the edges span 0.46 ripple periods*}

@@ -193,6 +193,9 @@ proc fit::ripple_deviation {edges ripple} {
     Numbers edge $edges
     if {![string is double -strict $ripple] || $ripple <= 0} { error "ripple: $ripple is not a frequency in Hz" }
     if {[llength $edges] < 12} { error "ripple: [llength $edges] edges, 12 or more needed" }
+    if {[phase_spread $edges $ripple] > 0.8} {
+        error "ripple: the edges do not sample the ripple phase, the clock is near a submultiple of [format %.4g $ripple] Hz"
+    }
     set first [lindex $edges 0]
     set span [expr {[lindex $edges end] - $first}]
     if {$span * $ripple < 0.999} {
@@ -215,4 +218,22 @@ proc fit::ripple_deviation {edges ripple} {
     }
     lassign [Solve $rows 5] - - a b
     expr {100 * $omega * hypot($a, $b) * $period}
+}
+
+# How closely EDGES gather in the phase of RIPPLE: the larger resultant of
+# exp(j w t) and exp(j 2 w t) over them, 1 where every edge meets the same
+# phase or two opposite ones and the ripple terms cannot be told apart
+proc fit::phase_spread {edges ripple} {
+    set omega [expr {2 * acos(-1) * $ripple}]
+    set worst 0.0
+    foreach harmonic {1 2} {
+        set c 0.0
+        set s 0.0
+        foreach t $edges {
+            set c [expr {$c + cos($harmonic * $omega * $t)}]
+            set s [expr {$s + sin($harmonic * $omega * $t)}]
+        }
+        set worst [expr {max($worst, hypot($c, $s) / [llength $edges])}]
+    }
+    return $worst
 }

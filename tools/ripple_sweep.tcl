@@ -71,6 +71,8 @@ foreach line [lrange [split [string trim [slurp $dir/ripple/spec/values.csv]] \n
 
 # model runs, one deck a corner and point, in parallel
 set queue {}
+set moves {}
+set used [dict create]
 foreach corner $corners {
     set run [file normalize $dir/model/spec/model/$corner]
     set card [slurp $run/oliro_fit.mod]
@@ -80,7 +82,23 @@ foreach corner $corners {
     foreach {range vtune entry} $points {
         if {![regexp "$entry=(\\S+)" $card -> lf]} { error "$run/oliro_fit.mod: no $entry" }
         set carrier [expr {exp($lf)}]
-        set stops [lmap ripple $ripples { expr {$settle + max(1.1 / $ripple + 2 / $carrier, 16 / $carrier)} }]
+
+        # a ripple near a multiple of half the clock is moved by a few
+        # percent, because edges that meet one or two of its phases cannot
+        # tell its sine from its cosine
+        set chosen {}
+        foreach ripple $ripples {
+            set span [expr {max(1.1 / $ripple + 2 / $carrier, 16 / $carrier)}]
+            set edges [lmap n [lsearch -all [lrepeat [expr {int($span * $carrier)}] x] x] { expr {($n + 1) / $carrier} }]
+            foreach factor {1 1.03 0.97 1.06 0.94 1.1} {
+                set moved [format %.4g [expr {$ripple * $factor}]]
+                if {[fit::phase_spread $edges $moved] < 0.5} break
+            }
+            if {$moved != $ripple} { lappend moves "$corner [expr {$range ? "high" : "low"}] $vtune V: [format %.3g $ripple] Hz run at [format %.3g $moved] Hz" }
+            lappend chosen $moved
+        }
+        dict set used $corner,$range,$vtune $chosen
+        set stops [lmap ripple $chosen { expr {$settle + max(1.1 / $ripple + 2 / $carrier, 16 / $carrier)} }]
         set folder [file normalize $dir/runs/${corner}_${range}_$vtune]
         file mkdir $folder
         spit $folder/run.sp "* oliro model under 30 mVpp ripple on VDDA
@@ -97,7 +115,7 @@ cload clk 0 50f
 .control
 set num_threads=1
 pre_osdi $run/oliro.osdi
-compose ripple_frequency values $ripples
+compose ripple_frequency values $chosen
 compose ripple_stop values $stops
 setplot const
 let count = length(ripple_frequency)
@@ -108,10 +126,11 @@ while k < count
   alter @vvdda\[sin\] = \[ $vdd $amplitude \$&fr \]
   tran 1n \$&tstop 0 uic
   let clk = v(clk)
-  settype notype clk
+  let vdda = v(vdda)
+  settype notype clk vdda
   set index = \"\$&k\"
   set rawfile = \"ripple\$index\"
-  write {\$rawfile}.raw clk
+  write {\$rawfile}.raw clk vdda
   setplot const
   let k = k + 1
 end
@@ -128,9 +147,13 @@ proc collect {item} {
     lassign $item corner range vtune folder vdd settle channel
     if {[catch {close $channel} message]} { error "model run $folder failed: $message" }
     set values {}
-    foreach ripple $::ripples index [lsearch -all $::ripples *] {
+    foreach ripple [dict get $::used $corner,$range,$vtune] index [lsearch -all $::ripples *] {
         set raw [extract::read_raw $folder/ripple$index.raw]
-        set edges [fit::rises [extract::vector $raw time] [extract::vector $raw clk] [expr {$vdd / 2}]]
+
+        # CLK_OUT swings with VDDA, so its edges are taken at half of VDDA
+        # itself; a fixed level would add the ripple's amplitude modulation
+        set difference [lmap c [extract::vector $raw clk] v [extract::vector $raw vdda] { expr {$c - 0.5 * $v} }]
+        set edges [fit::rises [extract::vector $raw time] $difference 0.0]
         set edges [lmap t $edges { if {$t < $settle} continue; set t }]
         lappend values [fit::ripple_deviation $edges $ripple]
         file delete $folder/ripple$index.raw
@@ -149,7 +172,8 @@ foreach item $queue {
 foreach item $running { collect $item }
 
 # table, plot data and findings
-set at1meg [lsearch -real $ripples 1e6]
+set at1meg [lsearch -exact -real $ripples 1e6]
+if {$at1meg < 0} { error "no 1 MHz among the ripple frequencies" }
 set rows {}
 set findings {}
 set data [open $dir/sweep.dat w]
@@ -160,7 +184,7 @@ foreach corner $corners {
         set values [dict get $results $corner,$range,$vtune]
         set label "$corner [expr {$range ? "high" : "low"}] $vtune V"
         puts $data "# $label"
-        foreach ripple $ripples value $values { puts $data "$ripple $value" }
+        foreach ripple [dict get $used $corner,$range,$vtune] value $values { puts $data "$ripple $value" }
         puts $data "\n"
         lappend plots "'$dir/sweep.dat' index $index with lines linecolor [expr {[lsearch $corners $corner] + 1}] dashtype [expr {$index % 4 + 1}] title '$label'"
         incr index
@@ -185,6 +209,7 @@ foreach row $rows {
     lassign $row corner range vtune values transistor note
     puts [format "%-8s %-5s %-5s %s  %-10s %s" $corner $range $vtune [join [lmap v $values { format %9.4f $v }]] $transistor $note]
 }
+foreach move $moves { puts "near a submultiple of the clock: $move" }
 foreach finding $findings { puts "model and transistors differ by more than a fifth: $finding" }
 
 # plot
@@ -217,6 +242,10 @@ foreach row $rows {
     append page "   * - $corner\n     - $range\n     - $vtune\n"
     foreach value $values { append page "     - [format %.3g $value]\n" }
     append page "     - [expr {$transistor eq "" ? "none" : [format %.3g $transistor]}]\n"
+}
+if {[llength $moves]} {
+    append page "\nA ripple near a multiple of half the clock frequency was run a few percent\naway from its column, because the clock's edges meet too few of its phases:\n\n"
+    foreach move $moves { append page "- $move\n" }
 }
 if {[llength $findings]} {
     append page "\nAt 1 MHz the model and the transistors differ by more than a fifth at:\n\n"
