@@ -7,9 +7,11 @@ set root [pwd]
 set folder $env(SIGNOFF_DIR)
 set vdd $env(SIGNOFF_VDD)
 
-# staircase settings, see benches/stair.sp
+# staircase settings, see benches/stair.sp. The staircase's steps are small,
+# and in its runs at tt, ss_cold and ff_cold the ring was within 0.1 % of
+# its final frequency 0.12 us after each of them, the VREF steps included.
 set tfirst 0.3e-6
-set tsettle 0.15e-6
+set tsettle 0.12e-6
 set ncycles 8
 # model runs: cycles counted, and the run's length in expected periods
 set model_cycles 20

@@ -51,7 +51,11 @@ proc signoff_sim {bench out args} {
 
 # model fitted by the model bench at every corner
 file mkdir $dir
+# the model bench runs two ngspice processes of its own
+set sweep_jobs $jobs
+set jobs [expr {max(1, $jobs / 2)}]
 signoff_sim model $dir/model
+set jobs $sweep_jobs
 foreach corner $corners {
     set run $dir/model/spec/model/$corner
     foreach file {oliro_fit.mod oliro.osdi} {
