@@ -504,17 +504,18 @@ Model error at the low range's knee
 -----------------------------------
 
 In the model bench at the five corners the model missed the transistors at the
-low-range midpoint 0.69 V by +19.1 % at tt (48.7 MHz against 40.9 MHz), -9.95
-% at ss_cold (47.6 MHz against 52.9 MHz) and -5.7 % at ff_cold, and at 0.85 V
-by -4.6 % at ss_hot, where the row model allows 3 %. Only ff_hot met the row
-(1.6 %), and every midpoint outside 0.63 V to 0.95 V of the low range was
-within 1.7 % at every corner. The low range rises by a factor of 4 to 6
+low-range midpoint 0.69 V by +19.1 % at tt (48.7 MHz against 40.9 MHz),
+-9.95 % at ss_cold (47.6 MHz against 52.9 MHz) and -5.7 % at ff_cold, and at
+0.85 V by -4.6 % at ss_hot, where the row model allows 3 %. Only ff_hot met
+the row (1.6 %), and every midpoint outside 0.63 V to 0.95 V of the low range
+was within 1.7 % at every corner. The low range rises by a factor of 4 to 6
 between the fit points 0.63 V and 0.75 V and bends over just above 0.75 V,
 where the weak-bias mirror caps the secondary current. The bend lies inside
 that interval and moves with the corner: at tt ln f still steepens towards
 0.75 V (22.1, 40.9 and 86.5 MHz at 0.63, 0.69 and 0.75 V), while at ss_cold it
 already flattens (15.8, 52.9 and 95.0 MHz). A monotone cubic through 0.63 V
 and 0.75 V takes a shallow knot slope at 0.75 V from the flat interval that
-follows, and it cannot follow both shapes. No fix is taken yet. The eight low-
-range fit points are part of the model's interface, so a point near 0.69 V, or
-a table that is not in ln f against VTUNE, is a change of that interface.
+follows, and it cannot follow both shapes. No fix is taken yet. The eight
+low-range fit points are part of the model's interface, so a point near 0.69
+V, or a table that is not in ln f against VTUNE, is a change of that
+interface.
