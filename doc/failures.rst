@@ -509,8 +509,8 @@ low-range midpoint 0.69 V by +19.1 % at tt (48.7 MHz against 40.9 MHz),
 0.85 V by -4.6 % at ss_hot, where the row model allows 3 %. Only ff_hot met
 the row (1.6 %), and every midpoint outside 0.63 V to 0.95 V of the low range
 was within 1.7 % at every corner. The low range rises by a factor of 4 to 6
-between the fit points 0.63 V and 0.75 V and bends over just above 0.75 V,
-where the weak-bias mirror caps the secondary current. The bend lies inside
+between the fit points 0.63 V and 0.75 V and bends over just above 0.75 V
+(which part of the circuit sets the bend is not checked yet). It lies inside
 that interval and moves with the corner: at tt ln f still steepens towards
 0.75 V (22.1, 40.9 and 86.5 MHz at 0.63, 0.69 and 0.75 V), while at ss_cold it
 already flattens (15.8, 52.9 and 95.0 MHz). A monotone cubic through 0.63 V
