@@ -4,17 +4,22 @@
 # Writes doc/ripple_sweep.png and doc/ripple_sweep.rst. Outside CI: make
 # ripple-sweep.
 #
-#   tclsh tools/ripple_sweep.tcl ?-j jobs? ?-corners tt,ss_cold,...?
+#   tclsh tools/ripple_sweep.tcl ?-j jobs? ?-corners tt,ss_cold,...? ?-report?
+#
+# -report runs the model again on the fits and transistor figures of the
+# last run, and writes the page and plot from them.
 
 source [file join [file dirname [file normalize [info script]]] extract.tcl]
 source [file join [file dirname [file normalize [info script]]] fit.tcl]
 
 set jobs 2
 set corners {tt ss_cold ss_hot ff_cold ff_hot}
+set report_only 0
 for {set i 0} {$i < [llength $argv]} {incr i} {
     switch -- [lindex $argv $i] {
         -j {set jobs [lindex $argv [incr i]]}
         -corners {set corners [split [lindex $argv [incr i]] ,]}
+        -report {set report_only 1}
         default {error "unknown option [lindex $argv $i]"}
     }
 }
@@ -43,6 +48,7 @@ proc spit {path text} {
 # signoff sim judges the rows of the bench too, so its exit status is not
 # read here; a run counts by the files and figures it leaves
 proc signoff_sim {bench out args} {
+    if {$::report_only} return
     file delete -force $out
     set command [list signoff sim signoff/oliro.toml $bench --corner [join $::corners ,] --samples 0 -j $::jobs --out $out {*}$args]
     puts [join $command]
@@ -182,6 +188,7 @@ set rows {}
 set findings {}
 set data [open $dir/sweep.dat w]
 set plots {}
+set marks {}
 set index 0
 foreach corner $corners {
     foreach {range vtune entry} $points {
@@ -190,7 +197,8 @@ foreach corner $corners {
         puts $data "# $label"
         foreach ripple [dict get $used $corner,$range,$vtune] value $values { puts $data "$ripple $value" }
         puts $data "\n"
-        lappend plots "'$dir/sweep.dat' index $index with lines linecolor [expr {[lsearch $corners $corner] + 1}] dashtype [expr {$index % 4 + 1}] title '$label'"
+        set color [expr {[lsearch $corners $corner] + 1}]
+        lappend plots "'$dir/sweep.dat' index $index with lines linecolor $color dashtype [expr {$index % 4 + 1}] title '$label'"
         incr index
         set model [lindex $values $at1meg]
         set key $corner,$range,[format %.1f $vtune]
@@ -204,6 +212,10 @@ foreach corner $corners {
             lappend findings "$label: model [format %.3g $model] % against [format %.3g $transistor] % on the transistors at 1 MHz"
         }
         lappend rows [list $corner [expr {$range ? "high" : "low"}] $vtune $values $transistor $note]
+        if {$transistor ne ""} {
+            set title [expr {[llength $marks] ? "notitle" : "title 'transistors, 1 MHz'"}]
+            lappend marks "'+' using (1e6):($transistor) every ::0::0 with points pointtype 7 pointsize 0.8 linecolor $color $title"
+        }
     }
 }
 close $data
@@ -225,7 +237,9 @@ puts $script "set xlabel 'ripple frequency (Hz), 30 mVpp on VDDA'"
 puts $script "set ylabel 'peak frequency deviation (%)'"
 puts $script "set grid"
 puts $script "set key outside right font ',8'"
-puts $script "plot [join $plots {, }]"
+puts $script "set xrange \[1e4:1e7\]"
+puts $script "set format y '%g'"
+puts $script "plot [join [concat $plots $marks] {, }]"
 close $script
 file delete $dir/sweep.dat
 
