@@ -519,3 +519,18 @@ follows, and it cannot follow both shapes. No fix is taken yet. The eight
 low-range fit points are part of the model's interface, so a point near 0.69
 V, or a table that is not in ln f against VTUNE, is a change of that
 interface.
+
+Model ripple at the range bottoms
+---------------------------------
+
+In make ripple-sweep the model's peak frequency deviation for 30 mVpp at
+1 MHz on VDDA agreed with the ripple bench within a fifth at every point with
+VTUNE at 1.3 V, but not at VTUNE 0.4 V. At the low-range bottom the model gave
+1/70 to 1/4 of the transistors' figure (0.0195 % against 1.26 % at ss_cold,
+0.0056 % against 0.18 % at tt), and at the high-range bottom about a fifth at
+tt and ff_hot. The model's rail ripple is not the cause: VRING's 1 MHz
+component in the ripple bench's raw files is within 1.5 times of the LDO
+copy's fitted rejection at these points (2.2 times at ss_hot). The pushing
+coefficient comes from a 10 mV VREF step, a slow change of the rail, and at
+the slow range bottoms the ring answers fast supply ripple far more strongly
+than that. The path is not found yet, and the model is not mended.
