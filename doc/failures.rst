@@ -499,3 +499,38 @@ subckt oliro_cell", because the extracted ring is flat and the bench's cell
 copies named the cell's subcircuit. The bench now includes the cell's own
 schematic netlist for those copies, so the cell part of the estimate comes
 from the schematic cell without wire load.
+
+Model error at the low range's knee
+-----------------------------------
+
+In the model bench at the five corners the model missed the transistors at the
+low-range midpoint 0.69 V by +19.1 % at tt (48.7 MHz against 40.9 MHz),
+-9.95 % at ss_cold (47.6 MHz against 52.9 MHz) and -5.7 % at ff_cold, and at
+0.85 V by -4.6 % at ss_hot, where the row model allows 3 %. Only ff_hot met
+the row (1.6 %), and every midpoint outside 0.63 V to 0.95 V of the low range
+was within 1.7 % at every corner. The low range rises by a factor of 4 to 6
+between the fit points 0.63 V and 0.75 V and bends over just above 0.75 V
+(which part of the circuit sets the bend is not checked yet). It lies inside
+that interval and moves with the corner: at tt ln f still steepens towards
+0.75 V (22.1, 40.9 and 86.5 MHz at 0.63, 0.69 and 0.75 V), while at ss_cold it
+already flattens (15.8, 52.9 and 95.0 MHz). A monotone cubic through 0.63 V
+and 0.75 V takes a shallow knot slope at 0.75 V from the flat interval that
+follows, and it cannot follow both shapes. No fix is taken yet. The eight
+low-range fit points are part of the model's interface, so a point near 0.69
+V, or a table that is not in ln f against VTUNE, is a change of that
+interface.
+
+Model ripple at the range bottoms
+---------------------------------
+
+In make ripple-sweep the model's peak frequency deviation for 30 mVpp at
+1 MHz on VDDA agreed with the ripple bench within a fifth at every point with
+VTUNE at 1.3 V, but not at VTUNE 0.4 V. At the low-range bottom the model gave
+1/70 to 1/4 of the transistors' figure (0.0195 % against 1.26 % at ss_cold,
+0.0056 % against 0.18 % at tt), and at the high-range bottom about a fifth at
+tt and ff_hot. The model's rail ripple is not the cause: VRING's 1 MHz
+component in the ripple bench's raw files is within 1.5 times of the LDO
+copy's fitted rejection at these points (2.2 times at ss_hot). The pushing
+coefficient comes from a 10 mV VREF step, a slow change of the rail, and at
+the slow range bottoms the ring answers fast supply ripple far more strongly
+than that. The path is not found yet, and the model is not mended.
