@@ -7,7 +7,11 @@ E {}
 T {error amplifier} 620 -960 0 0 0.3 0.3 {}
 T {feedback input,
 near weak
-inversion for gm} 500 -640 0 0 0.2 0.2 {}
+inversion for gm} 470 -612 0 0 0.2 0.2 {}
+T {matches c1, so m4 copies the
+ripple current of the miller
+capacitor, and the rail need
+not err to carry it} 450 -762 0 0 0.2 0.2 {}
 T {matches m1} 1010 -588 0 0 0.2 0.2 {}
 T {wide so the pass gate
 can rise within 0.1 v of
@@ -89,6 +93,8 @@ N 850 -760 940 -760 {lab=MIRROR}
 N 720 -730 720 -690 {lab=MIRROR}
 N 720 -690 720 -650 {lab=MIRROR}
 N 720 -690 850 -690 {lab=MIRROR}
+N 620 -690 720 -690 {lab=MIRROR}
+N 620 -630 620 -600 {lab=VSS}
 N 850 -760 850 -690 {lab=MIRROR}
 N 980 -730 980 -690 {lab=GATE}
 N 980 -690 980 -650 {lab=GATE}
@@ -231,6 +237,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1000 -480 0 1 {name=M8 W=2 L=0.15 nf=1 model=nfet
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 -760 0 0 {name=M9 W=200 L=0.5 nf=20 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 1180 -620 0 0 {name=R1 W=0.69 L=3 model=res_high_po spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1180 -520 0 0 {name=C1 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -660 0 0 {name=C2 W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 -400 0 0 {name=M21 W=8 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2220 -800 0 0 {name=R2 W=0.69 L=4.092 model=res_high_po spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 2220 -700 0 0 {name=R3 W=0.69 L=7.812 model=res_high_po spiceprefix=X}
@@ -250,6 +257,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1720 0 0 0 {name=M18 W=0.42 L=0.15 nf=1 model=nfe
 C {sky130_fd_pr/pfet_01v8.sym} 1720 -160 0 0 {name=M19 W=0.84 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -160 0 0 {name=M20 W=0.42 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -820 0 0 {name=l1 lab=VDDA}
+C {lab_pin.sym} 620 -600 0 0 {name=l49 lab=VSS}
 C {lab_pin.sym} 980 -820 0 0 {name=l2 lab=VDDA}
 C {lab_wire.sym} 870 -620 0 0 {name=l3 lab=VSS}
 C {lab_wire.sym} 850 -560 0 0 {name=l4 lab=TAIL}
