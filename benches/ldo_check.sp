@@ -54,6 +54,12 @@ foreach resistance 1.3e6 520e3 210e3 83.9e3 33.7e3 13.5e3 5.42e3 2.17e3 21.67e3 
   let index = index + 1
 end
 
+* The break is closed before the transient, which reads only the two tone
+* copies. Left at 1 kH and 1 F, it stopped the transient in its first
+* femtoseconds at fs, -40 C and 1.62 V.
+alter @l.xopen.lbreak[inductance] = 1n
+alter c.xopen.cdrive = 1f
+
 * 0.6 us of settling ahead of the 2 us window, 17 samples in a period of
 * the top tone
 tran 80p 2.6u 0 80p
