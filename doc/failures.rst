@@ -499,3 +499,160 @@ subckt oliro_cell", because the extracted ring is flat and the bench's cell
 copies named the cell's subcircuit. The bench now includes the cell's own
 schematic netlist for those copies, so the cell part of the estimate comes
 from the schematic cell without wire load.
+
+Supply ripple, fourth attempt
+-----------------------------
+
+Before the fourth attempt the ripple bench was split into its paths at
+ss_cold in the low range at VTUNE 0.4 V, on the extracted core. Diagnostic
+copies of the bench's deck fed each block's VDDA either from the rippled
+supply or from a clean 1.62 V one, or held VRING with an ideal source. Each
+line of the table is one run.
+
+.. list-table:: Ripple paths at ss_cold, low range, VTUNE 0.4 V (copies of the ripple bench)
+   :header-rows: 1
+
+   * - Ripple on
+     - VRING at 1 MHz
+     - dev_pct
+   * - every block (the bench itself)
+     - 0.589 mV
+     - 1.26 %
+   * - the LDO alone
+     - 0.589 mV
+     - 1.14 %
+   * - every block but the LDO
+     - 0.0004 mV
+     - 0.0007 %
+   * - every block, VRING held at 1.303 V
+     - none
+     - 0.010 %
+
+Nearly all of the deviation comes through the rail. The converter, the range
+inverters, the kick and the bias together give less than 0.01 %. The starved
+ring at 40 kHz has slow edges, so the rail ripple moves its crossings by
+about 3 ns per mV. SB follows the rail through its diode (0.505 mV of the
+0.589 mV). The rail ripple lies 88 degrees ahead of VDDA. The pass gate
+follows VDDA (15.9 mV), so the Miller capacitor C1 between the gate and the
+quiet rail carries a current of omega C1 times the gate ripple, and the
+error amplifier gives that current only from an error at its input, that is
+from ripple on the rail in quadrature with VDDA.
+
+The fix is a second MIM capacitor, C2, from the mirror node of the error
+amplifier to VSS. The mirror node then lags VDDA through the diode M3, and
+M4 copies a current of omega C2 times the VDDA ripple into the gate. With C2
+equal to C1 that current carries C1's ripple current, and the rail no longer
+has to err to supply it. C1 and C2 are the same device at the same size, so
+the balance does not depend on the corner. Two sizes were run at the failing
+point (ripple bench copy with every block on the rippled supply):
+
+- C2 of 24.5 um by 24.5 um (1.2 pF) gave 0.51 %, with 0.240 mV on VRING;
+- C2 of 30 um by 30 um (1.8 pF, as C1) gave 0.16 %, with 0.074 mV on VRING.
+
+The second was kept. The ripple bench then gives the figures below (one
+signoff sim run over the five corners and four points).
+
+.. list-table:: Peak frequency deviation for 15 mV at 1 MHz on VDDA, C2 in (ripple bench)
+   :header-rows: 1
+
+   * - Corner
+     - Low range, 0.4 V
+     - Low range, 1.3 V
+     - High range, 0.4 V
+     - High range, 1.3 V
+   * - tt
+     - 0.016 %
+     - 0.004 %
+     - 0.018 %
+     - 0.010 %
+   * - ss_hot
+     - 0.017 %
+     - 0.009 %
+     - 0.037 %
+     - 0.013 %
+   * - ss_cold
+     - 0.16 %
+     - 0.013 %
+     - 0.018 %
+     - 0.017 %
+   * - ff_cold
+     - 0.043 %
+     - 0.010 %
+     - 0.002 %
+     - 0.007 %
+   * - ff_hot
+     - 0.027 %
+     - 0.015 %
+     - 0.067 %
+     - 0.022 %
+
+The high range at VTUNE 0.4 V at tt, which had 0.98 % after the third
+attempt, now gives 0.018 %, so its deviation also came through the rail.
+
+C2 also lowers the mirror node's pole, above which the mirrored half of the
+amplifier's current is lost. That costs phase margin and adds gain margin.
+At ss_cold, ldo_check went from 86 degrees and 13.4 dB to 71.4 degrees and
+19.7 dB, and the ldo bench from 104 degrees and 20.2 dB to 84.3 degrees and
+16.6 dB. The table gives every corner (one signoff sim run of each bench
+over the five corners).
+
+.. list-table:: LDO loop with C2 in
+   :header-rows: 1
+
+   * - Corner
+     - ldo_check, phase margin
+     - ldo_check, gain margin
+     - ldo_check, method difference
+     - ldo, phase margin
+     - ldo, gain margin
+   * - tt
+     - 61.8 deg
+     - 22.9 dB
+     - 0.52 deg
+     - 72.6 deg
+     - 21.3 dB
+   * - ss_hot
+     - 64.9 deg
+     - 24.7 dB
+     - 0.54 deg
+     - 80.9 deg
+     - 23.7 dB
+   * - ss_cold
+     - 71.4 deg
+     - 19.7 dB
+     - 0.34 deg
+     - 84.3 deg
+     - 16.6 dB
+   * - ff_cold
+     - 59.6 deg
+     - 22.8 dB
+     - 0.57 deg
+     - 76.2 deg
+     - 22.5 dB
+   * - ff_hot
+     - 60.7 deg
+     - 28.6 dB
+     - 0.64 deg
+     - 77.1 deg
+     - 26.8 dB
+
+ldo_check at the fs cold crossing, fixed
+----------------------------------------
+
+The .ac copy of the regulator in ldo_check stayed in the transient with its
+loop break of 1 kH and 1 F, although the transient reads only the two tone
+copies. At a time step of femtoseconds those elements enter the matrix with
+conductances up to 1e14 S beside the circuit's microsiemens, and at fs,
+-40 C and 1.62 V the first time points of that copy did not converge (the
+trouble node was the copy's VDDA). A copy of the run deck without the .ac
+copy ran its transient at the same crossing, so neither the LDO nor the
+tone copies were the cause. With C2 in (previous note) the unchanged bench
+happened to run there as well, which shows that the failure was numerical.
+
+The deck now sets the break to 1 nH and 1 fF after the .ac sweep and before
+the transient, which leaves the .ac figures as they were. The LDO without
+C2 then gives 77.5 degrees, 16.4 dB and 0.43 degrees between the methods at
+that crossing (a copy of the run deck), and with C2 it gives 65.0 degrees,
+22.0 dB and 0.45 degrees (ldo_check, signoff sim at fs_cold_lv with the
+crossing added to a copy of the limits). The five corners give the same
+figures as in the table above.
