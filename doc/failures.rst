@@ -591,9 +591,10 @@ attempt, now gives 0.018 %, so its deviation also came through the rail.
 
 C2 also lowers the mirror node's pole, above which the mirrored half of the
 amplifier's current is lost. That costs phase margin and adds gain margin.
-At ss_cold, ldo_check went from 86 degrees and 13.4 dB to 71.4 degrees and
-19.7 dB, and the ldo bench from 104 degrees and 20.2 dB to 84.3 degrees and
-16.6 dB. The table gives every corner (one signoff sim run of each bench
+At ss_cold, ldo_check went from 86.3 degrees and 13.4 dB to 71.4 degrees
+and 19.7 dB, and the ldo bench from 102.9 degrees and 17.5 dB to 84.3
+degrees and 16.6 dB (copies of the run decks without C2 against the runs
+with it). The table gives every corner (one signoff sim run of each bench
 over the five corners).
 
 .. list-table:: LDO loop with C2 in
