@@ -637,6 +637,59 @@ over the five corners).
      - 77.1 deg
      - 26.8 dB
 
+The other rows that the LDO bears on stay met at the five corners with C2
+in (one signoff sim run of each bench): push at the four points gives
+0.39 % or less (the worst at ff_cold in the low range at VTUNE 0.4 V),
+startup 67.8 ns or less with rail_floor at -0.048 V or above and no early
+CLK_OUT edge, power 0.52 mW at tt, and high_top 265.8 MHz or more (osc,
+ss_hot). ldo_check at the twelve crossings of tools/crossings.tcl gives
+56.9 degrees or more (ss_hot_lowrc) and 18.7 dB or more (ss_cold_hv), with
+0.65 degrees or less between the methods (one run at each crossing, with
+the bench fix of the note ldo_check at the fs cold crossing, fixed).
+
+Supply ripple, fifth attempt, not kept
+--------------------------------------
+
+C2 costs 9 to 15 degrees of phase margin in ldo_check at the five corners.
+A res_high_po in series with C2 lifts the mirror node's impedance back
+towards 1/gm of M3 above the corner frequency of the resistor and C2, which
+returns part of that phase. Three lengths were run on copies of the run
+decks, the longest at two points only:
+
+.. list-table:: C2 behind a series resistor (ripple at ss_cold, low range, VTUNE 0.4 V; ldo_check)
+   :header-rows: 1
+
+   * - Series resistor
+     - ripple
+     - ldo_check at ss_cold
+     - ldo_check at ff_cold
+     - ldo_check at ss_hot_lowrc
+   * - none (kept)
+     - 0.16 %
+     - 71.4 deg, 19.7 dB
+     - 59.6 deg, 22.8 dB
+     - 56.9 deg, 27.9 dB
+   * - W 0.69 um, L 7.44 um (about 4 kohm)
+     - 0.20 %
+     - 82.6 deg, 15.0 dB
+     - 68.4 deg, 18.7 dB
+     - 64.4 deg, 24.2 dB
+   * - W 0.69 um, L 20.1 um (about 10 kohm)
+     - 0.29 %
+     - 86.0 deg, 14.1 dB
+     - 71.9 deg, 18.0 dB
+     - 68.4 deg, 23.4 dB
+   * - W 0.69 um, L 41.3 um (about 20 kohm)
+     - 0.44 %
+     - not run
+     - not run
+     - 69.5 deg, 23.2 dB
+
+The resistor trades gain margin and ripple for phase margin, and C2 alone
+already meets every row at every corner with margin on both, so it was not
+kept. It stays at hand should a later change need phase margin at the
+crossings.
+
 ldo_check at the fs cold crossing, fixed
 ----------------------------------------
 
