@@ -645,7 +645,9 @@ CLK_OUT edge, power 0.52 mW at tt, and high_top 265.8 MHz or more (osc,
 ss_hot). ldo_check at the twelve crossings of tools/crossings.tcl gives
 56.9 degrees or more (ss_hot_lowrc) and 18.7 dB or more (ss_cold_hv), with
 0.65 degrees or less between the methods (one run at each crossing, with
-the bench fix of the note ldo_check at the fs cold crossing, fixed).
+the bench fix of the note ldo_check at the fs cold crossing, fixed). The
+ripple bench at the six cold crossings, low range at VTUNE 0.4 V, gives
+0.18 % or less (fs_cold_lv, one run at each crossing).
 
 Supply ripple, fifth attempt, not kept
 --------------------------------------
