@@ -231,8 +231,11 @@ on the extracted ring core unless they name the schematic.
        ss_cold, against 1.05 mV), and the floor of finding 10 removes the
        high-range bottom's own sensitivity. On the schematic ring this met
        the row at every point (0.61 % at ss_cold), but on the extracted
-       core the low-range bottom at ss_cold gives 1.26 %, so the row stays
-       on the pending list.
+       core the low-range bottom at ss_cold gives 1.26 %. Fourth attempt:
+       a capacitor from the amplifier's mirror node to VSS, equal to the
+       Miller capacitor, supplies the Miller capacitor's ripple current,
+       and the same point gives 0.16 % (ripple bench, one signoff sim
+       run over the five corners).
      - row ripple at every corner
    * - 17
      - The leaf schematics are grids of labelled devices written by a
