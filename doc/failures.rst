@@ -688,9 +688,9 @@ decks, the longest at two points only:
      - 69.5 deg, 23.2 dB
 
 The resistor trades gain margin and ripple for phase margin, and C2 alone
-already meets every row at every corner with margin on both, so it was not
-kept. It stays at hand should a later change need phase margin at the
-crossings.
+already meets every row at every corner with margin in phase and gain, so it
+was not kept. It stays at hand should a later change need phase margin at
+the crossings.
 
 ldo_check at the fs cold crossing, fixed
 ----------------------------------------
@@ -698,17 +698,18 @@ ldo_check at the fs cold crossing, fixed
 The .ac copy of the regulator in ldo_check stayed in the transient with its
 loop break of 1 kH and 1 F, although the transient reads only the two tone
 copies. At a time step of femtoseconds those elements enter the matrix with
-conductances up to 1e14 S beside the circuit's microsiemens, and at fs,
--40 C and 1.62 V the first time points of that copy did not converge (the
-trouble node was the copy's VDDA). A copy of the run deck without the .ac
-copy ran its transient at the same crossing, so neither the LDO nor the
-tone copies were the cause. With C2 in (previous note) the unchanged bench
-happened to run there as well, which shows that the failure was numerical.
+conductances of 1e14 S and more beside the circuit's microsiemens, and at
+fs, -40 C and 1.62 V the first time points of that copy did not converge
+(the trouble node was the copy's VDDA). A copy of the run deck without the
+.ac copy ran its transient at the same crossing, so neither the LDO nor the
+tone copies were the cause. With C2 in (fourth ripple attempt) the unchanged
+bench happened to run there as well, which shows that the failure was
+numerical.
 
 The deck now sets the break to 1 nH and 1 fF after the .ac sweep and before
 the transient, which leaves the .ac figures as they were. The LDO without
 C2 then gives 77.5 degrees, 16.4 dB and 0.43 degrees between the methods at
 that crossing (a copy of the run deck), and with C2 it gives 65.0 degrees,
 22.0 dB and 0.45 degrees (ldo_check, signoff sim at fs_cold_lv with the
-crossing added to a copy of the limits). The five corners give the same
-figures as in the table above.
+crossing added to a copy of the limits). The five corners give the figures
+of the table LDO loop with C2 in.
