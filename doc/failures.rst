@@ -647,7 +647,10 @@ ss_hot). ldo_check at the twelve crossings of tools/crossings.tcl gives
 0.65 degrees or less between the methods (one run at each crossing, with
 the bench fix of the note ldo_check at the fs cold crossing, fixed). The
 ripple bench at the six cold crossings, low range at VTUNE 0.4 V, gives
-0.18 % or less (fs_cold_lv, one run at each crossing).
+0.18 % or less (fs_cold_lv, one run at each crossing). range_switch and
+tune_settle stay met at the five corners (41.0 ns or less, ss_hot), function
+at tt gives 6 rises, and the phase-noise estimate at tt stays at
+-95.2 dBc/Hz with 42.0 nV/rtHz of rail noise (one signoff sim run each).
 
 Supply ripple, fifth attempt, not kept
 --------------------------------------
