@@ -534,3 +534,220 @@ copy's fitted rejection at these points (2.2 times at ss_hot). The pushing
 coefficient comes from a 10 mV VREF step, a slow change of the rail, and at
 the slow range bottoms the ring answers fast supply ripple far more strongly
 than that. The path is not found yet, and the model is not mended.
+
+Supply ripple, fourth attempt
+-----------------------------
+
+Before the fourth attempt the ripple bench was split into its paths at
+ss_cold in the low range at VTUNE 0.4 V, on the extracted core. Diagnostic
+copies of the bench's deck fed each block's VDDA either from the rippled
+supply or from a clean 1.62 V one, or held VRING with an ideal source. Each
+line of the table is one run.
+
+.. list-table:: Ripple paths at ss_cold, low range, VTUNE 0.4 V (copies of the ripple bench)
+   :header-rows: 1
+
+   * - Ripple on
+     - VRING at 1 MHz
+     - dev_pct
+   * - every block (the bench itself)
+     - 0.589 mV
+     - 1.26 %
+   * - the LDO alone
+     - 0.589 mV
+     - 1.14 %
+   * - every block but the LDO
+     - 0.0004 mV
+     - 0.0007 %
+   * - every block, VRING held at 1.303 V
+     - none
+     - 0.010 %
+
+Nearly all of the deviation comes through the rail. The converter, the range
+inverters, the kick and the bias together give less than 0.01 %. The starved
+ring at 40 kHz has slow edges, so the rail ripple moves its crossings by
+about 3 ns per mV. SB follows the rail through its diode (0.505 mV of the
+0.589 mV). The rail ripple lies 88 degrees ahead of VDDA. The pass gate
+follows VDDA (15.9 mV), so the Miller capacitor C1 between the gate and the
+quiet rail carries a current of omega C1 times the gate ripple, and the
+error amplifier gives that current only from an error at its input, that is
+from ripple on the rail in quadrature with VDDA.
+
+The fix is a second MIM capacitor, C2, from the mirror node of the error
+amplifier to VSS. The mirror node then lags VDDA through the diode M3, and
+M4 copies a current of omega C2 times the VDDA ripple into the gate. With C2
+equal to C1 that current carries C1's ripple current, and the rail no longer
+has to err to supply it. C1 and C2 are the same device at the same size, so
+the balance does not depend on the corner. Two sizes were run at the failing
+point (ripple bench copy with every block on the rippled supply):
+
+- C2 of 24.5 um by 24.5 um (1.2 pF) gave 0.51 %, with 0.240 mV on VRING;
+- C2 of 30 um by 30 um (1.8 pF, as C1) gave 0.16 %, with 0.074 mV on VRING.
+
+The second was kept. The ripple bench then gives the figures below (one
+signoff sim run over the five corners and four points).
+
+.. list-table:: Peak frequency deviation for 15 mV at 1 MHz on VDDA, C2 in (ripple bench)
+   :header-rows: 1
+
+   * - Corner
+     - Low range, 0.4 V
+     - Low range, 1.3 V
+     - High range, 0.4 V
+     - High range, 1.3 V
+   * - tt
+     - 0.016 %
+     - 0.004 %
+     - 0.018 %
+     - 0.010 %
+   * - ss_hot
+     - 0.017 %
+     - 0.009 %
+     - 0.037 %
+     - 0.013 %
+   * - ss_cold
+     - 0.16 %
+     - 0.013 %
+     - 0.018 %
+     - 0.017 %
+   * - ff_cold
+     - 0.043 %
+     - 0.010 %
+     - 0.002 %
+     - 0.007 %
+   * - ff_hot
+     - 0.027 %
+     - 0.015 %
+     - 0.067 %
+     - 0.022 %
+
+The high range at VTUNE 0.4 V at tt, which had 0.98 % after the third
+attempt, now gives 0.018 %, so its deviation also came through the rail.
+
+C2 also lowers the mirror node's pole, above which the mirrored half of the
+amplifier's current is lost. That costs phase margin and adds gain margin.
+At ss_cold, ldo_check went from 86.3 degrees and 13.4 dB to 71.4 degrees
+and 19.7 dB, and the ldo bench from 102.9 degrees and 17.5 dB to 84.3
+degrees and 16.6 dB (copies of the run decks without C2 against the runs
+with it). The table gives every corner (one signoff sim run of each bench
+over the five corners).
+
+.. list-table:: LDO loop with C2 in
+   :header-rows: 1
+
+   * - Corner
+     - ldo_check, phase margin
+     - ldo_check, gain margin
+     - ldo_check, method difference
+     - ldo, phase margin
+     - ldo, gain margin
+   * - tt
+     - 61.8 deg
+     - 22.9 dB
+     - 0.52 deg
+     - 72.6 deg
+     - 21.3 dB
+   * - ss_hot
+     - 64.9 deg
+     - 24.7 dB
+     - 0.54 deg
+     - 80.9 deg
+     - 23.7 dB
+   * - ss_cold
+     - 71.4 deg
+     - 19.7 dB
+     - 0.34 deg
+     - 84.3 deg
+     - 16.6 dB
+   * - ff_cold
+     - 59.6 deg
+     - 22.8 dB
+     - 0.57 deg
+     - 76.2 deg
+     - 22.5 dB
+   * - ff_hot
+     - 60.7 deg
+     - 28.6 dB
+     - 0.64 deg
+     - 77.1 deg
+     - 26.8 dB
+
+The other rows that the LDO bears on stay met at the five corners with C2
+in (one signoff sim run of each bench): push at the four points gives
+0.39 % or less (the worst at ff_cold in the low range at VTUNE 0.4 V),
+startup 67.8 ns or less with rail_floor at -0.048 V or above and no early
+CLK_OUT edge, power 0.52 mW at tt, and high_top 265.8 MHz or more (osc,
+ss_hot). ldo_check at the twelve crossings of tools/crossings.tcl gives
+56.9 degrees or more (ss_hot_lowrc) and 18.7 dB or more (ss_cold_hv), with
+0.65 degrees or less between the methods (one run at each crossing, with
+the bench fix of the note ldo_check at the fs cold crossing, fixed). The
+ripple bench at the six cold crossings, low range at VTUNE 0.4 V, gives
+0.18 % or less (fs_cold_lv, one run at each crossing). range_switch and
+tune_settle stay met at the five corners (41.0 ns or less, ss_hot), function
+at tt gives 6 rises, and the phase-noise estimate at tt stays at
+-95.2 dBc/Hz with 42.0 nV/rtHz of rail noise (one signoff sim run each).
+
+Supply ripple, fifth attempt, not kept
+--------------------------------------
+
+C2 costs 9 to 15 degrees of phase margin in ldo_check at the five corners.
+A res_high_po in series with C2 lifts the mirror node's impedance back
+towards 1/gm of M3 above the corner frequency of the resistor and C2, which
+returns part of that phase. Three lengths were run on copies of the run
+decks, the longest at two points only:
+
+.. list-table:: C2 behind a series resistor (ripple at ss_cold, low range, VTUNE 0.4 V; ldo_check)
+   :header-rows: 1
+
+   * - Series resistor
+     - ripple
+     - ldo_check at ss_cold
+     - ldo_check at ff_cold
+     - ldo_check at ss_hot_lowrc
+   * - none (kept)
+     - 0.16 %
+     - 71.4 deg, 19.7 dB
+     - 59.6 deg, 22.8 dB
+     - 56.9 deg, 27.9 dB
+   * - W 0.69 um, L 7.44 um (about 4 kohm)
+     - 0.20 %
+     - 82.6 deg, 15.0 dB
+     - 68.4 deg, 18.7 dB
+     - 64.4 deg, 24.2 dB
+   * - W 0.69 um, L 20.1 um (about 10 kohm)
+     - 0.29 %
+     - 86.0 deg, 14.1 dB
+     - 71.9 deg, 18.0 dB
+     - 68.4 deg, 23.4 dB
+   * - W 0.69 um, L 41.3 um (about 20 kohm)
+     - 0.44 %
+     - not run
+     - not run
+     - 69.5 deg, 23.2 dB
+
+The resistor trades gain margin and ripple for phase margin, and C2 alone
+already meets every row at every corner with margin in phase and gain, so it
+was not kept. It stays at hand should a later change need phase margin at
+the crossings.
+
+ldo_check at the fs cold crossing, fixed
+----------------------------------------
+
+The .ac copy of the regulator in ldo_check stayed in the transient with its
+loop break of 1 kH and 1 F, although the transient reads only the two tone
+copies. At a time step of femtoseconds those elements enter the matrix with
+conductances of 1e14 S and more beside the circuit's microsiemens, and at
+fs, -40 C and 1.62 V the first time points of that copy did not converge
+(the trouble node was the copy's VDDA). A copy of the run deck without the
+.ac copy ran its transient at the same crossing, so neither the LDO nor the
+tone copies were the cause. With C2 in (fourth ripple attempt) the unchanged
+bench happened to run there as well, which shows that the failure was
+numerical.
+
+The deck now sets the break to 1 nH and 1 fF after the .ac sweep and before
+the transient, which leaves the .ac figures as they were. The LDO without
+C2 then gives 77.5 degrees, 16.4 dB and 0.43 degrees between the methods at
+that crossing (a copy of the run deck), and with C2 it gives 65.0 degrees,
+22.0 dB and 0.45 degrees (ldo_check, signoff sim at fs_cold_lv with the
+crossing added to a copy of the limits). The five corners give the figures
+of the table LDO loop with C2 in.
