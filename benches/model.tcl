@@ -17,7 +17,11 @@ set ncycles 8
 set model_cycles 20
 set model_periods 30
 
-set points(0) {0.40 0.44 0.49 0.55 0.63 0.75 0.95 1.30}
+# The low range bends sharply where the secondary path takes over, near
+# 0.65 V at ss_cold and 0.72 V at tt, so the points close in there as well
+# as towards the exponential bottom (set from 0.01 V transistor scans at
+# the five corners, doc/failures.rst)
+set points(0) {0.40 0.48 0.58 0.66 0.68 0.76 0.86 1.30}
 set points(1) [lmap k {0 1 2 3 4 5 6 7} { expr {0.4 + 0.9 * $k / 7} }]
 
 # fit points with the midpoints between them

@@ -310,3 +310,13 @@ checked the same way, by the case that it fixes and the row that holds it.
      - The converter takes P4 and N4 through inverters on VRING, and the
        other six outputs carry equal dummy inverters.
      - row push at every corner; phase_err_deg from osc
+   * - Model at tt, low range, midpoint 0.69 V: the low range bends
+       within 0.01 V to 0.02 V between the fit points 0.63 V and 0.75 V,
+       and the model misses by 19.1 % (9.95 % at ss_cold).
+     - blocks model
+     - The low-range fit points move to 0.40, 0.48, 0.58, 0.66, 0.68,
+       0.76, 0.86 and 1.30 V, the set that fits 0.01 V transistor scans
+       of the five corners best. The row still misses at ss_cold (5.22 %)
+       and ff_cold (4.37 %) and stays on the pending list after three
+       recorded attempts.
+     - row model at every corner

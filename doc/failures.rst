@@ -520,6 +520,46 @@ low-range fit points are part of the model's interface, so a point near 0.69
 V, or a table that is not in ln f against VTUNE, is a change of that
 interface.
 
+Model fit points, second and third attempts
+-------------------------------------------
+
+To see the bend, the low range was scanned in 0.01 V steps from 0.40 V to
+1.30 V at each of the five corners (the model bench's staircase with a dense
+list of points, one signoff sim run a corner, outside the check). The bend is
+continuous: a staircase run downwards at ff_cold gives the same frequencies
+within 0.1 %. It is steep at the cold corners and at tt, where the VCO gain
+peaks at 1410 MHz/V between 0.67 V and 0.68 V (ff_cold, 49.1 MHz to
+63.2 MHz), 985 MHz/V between 0.71 V and 0.72 V (tt) and 774 MHz/V between
+0.66 V and 0.67 V (ss_cold), against about 300 MHz/V near 0.79 V at the hot
+corners. Below the bend the pull-down is starved and the frequency rises
+exponentially, and above it the capped weak bias holds the secondary path
+back. Which device sets the steepness is not checked.
+
+The second attempt moved the low-range points. Every set of eight points with
+0.40 V and 1.30 V at the ends and six points on a 0.02 V grid from 0.44 V to
+1.00 V (and 1.1 V) was tried on the scans with the model's own monotone
+cubic. No set met 3 % at all seven midpoints at all five corners. The best
+for the midpoints alone, 3.9 % (0.40, 0.58, 0.64, 0.66, 0.68, 0.76, 0.84 and
+1.30 V), leaves 0.18 V between its first two points, so the set with the
+smallest worst error over the whole scan was taken instead: 0.40, 0.48,
+0.58, 0.66, 0.68, 0.76, 0.86 and 1.30 V, 5.3 % over the scans. The model
+bench with these points gives err_pct 1.83 % at tt, 5.22 % at ss_cold (at
+0.44 V), 1.61 % at ss_hot, 4.37 % at ff_cold (at 0.62 V) and 1.34 % at
+ff_hot (one signoff sim run of the bench at the five corners). Fritsch and
+Carlson's first slopes instead of the harmonic mean met 3 % with no set
+either.
+
+The third attempt, run on the scans only and not in the bench, placed four
+points per corner: the bench would scan 0.54 V to 0.90 V in 0.02 V steps,
+add a point at 0.01 V where the slope of ln f jumps most, and take the four
+points that fit the scan best between 0.40, 0.47, 0.54 and 1.30 V. It gave
+3.7 % at ss_cold and 3.3 % at ff_cold at the midpoints, and even with every
+0.01 V point of the scans to choose from the best four points gave 2.6 %
+and 2.8 %, too close to the limit to hold from corner to corner. Eight
+points cannot follow a bend of this width within 3 % at every corner, so the
+row stays on the pending list with its best figure, 5.22 % at ss_cold. A
+smoother bend needs a change in the range selector's low-range bias.
+
 Model ripple at the range bottoms
 ---------------------------------
 
