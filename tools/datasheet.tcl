@@ -177,6 +177,28 @@ proc ldo_sweep_table {} {
         {Corner {Smallest phase margin} {Smallest gain margin}} $rows
 }
 
+proc model_table {} {
+    set rows {}
+    foreach corner $::corners {
+        set log $::spec/model/$corner/command.log
+        set worst 0
+        set where ""
+        foreach line [split [slurp $log] \n] {
+            if {[regexp {^mid\s+range (\d)\s+VTUNE (\S+) V.*\s(\S+) %$} $line -> range vtune error]} {
+                if {abs($error) > abs($worst)} {
+                    set worst $error
+                    set where "[expr {$range ? {high} : {low}}] range, [format %.3g $vtune] V"
+                }
+            }
+        }
+        lappend rows [list $corner "[format %.2f [figure $log err_pct]] %" $where \
+            "[number [figure $log top_mhz]] MHz" "[number [figure $log bottom_mhz]] MHz" \
+            [format %.3f [figure $log overlap]] "[format %.2f [figure $log fit_db]] dB"]
+    }
+    table "Model against the transistors (model bench, $::label)" \
+        {Corner err_pct {Worst midpoint} {Model high-range top} {Model low-range bottom} {Model overlap} {Rejection fit error}} $rows
+}
+
 # plots
 
 proc gnuplot {lines} {
@@ -205,6 +227,137 @@ proc startup_plot {output} {
         "set key outside right top" \
         "plot '$data' using 1:2 with lines title 'EN', '' using 1:3 with lines title 'VRING', '' using 1:4 with lines title 'P1', '' using 1:5 with lines title 'N1', '' using 1:6 with lines title 'CLK_OUT'"]
     file delete $data
+}
+
+# model card parameters of one corner
+proc card {corner} {
+    set text [slurp $::spec/model/$corner/oliro_fit.mod]
+    set values [dict create]
+    foreach {- name value} [regexp -all -inline {(\w+)=(\S+?)(?=[\s)])} $text] { dict set values $name $value }
+    return $values
+}
+
+# transistor points of the model bench: the fit points from the card and
+# the midpoints from the bench's log, as VTUNE and MHz pairs per range
+proc transistor_points {corner} {
+    set values [card $corner]
+    foreach range {0 1} {
+        set points($range) {}
+        foreach k {0 1 2 3 4 5 6 7} {
+            lappend points($range) [list [dict get $values v${range}_$k] [expr {exp([dict get $values lf${range}_$k]) / 1e6}]]
+        }
+    }
+    foreach line [split [slurp $::spec/model/$corner/command.log] \n] {
+        if {[regexp {^mid\s+range (\d)\s+VTUNE (\S+) V\s+transistors\s+(\S+) MHz} $line -> range vtune mhz]} {
+            lappend points($range) [list $vtune $mhz]
+        }
+    }
+    list [lsort -real -index 0 $points(0)] [lsort -real -index 0 $points(1)]
+}
+
+# the fitted model of one corner with VTUNE ramped over each range; the
+# frequency is the slope of the model's phase
+proc model_curves {corner folder} {
+    set run $::spec/model/$corner
+    set deck [open $folder/ramp.sp w]
+    puts $deck "model ramp at $corner
+.include $run/oliro_fit.mod
+n1 vdda 0 en range vtune vref ibias clk oliro_fit
+vvdda vdda 0 [dict get [card $corner] vnom]
+ven en 0 [dict get [card $corner] vnom]
+vrange range 0 0
+vvtune vtune 0 pwl(0 0.4 1u 0.4 3u 1.3)
+vvref vref 0 1.2
+ibias 0 ibias 10u
+rbias ibias 0 100k
+cload clk 0 50f
+.control
+pre_osdi $run/oliro.osdi
+foreach level 0 [dict get [card $corner] vnom]
+  alter vrange dc = \$level
+  tran 1n 3u uic
+  let f = deriv(v(n1#phase))
+  wrdata $folder/ramp_{\$level}.dat v(vtune) f
+  destroy all
+end
+.endc
+.end"
+    close $deck
+    exec ngspice -b $folder/ramp.sp >$folder/ramp.log 2>@1
+    set curves {}
+    foreach level [list 0 [dict get [card $corner] vnom]] {
+        set curve {}
+        foreach line [split [slurp $folder/ramp_$level.dat] \n] {
+            lassign $line time vtune - f
+            if {$f eq "" || $time < 1.05e-6} continue
+            lappend curve [list $vtune [expr {$f / 1e6}]]
+        }
+        if {[llength $curve] < 100} { error "model ramp at $corner gave [llength $curve] points" }
+        lappend curves $curve
+    }
+    return $curves
+}
+
+# tuning curves (transistor points, model lines) and the VCO gain beside
+# them, from the model bench at every corner
+proc tuning_plot {output} {
+    set folder [file rootname $output]_data
+    file mkdir $folder
+    set plots(f) {}
+    set plots(k) {}
+    set index 0
+    set colour 1
+    foreach corner $::corners {
+        lassign [transistor_points $corner] low high
+        lassign [model_curves $corner $folder] mlow mhigh
+        foreach range {low high} points [list $low $high] curve [list $mlow $mhigh] {
+            set channel [open $folder/$corner.$range.dat w]
+            foreach pair $points { puts $channel $pair }
+            puts $channel "\n"
+            foreach pair $curve { puts $channel $pair }
+            puts $channel "\n"
+            # gain between neighbouring transistor points, and along the model
+            foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+                lassign $a va fa
+                lassign $b vb fb
+                puts $channel "[expr {($va + $vb) / 2}] [expr {($fb - $fa) / ($vb - $va)}]"
+            }
+            puts $channel "\n"
+            set step [expr {max(1, [llength $curve] / 400)}]
+            for {set k $step} {$k < [llength $curve]} {incr k $step} {
+                lassign [lindex $curve [expr {$k - $step}]] va fa
+                lassign [lindex $curve $k] vb fb
+                if {$vb - $va > 1e-4} { puts $channel "[expr {($va + $vb) / 2}] [expr {($fb - $fa) / ($vb - $va)}]" }
+            }
+            close $channel
+            set title [expr {$range eq "low" ? "'$corner'" : "''"}]
+            set dash [expr {$range eq "low" ? 2 : 1}]
+            lappend plots(f) "'$folder/$corner.$range.dat' index 0 with points pointtype 7 pointsize 0.4 linecolor $colour notitle" \
+                "'' index 1 with lines dashtype $dash linecolor $colour title $title"
+            lappend plots(k) "'$folder/$corner.$range.dat' index 2 with points pointtype 7 pointsize 0.4 linecolor $colour notitle" \
+                "'' index 3 with lines dashtype $dash linecolor $colour notitle"
+        }
+        incr colour
+    }
+    gnuplot [list \
+        "set terminal pngcairo noenhanced size 900,420 font ',10'" \
+        "set output '$output'" \
+        "set multiplot layout 1,2" \
+        "set grid" \
+        "set xlabel 'VTUNE (V)'" \
+        "set logscale y" \
+        "set ylabel 'frequency (MHz)'" \
+        "set key right bottom" \
+        "set arrow from 0.4,20 to 1.3,20 nohead dashtype 3" \
+        "set arrow from 0.4,250 to 1.3,250 nohead dashtype 3" \
+        "plot [join $plots(f) {, }]" \
+        "unset arrow" \
+        "unset logscale y" \
+        "set ylabel 'VCO gain (MHz/V)'" \
+        "set yrange \[0:*\]" \
+        "plot [join $plots(k) {, }]" \
+        "unset multiplot"]
+    file delete -force $folder
 }
 
 # loop gain at tt at both range ends, with the unity line and -180 degrees
@@ -249,5 +402,7 @@ emit $root/doc/tables/results.rst "$banner\n[results]"
 emit $root/doc/tables/startup.rst "$banner\n[startup_table]"
 emit $root/doc/tables/ldo.rst "$banner\n[ldo_table]"
 emit $root/doc/tables/ldo_sweep.rst "$banner\n[ldo_sweep_table]"
+emit $root/doc/tables/model.rst "$banner\n[model_table]"
+tuning_plot $root/doc/tuning.png
 startup_plot $root/doc/startup.png
 loop_plot $root/doc/loop_gain.png
