@@ -38,25 +38,25 @@ branch never outruns the
 starved pull-down} 2190 716 0 0 0.2 0.2 {}
 T {five units against the floor's two,
 overlap 1.29 at ss_cold} 2480 756 0 0 0.2 0.2 {}
-T {sb lift, low range} 1380 6 0 0 0.25 0.25 {}
+T {sb lift, low range} 1300 16 0 0 0.25 0.25 {}
 T {off, so it leaks
-as m7 does} 1430 106 0 0 0.2 0.2 {}
+as m7 does} 1340 96 0 0 0.2 0.2 {}
 T {small, so the lift
-settles in 0.1 us} 1250 296 0 0 0.2 0.2 {}
+settles in 0.1 us} 1220 336 0 0 0.2 0.2 {}
 T {3/8 of one m9, takes
 the leak unless the
 pull-down is weak
-against it} 1480 296 0 0 0.2 0.2 {}
-T {low range only} 1740 346 0 0 0.2 0.2 {}
+against it} 1420 336 0 0 0.2 0.2 {}
 T {one to one, three times
-the excess stalls the ring} 1760 66 0 0 0.2 0.2 {}
+the excess stalls the ring} 1780 36 0 0 0.2 0.2 {}
+T {low range only} 1820 340 0 0 0.2 0.2 {}
 T {where the m7 leak outruns
 the starved pull-down, sb
 rises over vring until mc
-takes the lift} 1920 226 0 0 0.2 0.2 {}
+takes the lift} 2000 226 0 0 0.2 0.2 {}
 T {long l keeps its leak small
 below vring, about 90 mV over
-vring at fs, 105 C} 2060 456 0 0 0.2 0.2 {}
+vring at fs, 105 C} 2260 466 0 0 0.2 0.2 {}
 T {passes vring fully} 2310 96 0 1 0.2 0.2 {}
 T {pd is gate load only} 2650 96 0 0 0.2 0.2 {}
 T {lvt for the same reason} 2290 272 0 1 0.2 0.2 {}
@@ -69,7 +69,9 @@ N 320 0 320 50 {lab=VDDA}
 N 100 -40 680 -40 {lab=VRING}
 N 680 -40 880 -40 {lab=VRING}
 N 880 -40 1120 -40 {lab=VRING}
-N 1120 -40 2360 -40 {lab=VRING}
+N 1120 -40 1280 -40 {lab=VRING}
+N 1280 -40 2360 -40 {lab=VRING}
+N 1280 -40 1280 130 {lab=VRING}
 N 2360 -40 2600 -40 {lab=VRING}
 N 680 -40 680 50 {lab=VRING}
 N 880 -40 880 50 {lab=VRING}
@@ -125,9 +127,9 @@ N 1060 380 1060 440 {lab=SB}
 N 1060 440 1120 440 {lab=SB}
 N 1120 410 1120 440 {lab=SB}
 N 1120 440 1120 470 {lab=SB}
-N 1120 440 1900 440 {lab=SB}
-N 1900 440 2000 440 {lab=SB}
-N 2000 440 3100 440 {lab=SB}
+N 1120 440 1980 440 {lab=SB}
+N 1980 440 2140 440 {lab=SB}
+N 2140 440 3100 440 {lab=SB}
 N 1120 380 1160 380 {lab=VRING}
 N 1120 500 1160 500 {lab=VSS}
 N 980 500 1080 500 {lab=EN}
@@ -183,22 +185,26 @@ N 2300 870 2340 870 {lab=VSS}
 N 2520 870 2560 870 {lab=VSS}
 N 2740 870 2780 870 {lab=VSS}
 N 2960 870 3000 870 {lab=VSS}
-N 1400 190 1400 205 {lab=leak}
-N 1400 205 1400 220 {lab=leak}
-N 1400 220 1580 220 {lab=leak}
-N 1400 160 1440 160 {lab=VRING}
-N 1400 250 1440 250 {lab=VSS}
-N 1580 250 1620 250 {lab=VSS}
-N 1700 190 1700 205 {lab=pgate}
-N 1700 205 1700 220 {lab=pgate}
-N 1700 160 1740 160 {lab=VDDA}
-N 1700 250 1740 250 {lab=VSS}
-N 1700 280 1700 290 {lab=lift}
-N 1700 290 1700 300 {lab=lift}
-N 1700 330 1740 330 {lab=VSS}
-N 1900 190 1900 440 {lab=SB}
-N 1900 160 1940 160 {lab=VDDA}
-N 2000 470 2040 470 {lab=VRING}
+N 1280 190 1280 220 {lab=leak}
+N 1280 220 1280 250 {lab=leak}
+N 1280 220 1380 220 {lab=leak}
+N 1380 220 1480 220 {lab=leak}
+N 1480 220 1480 250 {lab=leak}
+N 1280 160 1320 160 {lab=VRING}
+N 1280 280 1320 280 {lab=VSS}
+N 1480 280 1520 280 {lab=VSS}
+N 1720 100 1720 130 {lab=VDDA}
+N 1980 100 1980 130 {lab=VDDA}
+N 1720 190 1720 220 {lab=pgate}
+N 1720 220 1720 250 {lab=pgate}
+N 1720 160 1760 160 {lab=VDDA}
+N 1720 280 1760 280 {lab=VSS}
+N 1720 310 1720 330 {lab=lift}
+N 1720 330 1720 350 {lab=lift}
+N 1720 380 1760 380 {lab=VSS}
+N 1980 190 1980 440 {lab=SB}
+N 1980 160 2020 160 {lab=VDDA}
+N 2140 470 2180 470 {lab=VRING}
 N 2360 80 2400 80 {lab=VDDA}
 N 2600 80 2560 80 {lab=VSS}
 N 2360 250 2400 250 {lab=VDDA}
@@ -298,37 +304,36 @@ C {lab_pin.sym} 2400 80 0 1 {name=l_mp4_body lab=VDDA}
 C {lab_pin.sym} 2560 80 0 0 {name=l_mp3_body lab=VSS}
 C {lab_pin.sym} 2400 250 0 1 {name=l_mp2_body lab=VDDA}
 C {lab_pin.sym} 2560 250 0 0 {name=l_mp1_body lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1380 160 0 0 {name=MLR W=1 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 250 0 0 {name=MLN1 W=1 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 250 0 0 {name=MLK W=3 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1680 160 0 0 {name=MLP1 W=1 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 250 0 0 {name=MLN2 W=1 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 330 0 0 {name=MLS W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 160 0 0 {name=MLP2 W=1 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 470 0 0 {name=MC W=0.42 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1400 130 0 0 {name=l_mlr_source lab=VRING}
-C {lab_pin.sym} 1360 160 0 0 {name=l_mlr_gate lab=VRING}
-C {lab_pin.sym} 1440 160 0 1 {name=l_mlr_body lab=VRING}
-C {lab_wire.sym} 1400 205 0 1 {name=l_leak lab=leak}
-C {lab_pin.sym} 1360 250 0 0 {name=l_mln1_gate lab=leak}
-C {lab_pin.sym} 1400 280 0 0 {name=l_mln1_source lab=VSS}
-C {lab_pin.sym} 1440 250 0 1 {name=l_mln1_body lab=VSS}
-C {lab_pin.sym} 1540 250 0 0 {name=l_mlk_gate lab=VTUNE}
-C {lab_pin.sym} 1580 280 0 0 {name=l_mlk_source lab=VSS}
-C {lab_pin.sym} 1620 250 0 1 {name=l_mlk_body lab=VSS}
-C {lab_pin.sym} 1700 130 0 0 {name=l_mlp1_source lab=VDDA}
-C {lab_pin.sym} 1660 160 0 0 {name=l_mlp1_gate lab=pgate}
-C {lab_pin.sym} 1740 160 0 1 {name=l_mlp1_body lab=VDDA}
-C {lab_wire.sym} 1700 205 0 1 {name=l_pgate lab=pgate}
-C {lab_pin.sym} 1660 250 0 0 {name=l_mln2_gate lab=leak}
-C {lab_pin.sym} 1740 250 0 1 {name=l_mln2_body lab=VSS}
-C {lab_wire.sym} 1700 290 0 1 {name=l_lift lab=lift}
-C {lab_pin.sym} 1660 330 0 0 {name=l_mls_gate lab=rangeb_ring}
-C {lab_pin.sym} 1700 360 0 0 {name=l_mls_source lab=VSS}
-C {lab_pin.sym} 1740 330 0 1 {name=l_mls_body lab=VSS}
-C {lab_pin.sym} 1900 130 0 0 {name=l_mlp2_source lab=VDDA}
-C {lab_pin.sym} 1860 160 0 0 {name=l_mlp2_gate lab=pgate}
-C {lab_pin.sym} 1940 160 0 1 {name=l_mlp2_body lab=VDDA}
-C {lab_pin.sym} 1960 470 0 0 {name=l_mc_gate lab=VRING}
-C {lab_pin.sym} 2000 500 0 0 {name=l_mc_drain lab=lift}
-C {lab_pin.sym} 2040 470 0 1 {name=l_mc_body lab=VRING}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 160 0 0 {name=MLR W=1 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1260 280 0 0 {name=MLN1 W=1 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 280 0 0 {name=MLK W=3 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 160 0 0 {name=MLP1 W=1 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 280 0 0 {name=MLN2 W=1 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 380 0 0 {name=MLS W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1960 160 0 0 {name=MLP2 W=1 L=1 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2120 470 0 0 {name=MC W=0.42 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1240 160 0 0 {name=l_mlr_gate lab=VRING}
+C {lab_pin.sym} 1320 160 0 1 {name=l_mlr_body lab=VRING}
+C {lab_wire.sym} 1380 220 0 0 {name=l_leak lab=leak}
+C {lab_pin.sym} 1240 280 0 0 {name=l_mln1_gate lab=leak}
+C {lab_pin.sym} 1280 310 0 0 {name=l_mln1_source lab=VSS}
+C {lab_pin.sym} 1320 280 0 1 {name=l_mln1_body lab=VSS}
+C {lab_pin.sym} 1440 280 0 0 {name=l_mlk_gate lab=VTUNE}
+C {lab_pin.sym} 1480 310 0 0 {name=l_mlk_source lab=VSS}
+C {lab_pin.sym} 1520 280 0 1 {name=l_mlk_body lab=VSS}
+C {lab_pin.sym} 1720 100 0 0 {name=l_mlp1_source lab=VDDA}
+C {lab_pin.sym} 1680 160 0 0 {name=l_mlp1_gate lab=pgate}
+C {lab_pin.sym} 1760 160 0 1 {name=l_mlp1_body lab=VDDA}
+C {lab_wire.sym} 1720 220 0 1 {name=l_pgate lab=pgate}
+C {lab_pin.sym} 1680 280 0 0 {name=l_mln2_gate lab=leak}
+C {lab_pin.sym} 1760 280 0 1 {name=l_mln2_body lab=VSS}
+C {lab_wire.sym} 1720 330 0 1 {name=l_lift lab=lift}
+C {lab_pin.sym} 1680 380 0 0 {name=l_mls_gate lab=rangeb_ring}
+C {lab_pin.sym} 1720 410 0 0 {name=l_mls_source lab=VSS}
+C {lab_pin.sym} 1760 380 0 1 {name=l_mls_body lab=VSS}
+C {lab_pin.sym} 1980 100 0 0 {name=l_mlp2_source lab=VDDA}
+C {lab_pin.sym} 1940 160 0 0 {name=l_mlp2_gate lab=pgate}
+C {lab_pin.sym} 2020 160 0 1 {name=l_mlp2_body lab=VDDA}
+C {lab_pin.sym} 2100 470 0 0 {name=l_mc_gate lab=VRING}
+C {lab_pin.sym} 2140 500 0 0 {name=l_mc_drain lab=lift}
+C {lab_pin.sym} 2180 470 0 1 {name=l_mc_body lab=VRING}
