@@ -458,19 +458,92 @@ signoff sim run. The slow, starved ring at 40 kHz is more sensitive to its
 rail with the heavier nodes. No fourth attempt has been run, and the row
 stands on the pending list.
 
-Low-range bottom at the fs crossing, not fixed
-----------------------------------------------
+Low-range bottom at the fs crossing
+-----------------------------------
 
 At the crossing fs, 105 C and VDDA 1.98 V (make crossings), the low range at
-VTUNE 0.4 V runs at 14.3 MHz with its outputs between 0.91 V and 1.32 V
-(29 % of VRING), and CLK_OUT stays high. The likely cause, not yet checked
-by a run, is that with fast NMOS and slow PMOS at high temperature the five
-weak-bias units give each secondary branch more current than the starved
-pull-down sinks, as the fixed weak bias once did at tt (section Partial
-swing in the low range). The five corners of the
-specification do not show it, because there NMOS and PMOS move together. A
-fix must shrink the weak bias at this crossing without losing the overlap at
-ss_cold, and it stands on the pending list.
+VTUNE 0.4 V ran at 14.3 MHz with its outputs between 0.91 V and 1.32 V (29 %
+of VRING), and CLK_OUT stayed high. The weak-bias units were suspected, but
+they are not the cause. In the kit's fs corner the threshold of
+pfet_01v8_lvt moves 155 mV and its mobility 10 % toward fast, while
+nfet_01v8_lvt moves 27 mV and 5 % toward slow (parameters_fet_fs.spice). At
+fs the lvt PMOS is therefore the fast device, and at 105 C a control PMOS of
+the cell (M7 or M8) with its gate at its source carries more than M9 at PD
+0.4 V. The table compares the two devices alone (DC runs at VSD 0.3 V and
+VDS 0.5 V).
+
+.. list-table:: Zero-bias current of one M7 against one M9 at VTUNE 0.4 V
+   :header-rows: 1
+
+   * - Process, temperature
+     - M7 (pfet_01v8_lvt, W 4 um, L 0.35 um), VSG 0 V
+     - M9 (nfet_01v8_lvt, W 8 um, L 1 um), VGS 0.4 V
+   * - fs, 105 C
+     - 1.02 uA
+     - 0.69 uA
+   * - ff, 105 C
+     - 0.49 uA
+     - 1.94 uA
+   * - ss, 105 C
+     - 0.013 uA
+     - 0.82 uA
+   * - sf, 105 C
+     - 0.005 uA
+     - 2.28 uA
+   * - tt, 27 C
+     - 0.002 uA
+     - 0.36 uA
+
+The osc deck of the failing point, run again with the device currents saved,
+shows the weak bias at 38 nA, set by the replica MR, and SB 9 mV below VRING.
+M7 of cell 1 carries 0.33 uA on average and 0.87 uA at its peak, M9 0.70 uA,
+and the tail never falls below 0.47 V. At tt the same deck gives 23.5 nA, SB
+160 mV below VRING, 0.04 uA and 0.17 uA in M7 and 0.37 uA in M9. No weak
+bias can turn M7 further off than SB at VRING, and with SB forced to VRING by
+an ideal source the ring still ran at 35 % swing. With SB forced 50 mV above
+VRING it ran at full swing near 2.3 MHz, and 100 mV above it near
+1.2 MHz. Without a change the crossing swings fully again from VTUNE 0.44 V
+(97.8 %), so the failing band is 0.40 V to about 0.43 V.
+
+The fix lifts SB above VRING where the M7 leak outruns the starved
+pull-down. Only VDDA lies above VRING, and at ff_hot the low-range bottom
+moves by about 1.7 % for each millivolt of SB near VRING, so the lift must
+stay off there to keep push. Three attempts were run.
+
+Attempt 1 fed SB from VDDA through an off pfet_01v8_lvt (W 1 um, L 0.35 um,
+gate on VDDA) behind a switch that RANGE opens in the high range. The
+crossing ran at 0.579 MHz with 100.1 % swing (osc, fs_hot_hv, range 0, VTUNE
+0.4 V), but push read 49.3 % at ff_hot (1.81 MHz at 1.62 V and 0.92 MHz at
+1.98 V, range 0, VTUNE 0.4 V). The lift acts at ff_hot as well, and its
+drain-induced barrier lowering follows VDDA. It was dropped.
+
+Attempt 2 took the leak from an off pfet_01v8_lvt on the ring rail (W 1 um,
+L 0.35 um), mirrored it three times into SB through NMOS (W 1 um, L 8 um)
+and PMOS (W 8 um and 24 um, L 8 um) mirrors, and held SB with a clamp
+(pfet_01v8_lvt, W 0.5 um, L 0.35 um, gate on VRING, from SB to VSS). The
+crossing ran at 1.90 MHz with 98.1 % swing, and push read 3.26 % at ff_hot
+(same points). SB still rose about 30 mV over VRING at ff_hot. It was
+dropped.
+
+Attempt 3 is kept. The reference of attempt 2 feeds node leak, where a
+replica sink MLK (nfet_01v8_lvt, W 3 um, L 1 um, gate on VTUNE, 3/8 of one
+M9) takes the leak as long as the pull-down is strong against it. Only the
+excess is mirrored into SB, one to one through W 1 um, L 1 um devices, and
+the clamp MC (pfet_01v8_lvt, W 0.42 um, L 1 um, gate on VRING) takes the
+lift once SB is about 90 mV over VRING. A switch on rangeb_ring opens the
+foot of the mirror and the clamp in the high range. At fs and 105 C the
+reference leaks 0.59 uA against 0.26 uA in the sink at VTUNE 0.4 V, and the
+sink wins near 0.44 V, where the unchanged circuit swings fully again. At
+ff_hot the sink takes about twice the leak, so nothing reaches SB, and at
+the other corners the leak is far smaller. The first sizing kept the L 8 um
+mirrors of attempt 2, whose gates hold about 2 pF. The lift then took about
+1.5 us to build up, and osc at the crossing still found the partial swing
+0.3 us after EN, with CLK_OUT at half the ring rate. A mirror ratio of three
+lifted SB by 250 mV and nearly stalled the ring, so the mirror is one to
+one. The crossing now runs at 1.37 MHz with 99.2 % swing (osc, fs_hot_hv,
+range 0, VTUNE 0.4 V). Its duty cycle of 58.0 % misses the stretch row duty,
+as ff_hot does with 58.4 %. Push at ff_hot reads 0.133 %, against 0.153 %
+before.
 
 ldo_check at the fs cold crossing
 ---------------------------------
