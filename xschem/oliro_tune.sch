@@ -49,11 +49,13 @@ pull-down is weak
 against it} 1420 336 0 0 0.2 0.2 {}
 T {one to one, three times
 the excess stalls the ring} 1780 36 0 0 0.2 0.2 {}
-T {low range only} 1820 340 0 0 0.2 0.2 {}
+T {low range only} 1590 336 0 0 0.2 0.2 {}
+T {lvt, gate and well on
+vring, keeps vdda off sb} 2040 346 0 0 0.2 0.2 {}
 T {where the m7 leak outruns
 the starved pull-down, sb
 rises over vring until mc
-takes the lift} 2000 226 0 0 0.2 0.2 {}
+takes the lift} 1720 456 0 0 0.2 0.2 {}
 T {long l keeps its leak small
 below vring, about 90 mV over
 vring at fs, 105 C} 2260 466 0 0 0.2 0.2 {}
@@ -202,7 +204,10 @@ N 1720 280 1760 280 {lab=VSS}
 N 1720 310 1720 330 {lab=lift}
 N 1720 330 1720 350 {lab=lift}
 N 1720 380 1760 380 {lab=VSS}
-N 1980 190 1980 440 {lab=SB}
+N 1980 190 1980 240 {lab=up}
+N 1980 240 1980 290 {lab=up}
+N 1980 350 1980 440 {lab=SB}
+N 1980 320 2020 320 {lab=VRING}
 N 1980 160 2020 160 {lab=VDDA}
 N 2140 470 2180 470 {lab=VRING}
 N 2360 80 2400 80 {lab=VDDA}
@@ -337,3 +342,7 @@ C {lab_pin.sym} 2020 160 0 1 {name=l_mlp2_body lab=VDDA}
 C {lab_pin.sym} 2100 470 0 0 {name=l_mc_gate lab=VRING}
 C {lab_pin.sym} 2140 500 0 0 {name=l_mc_drain lab=lift}
 C {lab_pin.sym} 2180 470 0 1 {name=l_mc_body lab=VRING}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1960 320 0 0 {name=MCAS W=1 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_wire.sym} 1980 240 0 1 {name=l_up lab=up}
+C {lab_pin.sym} 1940 320 0 0 {name=l_mcas_gate lab=VRING}
+C {lab_pin.sym} 2020 320 0 1 {name=l_mcas_body lab=VRING}
