@@ -528,22 +528,84 @@ dropped.
 Attempt 3 is kept. The reference of attempt 2 feeds node leak, where a
 replica sink MLK (nfet_01v8_lvt, W 3 um, L 1 um, gate on VTUNE, 3/8 of one
 M9) takes the leak as long as the pull-down is strong against it. Only the
-excess is mirrored into SB, one to one through W 1 um, L 1 um devices, and
-the clamp MC (pfet_01v8_lvt, W 0.42 um, L 1 um, gate on VRING) takes the
-lift once SB is about 90 mV over VRING. A switch on rangeb_ring opens the
-foot of the mirror and the clamp in the high range. At fs and 105 C the
-reference leaks 0.59 uA against 0.26 uA in the sink at VTUNE 0.4 V, and the
-sink wins near 0.44 V, where the unchanged circuit swings fully again. At
-ff_hot the sink takes about twice the leak, so nothing reaches SB, and at
-the other corners the leak is far smaller. The first sizing kept the L 8 um
-mirrors of attempt 2, whose gates hold about 2 pF. The lift then took about
+excess is mirrored up from VDDA, one to one through W 1 um, L 1 um devices,
+and reaches SB through a cascode MCAS (pfet_01v8_lvt, W 1 um, L 0.35 um)
+whose gate and well are on VRING. The clamp MC (pfet_01v8_lvt, W 0.42 um,
+L 1 um, gate on VRING) takes the lift once SB is about 90 mV over VRING. A
+switch on rangeb_ring opens the foot of the mirror and the clamp in the high
+range. At fs and 105 C the sink wins near VTUNE 0.44 V, where the unchanged
+circuit swings fully again. At ff_hot the sink takes about twice the leak,
+so nothing reaches SB, and at the other corners the leak is far smaller.
+
+Three sizings of this attempt were dropped on the way. With the L 8 um
+mirrors of attempt 2, whose gates hold about 2 pF, the lift took about
 1.5 us to build up, and osc at the crossing still found the partial swing
 0.3 us after EN, with CLK_OUT at half the ring rate. A mirror ratio of three
-lifted SB by 250 mV and nearly stalled the ring, so the mirror is one to
-one. The crossing now runs at 1.37 MHz with 99.2 % swing (osc, fs_hot_hv,
-range 0, VTUNE 0.4 V). Its duty cycle of 58.0 % misses the stretch row duty,
-as ff_hot does with 58.4 %. Push at ff_hot reads 0.133 %, against 0.153 %
-before.
+lifted SB by 250 mV and nearly stalled the ring (the crossing's osc deck with
+the device currents saved), so the mirror is one to one. Without the cascode the VDDA mirror's drain sat on SB, and ripple at
+ss_cold read 1.68 % (ripple, range 0, VTUNE 0.4 V), because at 1 MHz the
+high-impedance SB then carried 0.38 mV of ripple against VRING, where the
+unchanged circuit carries 0.20 mV (the ripple deck with SB saved).
+
+The crossing now runs at 1.38 MHz with 99.2 % swing (osc, fs_hot_hv,
+range 0, VTUNE 0.4 V). Its duty cycle of 58.1 % misses the stretch row
+duty, as ff_hot does with 58.4 %. The table gives the rows after the change
+at the five corners, one run per corner and point. MC and MCAS hang on SB in
+both ranges, so push and ripple were run in the high range at VTUNE 0.4 V
+as well. Function at tt gives 6 rises of 6 (func).
+
+.. list-table:: Rows after the SB lift (osc, overlap, push, ripple)
+   :header-rows: 1
+
+   * - Corner
+     - Low range at 0.4 V
+     - Its swing
+     - High range at 1.3 V
+     - Overlap
+     - Push, low and high range at 0.4 V
+     - Ripple, low and high range at 0.4 V
+   * - tt
+     - 0.632 MHz
+     - 100.3 %
+     - 329.5 MHz
+     - 1.374
+     - 0.22 %, 0.06 %
+     - 0.19 %, 0.01 %
+   * - ss_hot
+     - 1.157 MHz
+     - 100.3 %
+     - 265.8 MHz
+     - 1.874
+     - 0.15 %, 0.05 %
+     - 0.14 %, 0.17 %
+   * - ss_cold
+     - 0.0402 MHz
+     - 100.1 %
+     - 274.7 MHz
+     - 1.169
+     - 0.03 %, 0.04 %
+     - 1.30 %, 0.12 %
+   * - ff_cold
+     - 0.269 MHz
+     - 100.1 %
+     - 408.8 MHz
+     - 1.196
+     - 0.39 %, 0.13 %
+     - 0.38 %, 0.05 %
+   * - ff_hot
+     - 4.930 MHz
+     - 99.4 %
+     - 345.9 MHz
+     - 1.616
+     - 0.22 %, 0.06 %
+     - 0.06 %, 0.06 %
+
+Ripple at ss_cold in the low range reads 1.30 % against 1.26 % before, and
+the row stays on the pending list. At this point the ring runs at 40 kHz
+and samples the 1 MHz ripple 25 times a cycle, so the figure moves with any
+small change of SB. An ideal 20 pA into or out of SB of the unchanged
+circuit gives 1.34 % and 1.27 %, and the cascode alone, with its source on
+VRING and no lift behind it, gives 1.28 %.
 
 ldo_check at the fs cold crossing
 ---------------------------------
