@@ -530,22 +530,25 @@ replica sink MLK (nfet_01v8_lvt, W 3 um, L 1 um, gate on VTUNE, 3/8 of one
 M9) takes the leak as long as the pull-down is strong against it. Only the
 excess is mirrored up from VDDA, one to one through W 1 um, L 1 um devices,
 and reaches SB through a cascode MCAS (pfet_01v8_lvt, W 1 um, L 0.35 um)
-whose gate and well are on VRING. The clamp MC (pfet_01v8_lvt, W 0.42 um,
-L 1 um, gate on VRING) takes the lift once SB is about 90 mV over VRING. A
-switch on rangeb_ring opens the foot of the mirror and the clamp in the high
-range. At fs and 105 C the sink wins near VTUNE 0.44 V, where the unchanged
-circuit swings fully again. At ff_hot the sink takes about twice the leak,
-so nothing reaches SB, and at the other corners the leak is far smaller.
+whose gate and well are on VRING. SB then rises until MD, conducting back
+to VRING, and a clamp MC (pfet_01v8_lvt, W 0.42 um, L 1 um, gate on VRING)
+take the lift. A switch on rangeb_ring opens the foot of the mirror and the
+clamp in the high range. At the crossing the reference leaks 0.64 uA, the
+sink takes 0.25 uA, and of the 0.41 uA that reaches SB, MD returns 0.31 uA
+and MC 0.06 uA, with SB 89 mV over VRING (the crossing's osc deck with the
+device currents saved). The sink wins near VTUNE 0.44 V, where the
+unchanged circuit swings fully again. At ff_hot the sink takes the whole
+leak of 0.47 uA, and 9 pA reaches the mirror. At the other corners the leak
+is far smaller.
 
 Three sizings of this attempt were dropped on the way. With the L 8 um
 mirrors of attempt 2, whose gates hold about 2 pF, the lift took about
 1.5 us to build up, and osc at the crossing still found the partial swing
 0.3 us after EN, with CLK_OUT at half the ring rate. A mirror ratio of three
 lifted SB by 250 mV and nearly stalled the ring (the crossing's osc deck with
-the device currents saved), so the mirror is one to one. Without the cascode the VDDA mirror's drain sat on SB, and ripple at
-ss_cold read 1.68 % (ripple, range 0, VTUNE 0.4 V), because at 1 MHz the
-high-impedance SB then carried 0.38 mV of ripple against VRING, where the
-unchanged circuit carries 0.20 mV (the ripple deck with SB saved).
+the device currents saved), so the mirror is one to one. Without the cascode the drain of the VDDA mirror sat on SB, and ripple
+at ss_cold read 1.68 % (ripple, range 0, VTUNE 0.4 V). With only that drain
+moved off SB it read 1.26 %.
 
 The crossing now runs at 1.38 MHz with 99.2 % swing (osc, fs_hot_hv,
 range 0, VTUNE 0.4 V). Its duty cycle of 58.1 % misses the stretch row

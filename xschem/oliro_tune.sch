@@ -54,8 +54,9 @@ T {lvt, gate and well on
 vring, keeps vdda off sb} 2040 346 0 0 0.2 0.2 {}
 T {where the m7 leak outruns
 the starved pull-down, sb
-rises over vring until mc
-takes the lift} 1720 456 0 0 0.2 0.2 {}
+rises over vring until md,
+conducting back, and mc
+take the lift} 1720 456 0 0 0.2 0.2 {}
 T {long l keeps its leak small
 below vring, about 90 mV over
 vring at fs, 105 C} 2260 466 0 0 0.2 0.2 {}
