@@ -603,6 +603,16 @@ as well. Function at tt gives 6 rises of 6 (func).
      - 0.22 %, 0.06 %
      - 0.06 %, 0.06 %
 
+At each of the twelve crossings the low range at VTUNE 0.4 V now runs
+between 0.0376 MHz (fs_cold_lv) and 4.94 MHz (ff_hot_hv) with 99.2 % swing
+or more (osc, range 0, VTUNE 0.4 V, one run per crossing). At fs, 105 C and
+1.98 V it rises with VTUNE, from 1.38 MHz at 0.40 V through 2.16 MHz,
+5.03 MHz and 7.27 MHz at 0.42 V, 0.45 V and 0.50 V to 28.8 MHz at 0.70 V,
+every point at 99.2 % swing or more (osc, fs_hot_hv, range 0). With eight
+mismatch samples at tt the low range at 0.4 V runs at 0.404 MHz to
+0.950 MHz with at least 100.1 % swing (osc, samples 8), so low_bottom_mm
+and low_bottom_swing_mm hold.
+
 Ripple at ss_cold in the low range reads 1.30 % against 1.26 % before, and
 the row stays on the pending list. At this point the ring runs at 40 kHz
 and samples the 1 MHz ripple 25 times a cycle, so the figure moves with any
