@@ -500,10 +500,10 @@ VRING. M7 of cell 1 carries 0.33 uA on average and 0.87 uA at its peak, M9
 0.70 uA, and the tail never falls below 0.47 V. At tt the same deck gives
 23.5 nA, SB 160 mV below VRING, 0.04 uA and 0.17 uA in M7 and 0.37 uA in M9.
 No weak bias can turn M7 further off than SB at VRING, and with SB forced to
-VRING by an ideal source the ring still ran at 35 % swing. With SB forced 50
-mV above VRING it ran at full swing near 2.3 MHz, and 100 mV above it near
-1.2 MHz. Without a change the same deck swings fully again from VTUNE 0.44 V
-(97.8 %), so the failing band is 0.40 V to about 0.43 V.
+VRING by an ideal source the ring still ran at 35 % swing. With SB forced
+50 mV above VRING it ran at full swing near 2.3 MHz, and 100 mV above it
+near 1.2 MHz. Without a change the same deck swings fully again from VTUNE
+0.44 V (97.8 %), so the failing band is 0.40 V to about 0.43 V.
 
 The fix lifts SB above VRING where the M7 leak outruns the starved pull-
 down. Only VDDA lies above VRING, and at ff_hot the low-range bottom moves
@@ -537,19 +537,19 @@ in the high range. At the crossing the reference leaks 0.64 uA, the sink
 takes 0.25 uA, and of the 0.41 uA that reaches SB, MD returns 0.31 uA and MC
 0.06 uA, with SB 89 mV over VRING (the crossing's osc deck with the device
 currents saved). The sink wins near VTUNE 0.44 V, where the unchanged
-circuit swings fully again. At ff_hot the sink takes the whole leak of 0.47
-uA, and 9 pA reaches the mirror. At the other corners the leak is far
+circuit swings fully again. At ff_hot the sink takes the whole leak of
+0.47 uA, and 9 pA reaches the mirror. At the other corners the leak is far
 smaller.
 
 Three sizings of this attempt were dropped on the way. With the L 8 um
-mirrors of attempt 2, whose gates hold about 2 pF, the lift took about 1.5
-us to build up, and osc at the crossing still found the partial swing 0.3 us
-after EN, with CLK_OUT at half the ring rate. A mirror ratio of three lifted
-SB by 250 mV and nearly stalled the ring (the crossing's osc deck with the
-device currents saved), so the mirror is one to one. Without the cascode the
-drain of the VDDA mirror sat on SB, and ripple at ss_cold read 1.68 %
-(ripple, range 0, VTUNE 0.4 V). With only that drain moved off SB it read
-1.26 %.
+mirrors of attempt 2, whose gates hold about 2 pF, the lift took about
+1.5 us to build up, and osc at the crossing still found the partial swing
+0.3 us after EN, with CLK_OUT at half the ring rate. A mirror ratio of three
+lifted SB by 250 mV and nearly stalled the ring (the crossing's osc deck
+with the device currents saved), so the mirror is one to one. Without the
+cascode the drain of the VDDA mirror sat on SB, and ripple at ss_cold read
+1.68 % (ripple, range 0, VTUNE 0.4 V). With only that drain moved off SB it
+read 1.26 %.
 
 The crossing now runs at 1.38 MHz with 99.2 % swing (osc, fs_hot_hv, range
 0, VTUNE 0.4 V). Its duty cycle of 58.1 % misses the stretch row duty, as
@@ -607,20 +607,20 @@ well. Function at tt gives 6 rises of 6 (func).
 At each of the twelve crossings the low range at VTUNE 0.4 V now runs
 between 0.0376 MHz (fs_cold_lv) and 4.94 MHz (ff_hot_hv) with 99.2 % swing
 or more (osc, range 0, VTUNE 0.4 V, one run per crossing). At fs, 105 C and
-1.98 V it rises with VTUNE, from 1.38 MHz at 0.40 V through 2.16 MHz, 5.03
-MHz and 7.27 MHz at 0.42 V, 0.45 V and 0.50 V to 28.8 MHz at 0.70 V, every
-point at 99.2 % swing or more (osc, fs_hot_hv, range 0). With eight mismatch
-samples at tt the low range at 0.4 V runs at 0.404 MHz to 0.950 MHz with at
-least 100.1 % swing (osc, samples 8), so low_bottom_mm and
+1.98 V it rises with VTUNE, from 1.38 MHz at 0.40 V through 2.16 MHz,
+5.03 MHz and 7.27 MHz at 0.42 V, 0.45 V and 0.50 V to 28.8 MHz at 0.70 V,
+every point at 99.2 % swing or more (osc, fs_hot_hv, range 0). With eight
+mismatch samples at tt the low range at 0.4 V runs at 0.404 MHz to 0.950 MHz
+with at least 100.1 % swing (osc, samples 8), so low_bottom_mm and
 low_bottom_swing_mm hold.
 
 The same push and ripple runs on the unchanged circuit differ most in the
 low range at 0.4 V, where ripple at ss_hot went from 0.05 % to 0.14 %, push
-at ff_hot from 0.15 % to 0.22 %, and ripple at ss_cold from 1.26 % to 1.30
-%. The other push and ripple points moved by 0.08 % or less, either way.
-Ripple at ss_cold stays on the pending list. At that point the ring runs at
-40 kHz and samples the 1 MHz ripple 25 times a cycle, so the figure moves
-with any small change of SB. An ideal 20 pA into or out of SB of the
+at ff_hot from 0.15 % to 0.22 %, and ripple at ss_cold from 1.26 % to
+1.30 %. The other push and ripple points moved by 0.08 % or less, either
+way. Ripple at ss_cold stays on the pending list. At that point the ring
+runs at 40 kHz and samples the 1 MHz ripple 25 times a cycle, so the figure
+moves with any small change of SB. An ideal 20 pA into or out of SB of the
 unchanged circuit gives 1.34 % and 1.27 %, and the cascode alone, with its
 source on VRING and no lift behind it, gives 1.28 %.
 
