@@ -614,6 +614,11 @@ mismatch samples at tt the low range at 0.4 V runs at 0.404 MHz to 0.950 MHz
 with at least 100.1 % swing (osc, samples 8), so low_bottom_mm and
 low_bottom_swing_mm hold.
 
+The start-up rows hold at the five corners (startup, both ranges): EN to
+full swing takes 57.9 ns to 83.4 ns, no CLK_OUT edge comes early, and the
+lowest rail or output is -50 mV. With EN low the macro draws the same
+current as before (disabled), 11.4 nA at tt and 6.11 uA at ff_hot.
+
 The same push and ripple runs on the unchanged circuit differ most in the
 low range at 0.4 V, where ripple at ss_hot went from 0.05 % to 0.14 %, push
 at ff_hot from 0.15 % to 0.22 %, and ripple at ss_cold from 1.26 % to
