@@ -614,10 +614,15 @@ mismatch samples at tt the low range at 0.4 V runs at 0.404 MHz to 0.950 MHz
 with at least 100.1 % swing (osc, samples 8), so low_bottom_mm and
 low_bottom_swing_mm hold.
 
-The start-up rows hold at the five corners (startup, both ranges): EN to
+The start-up rows hold at the five corners (startup, both ranges). EN to
 full swing takes 57.9 ns to 83.4 ns, no CLK_OUT edge comes early, and the
 lowest rail or output is -50 mV. With EN low the macro draws the same
-current as before (disabled), 11.4 nA at tt and 6.11 uA at ff_hot.
+current as before (disabled), 11.4 nA at tt and 6.11 uA at ff_hot. SB
+settles in 21 ns to 44 ns after VTUNE steps (settle, both ranges), and the
+ring keeps running at all five points of the range switch (switch). At fs
+and 105 C with VDDA at 1.62 V, which is no crossing of make crossings, the
+low range at 0.4 V runs at 1.55 MHz with 98.9 % swing (osc, range 0, VTUNE
+0.4 V), so the lift still has headroom at the lowest supply.
 
 The same push and ripple runs on the unchanged circuit differ most in the
 low range at 0.4 V, where ripple at ss_hot went from 0.05 % to 0.14 %, push
