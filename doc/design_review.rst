@@ -320,3 +320,13 @@ checked the same way, by the case that it fixes and the row that holds it.
        and ff_cold (4.37 %) and stays on the pending list after three
        recorded attempts.
      - row model at every corner
+   * - Crossing fs, 105 C, VDDA 1.98 V, low range at VTUNE 0.4 V: the
+       fast low-threshold PMOS of a control device leaks more than the
+       starved pull-down sinks, and the ring swings 29 % of VRING.
+     - blocks the low range at that crossing
+     - The range selector lifts SB above VRING by the excess of a leak
+       reference over a replica of the pull-down, mirrored one to one from
+       VDDA through a cascode on VRING and clamped near 90 mV, off in the
+       high range. The crossing runs at 1.38 MHz with 99.2 % swing.
+     - osc at the twelve crossings, once outside the check; rows push,
+       ripple and low_bottom_swing at every corner
