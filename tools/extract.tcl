@@ -475,8 +475,9 @@ proc extract::Figure_ripple {context} {
     dict create dev_pct [expr {100 * $omega * $dt * 1e-12}] dt_peak_ps $dt
 }
 
-# least squares by normal equations, equilibrated, with partial pivoting
-proc extract::Solve {rows size} {
+# least squares by normal equations, equilibrated, with partial pivoting;
+# a pivot below limit fails with the message given
+proc extract::Solve {rows size {limit 1e-9} {message "ripple: the fit is singular, the ring edges do not sample the ripple phase"}} {
     set matrix [lrepeat $size [lrepeat $size 0.0]]
     set vector [lrepeat $size 0.0]
     foreach item $rows {
@@ -494,7 +495,7 @@ proc extract::Solve {rows size} {
     set scale {}
     for {set i 0} {$i < $size} {incr i} {
         set d [lindex $matrix $i $i]
-        if {$d <= 0} { error "ripple: the fit is singular" }
+        if {$d <= 0} { error $message }
         lappend scale [expr {1 / sqrt($d)}]
     }
     for {set i 0} {$i < $size} {incr i} {
@@ -511,9 +512,7 @@ proc extract::Solve {rows size} {
         for {set i $col} {$i < $size} {incr i} {
             if {abs([lindex $matrix $i $col]) > abs([lindex $matrix $pivot $col])} { set pivot $i }
         }
-        if {abs([lindex $matrix $pivot $col]) < 1e-9} {
-            error "ripple: the fit is singular, the ring edges do not sample the ripple phase"
-        }
+        if {abs([lindex $matrix $pivot $col]) < $limit} { error $message }
         if {$pivot != $col} {
             set swap [lindex $matrix $col]
             lset matrix $col [lindex $matrix $pivot]

@@ -2,68 +2,13 @@
 # Model parameter fits: the rejection biquad, clock frequency from edges and
 # the phase modulation of a clock under supply ripple.
 
+source [file join [file dirname [file normalize [info script]]] extract.tcl]
+
 namespace eval fit {}
 
-# least squares
-
-# Rows are {x y}, x a list of size values. Normal equations with the columns
-# equilibrated, then Gaussian elimination with partial pivoting.
+# least squares, through the extractor's solver
 proc fit::Solve {rows size} {
-    set matrix [lrepeat $size [lrepeat $size 0.0]]
-    set vector [lrepeat $size 0.0]
-    foreach item $rows {
-        lassign $item x y
-        for {set i 0} {$i < $size} {incr i} {
-            set xi [lindex $x $i]
-            lset vector $i [expr {[lindex $vector $i] + $xi * $y}]
-            for {set k 0} {$k < $size} {incr k} {
-                lset matrix $i $k [expr {[lindex $matrix $i $k] + $xi * [lindex $x $k]}]
-            }
-        }
-    }
-    set scale {}
-    for {set i 0} {$i < $size} {incr i} {
-        set d [lindex $matrix $i $i]
-        if {$d <= 0} { error "least squares: column $i is empty" }
-        lappend scale [expr {1 / sqrt($d)}]
-    }
-    for {set i 0} {$i < $size} {incr i} {
-        for {set k 0} {$k < $size} {incr k} {
-            lset matrix $i $k [expr {[lindex $matrix $i $k] * [lindex $scale $i] * [lindex $scale $k]}]
-        }
-        lset vector $i [expr {[lindex $vector $i] * [lindex $scale $i]}]
-    }
-    for {set col 0} {$col < $size} {incr col} {
-        set pivot $col
-        for {set i $col} {$i < $size} {incr i} {
-            if {abs([lindex $matrix $i $col]) > abs([lindex $matrix $pivot $col])} { set pivot $i }
-        }
-        if {abs([lindex $matrix $pivot $col]) < 1e-12} { error "least squares: the fit is singular" }
-        if {$pivot != $col} {
-            set swap [lindex $matrix $col]
-            lset matrix $col [lindex $matrix $pivot]
-            lset matrix $pivot $swap
-            set swap [lindex $vector $col]
-            lset vector $col [lindex $vector $pivot]
-            lset vector $pivot $swap
-        }
-        for {set i [expr {$col + 1}]} {$i < $size} {incr i} {
-            set factor [expr {[lindex $matrix $i $col] / [lindex $matrix $col $col]}]
-            for {set k $col} {$k < $size} {incr k} {
-                lset matrix $i $k [expr {[lindex $matrix $i $k] - $factor * [lindex $matrix $col $k]}]
-            }
-            lset vector $i [expr {[lindex $vector $i] - $factor * [lindex $vector $col]}]
-        }
-    }
-    set solution [lrepeat $size 0.0]
-    for {set i [expr {$size - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $vector $i]
-        for {set k [expr {$i + 1}]} {$k < $size} {incr k} {
-            set sum [expr {$sum - [lindex $matrix $i $k] * [lindex $solution $k]}]
-        }
-        lset solution $i [expr {$sum / [lindex $matrix $i $i]}]
-    }
-    lmap value $solution factor $scale { expr {$value * $factor} }
+    extract::Solve $rows $size 1e-12 "least squares: the fit is singular"
 }
 
 proc fit::Numbers {name values} {
