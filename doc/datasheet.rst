@@ -7,16 +7,37 @@ covers 20 MHz to 250 MHz in two ranges without trim. RANGE selects the range
 and VTUNE tunes within it, and the frequency rises with VTUNE in both ranges,
 so the PLL sees one gain sign. CLK_OUT is a CMOS clock on VDDA.
 
-Every figure in this datasheet comes from ngspice at transistor level, with
-the ring core as drawn and extracted (capacitance only) and the other leaves
-from their schematics, in one whole run of ``make check`` on a clean clone
-(2026-12-25), unless it says otherwise. No figure comes from a model yet.
+The core is a four-stage differential ring built on the dual-delay-loop
+technique: each cell has an NMOS primary pair driven by the previous cell, a
+PMOS secondary pair driven by the cell two stages back, and a cross-coupled
+PMOS latch. A series low-threshold pull-down in every cell tunes the low
+range, and the secondary path's bias tunes the high range. An LDO, a range
+selector, an enable-and-kick circuit and a differential-to-CMOS converter
+complete the macro.
+
+::
+
+   VDDA ──┬──────────────┬─────────────────────────┬─────────────┐
+          │              │                         │             │
+   VREF ──┼─► oliro_ldo ─┴─► VRING 1.3 V ─┬────────┼──────┐      │
+   IBIAS ─┴─► oliro_bias ─► NBIAS ──┬─────┼────────┼──┐   │      │
+   EN ─────► oliro_kick ─► HOLD ────┼─────┼──┐     │  │   │      │
+   RANGE ──► oliro_tune ─► PD, SB ──┘     │  │     │  │   │      │
+   VTUNE ──┘                              ▼  ▼     │  │   ▼      ▼
+                                      oliro_ring ──┴──┴─► oliro_d2s ─► CLK_OUT
+                                      4 cells, 8 phases  P4, N4        50 fF
+
+OLIRO has no synthesized logic: its enable and kick sequencing is transistor
+level in oliro_kick and is judged by the whole-circuit benches, so no
+OpenROAD flow, Icarus reset test or logic fault applies.
 
 Ports
 -----
 
 The top level is ``.subckt oliro VDDA VSS EN RANGE VTUNE VREF IBIAS CLK_OUT``
-in spice/oliro.spice.
+in spice/oliro.spice. xschem/oliro.sym places the macro in a schematic, with
+its pins in the same order; its netlist includes spice/oliro.spice and the
+leaf netlists that ``make netlists`` writes.
 
 .. list-table::
    :header-rows: 1
@@ -58,6 +79,51 @@ in spice/oliro.spice.
      - CMOS on VDDA
      - clock, rated for 50 fF
 
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - VDDA
+     - 1.62 V to 1.98 V, with 30 mVpp of ripple up to 10 MHz
+   * - Junction temperature
+     - -40 C to 105 C
+   * - Process
+     - tt, ss and ff, with the kit's high resistance and capacitance at ss
+       and low at ff
+   * - VREF, IBIAS
+     - 1.2 V and 10 uA, each through 1 kohm or its own compliance
+   * - VTUNE
+     - 0.4 V to 1.3 V through 1 kohm
+   * - CLK_OUT load
+     - 50 fF
+
+The five sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C),
+ss_cold (1.62 V, -40 C), ff_cold (1.98 V, -40 C) and ff_hot (1.62 V, 105 C).
+
+Results
+-------
+
+Every figure below comes from one whole run of ``make check`` on a clean
+clone, named in each caption. Each sign-off row is simulated in ngspice at
+the five corners, on the ring core as drawn and extracted (capacitance only)
+with the other leaves from their schematics, unless the Netlist column says
+otherwise. Rows marked mismatch take eight fixed-seed samples at tt. Least
+and Greatest span every corner and point of a row, Typical is the worst
+value at tt, and Worst is the value that the row is judged on. Only SIGNOFF
+PASS is signed off, and rows on the pending list (signoff/pending) are
+printed with their best figure.
+
+.. include:: tables/results.rst
+
+The stretch rows duty and phase_noise gate nothing and are reported as
+measured. The phase noise is an estimate from .noise (ngspice has no
+periodic noise analysis), made of the cell's own noise, the LDO's output
+noise and the SB path's noise at 1 MHz from 250 MHz.
+
 Operation
 ---------
 
@@ -85,9 +151,23 @@ mirror, so the overlap follows their ratio at every corner. The switches
 above both currents take their gates from the ring rail, so the mirror
 drains do not follow VDDA.
 
+At the bottom of the low range a control PMOS of the cell, with its gate at
+SB and SB close to VRING, can leak more than the starved pull-down sinks
+where the low-threshold PMOS is the fast device (process fs at 105 C), and
+the ring then swings only part of the rail. The range selector therefore
+compares an off low-threshold PMOS on the ring rail (MLR), which leaks as a
+control PMOS does, with a replica of the pull-down (MLK, gate on VTUNE), and
+mirrors only the excess leak one to one from VDDA into SB through a cascode
+with its gate and well on VRING (MCAS). A clamp (MC) holds the lift to about
+90 mV above VRING, and a switch turns the group off in the high range. At the
+five sign-off corners the replica outweighs the leak and nothing reaches SB.
+
 The LDO makes VRING from VDDA with a five-transistor error amplifier
 (nfet_01v8 pair, pfet_01v8_lvt mirror), a pfet_01v8_lvt pass device and Miller
-compensation with a nulling resistor. Its feedback divider (res_high_po) sets
+compensation with a nulling resistor. A second capacitor, equal to the Miller
+capacitor, loads the amplifier's mirror node, so that the mirror supplies the
+ripple current that the Miller capacitor needs while the pass gate follows
+VDDA and the rail does not have to err for it. Its feedback divider (res_high_po) sets
 1.3 V from VREF and has a second tap, VGOOD, that crosses VREF at 95 % of
 1.3 V. The converter takes P4 and N4 through inverters on VRING (the other six
 outputs carry equal dummy inverters), then a self-biased complementary
@@ -107,39 +187,12 @@ falls, with the comparator switched off. Because cell 1 was held against the
 ring, the release starts a wave around the loop, and the even-stage ring
 cannot stay latched.
 
-.. list-table:: Start-up at VTUNE 0.85 V (startup bench, whole run)
-   :header-rows: 1
+.. include:: tables/startup.rst
 
-   * - Corner
-     - EN to full swing, low range
-     - High range
-     - Lowest VRING or ring output, low range
-     - High range
-   * - tt
-     - 65 ns
-     - 64 ns
-     - -42 mV
-     - -26 mV
-   * - ss_cold
-     - 70 ns
-     - 89 ns
-     - -45 mV
-     - -37 mV
-   * - ss_hot
-     - 73 ns
-     - 70 ns
-     - -23 mV
-     - -23 mV
-   * - ff_cold
-     - 58 ns
-     - 59 ns
-     - -37 mV
-     - -32 mV
-   * - ff_hot
-     - 59 ns
-     - 58 ns
-     - -38 mV
-     - -21 mV
+.. figure:: startup.png
+
+   EN, VRING, the ring outputs P1 and N1 and CLK_OUT after EN at tt, high
+   range, VTUNE 0.85 V (startup bench, the whole run of the results table).
 
 With EN low the macro draws leakage only. The IBIAS diode returns through a
 switch driven by EN, so the bias pin carries only the leakage of that switch,
@@ -148,7 +201,7 @@ fixture clamps it one diode above VDDA). Most of the leakage at ff_hot is that
 of the 200 um pass device, whose gate is pulled to VDDA while VRING is held at
 ground.
 
-.. list-table:: Current with EN low at the VDDA of each corner, RANGE high, VTUNE 1.3 V (signoff sim of the disabled bench, one run a corner, which make check does not run)
+.. list-table:: Current with EN low at the VDDA of each corner, RANGE high, VTUNE 1.3 V (signoff sim of the disabled bench, one run a corner, which make check does not run, made before the LDO's second capacitor and the low-range SB lift were added)
    :header-rows: 1
 
    * - Corner
@@ -173,99 +226,122 @@ ground.
 Tuning
 ------
 
-.. list-table:: Frequency in MHz against VTUNE (func bench, whole run)
-   :header-rows: 1
-
-   * - Corner
-     - Range
-     - 0.4 V
-     - 0.7 V
-     - 1.0 V
-     - 1.3 V
-   * - tt
-     - low
-     - 0.63
-     - 45.8
-     - 154
-     - 170
-   * - tt
-     - high
-     - 124
-     - 178
-     - 272
-     - 329
-   * - ss_cold
-     - low
-     - 0.04
-     - 60.3
-     - 150
-     - 161
-   * - ss_cold
-     - high
-     - 138
-     - 153
-     - 222
-     - 275
-   * - ss_hot
-     - low
-     - 1.16
-     - 30.9
-     - 99.7
-     - 115
-   * - ss_hot
-     - high
-     - 61.3
-     - 136
-     - 223
-     - 266
-   * - ff_cold
-     - low
-     - 0.27
-     - 86.0
-     - 211
-     - 228
-   * - ff_cold
-     - high
-     - 190
-     - 225
-     - 331
-     - 409
-   * - ff_hot
-     - low
-     - 4.91
-     - 42.4
-     - 115
-     - 141
-   * - ff_hot
-     - high
-     - 87.4
-     - 178
-     - 285
-     - 346
-
 .. figure:: tuning.png
 
-   Frequency against VTUNE at the five corners (func bench), drawn by
-   tools/plot_tuning.tcl from the bench's printed figures. The dotted lines
-   mark 20 MHz and 250 MHz.
+   Frequency against VTUNE at the five corners (left) and the VCO gain
+   (right), from the model bench of the whole run: dots are the transistor
+   staircase at the eight fit points and seven midpoints of each range, lines
+   are the fitted model with VTUNE ramped through the range. Dashed lines are
+   the low range. The dotted lines mark 20 MHz and 250 MHz.
 
-Below the threshold of the pull-down the low range rises exponentially with
-VTUNE, and its bottom spreads from 40 kHz (ss_cold) to 4.9 MHz (ff_hot) in
-the osc bench. The high range at 0.4 V runs on the floor and starts at
-61 MHz (ss_hot) to 190 MHz (ff_cold) in the func bench. Its overlap with the
-low range is thinnest at the cold corners, 1.17 at ss_cold and 1.19 at
-ff_cold (overlap bench), where the ring's frequency is steepest in SB
-current. The top of the high range is 266 MHz at ss_hot (osc bench), 6 %
-above 250 MHz.
+In the low range the pull-down is starved and the frequency rises
+exponentially with VTUNE, from its bottom (low_bottom in the results table)
+to a bend between 0.65 V and 0.8 V, above which the capped weak bias holds
+the secondary path back and the curve flattens. At the cold corners and at tt
+the bend is sharp: the VCO gain peaks at 0.77 GHz/V to 1.4 GHz/V over
+about 20 mV (tt near 0.71 V, ss_cold near 0.66 V, ff_cold near 0.67 V, in
+0.01 V transistor scans of the low range run outside the check, see the
+design failures), several times its value elsewhere in the range, and a PLL
+loop must be stable with that gain. The
+high range rises smoothly from the floor at 0.4 V to its top (high_top).
+
+Verilog-A model
+---------------
+
+model/oliro.va is a behavioural model of the whole macro for PLL
+simulations and for records too long for transistors. It has the ports of
+``oliro`` and uses no events, so OpenVAF compiles it and ngspice loads it
+with ``pre_osdi``. The phase, in cycles, is integrated on an internal node,
+
+.. math::
+
+   \frac{d\varphi}{dt} = f_{table}(V_{TUNE})
+   \left(1 + k_r(V_{TUNE}) \, \Delta V_{RING}\right)
+
+and CLK_OUT is VDDA times (1 + tanh(6 sin 2 pi phi))/2, held low while EN is
+low, when the phase relaxes to zero within a few nanoseconds. RANGE selects
+one of two tables of eight VTUNE points holding ln f, interpolated by a
+monotone piecewise cubic (pchip) and held flat outside the table. k_r is the
+fractional frequency change per volt of VRING at the two ends of each range,
+linear in VTUNE between them. Delta VRING is the deviation of VDDA from the
+corner's supply passed through a biquad built from two internal nodes,
+
+.. math::
+
+   \frac{\Delta V_{RING}}{\Delta V_{DDA}} =
+   \frac{a_0 + a_1 s + a_2 s^2}{1 + b_1 s + b_2 s^2}
+
+fitted to the LDO's .ac rejection at the same corner.
+
+Every parameter comes from the model bench (``make model`` at one corner, and
+the row model in ``make check`` at all five). At its corner the bench
+simulates the whole transistor-level circuit, with the extracted ring core,
+in one VTUNE staircase a range at the eight fit points and the seven
+midpoints between them. It steps VREF by 10 mV at each end of each range for
+k_r, sweeps a copy of the LDO with its bias and a resistive copy of the
+ring's median load in .ac from 10 kHz to 10 MHz, and fits the biquad (a
+first-order fit, since the second order came out unstable at every corner).
+It then writes the model card oliro_fit.mod in its run folder, compiles the
+model, runs it at the fourteen midpoints and reports the worst error as
+err_pct. The high-range points are evenly spaced. The low-range points are
+0.40, 0.48, 0.58, 0.66, 0.68, 0.76, 0.86 and 1.30 V, placed at the
+exponential bottom and around the bend. Eight points cannot follow the sharp
+bend of the cold corners within 3 %, so the row model misses there and stands
+on the pending list after three recorded attempts (doc/failures.rst).
+
+.. include:: tables/model.rst
+
+The planted fault sb_diode_wide draws the SB diode in oliro_tune four times
+too wide, so every cell's secondary path gets a quarter of its current. The
+model bench refits from the faulty circuit, and the model's high-range top
+falls below 250 MHz, which fails the project row model_top.
+
+Supply sensitivity
+------------------
+
+The push and ripple rows in the results table give the transistors' answer to
+a VDDA step from 1.62 V to 1.98 V and to 30 mVpp at 1 MHz on VDDA through
+1 ohm, at both ends of each range. Nearly all of the ripple reaches the ring
+through VRING: with VRING held by an ideal source the deviation at ss_cold,
+low range, VTUNE 0.4 V fell from 1.26 % to 0.010 % (a diagnostic copy of the
+ripple bench before the LDO's second capacitor, outside the check). The
+capacitor on the mirror node brought that point to 0.16 %.
+
+.. figure:: ripple_sweep.png
+
+   Peak frequency deviation of the model against ripple frequency, 30 mVpp on
+   VDDA at every corner and both ends of each range, with the ripple bench's
+   transistor figure at 1 MHz (make ripple-sweep; its figures are on the page
+   Ripple sweep, doc/ripple_sweep.rst).
+
+The model's ripple response is the LDO's fitted rejection times the pushing
+coefficient, so it rises with ripple frequency up to the LDO's loop bandwidth.
+The fit itself holds: it lies within 0.04 dB of the LDO copy's .ac response at
+every corner. Against the ripple bench at 1 MHz the model differs by more than
+a fifth at 15 of the 20 points, where every transistor figure is 0.163 % or
+less (make ripple-sweep on commit 92c9ed5). At the low-range bottom the model
+reads 1/185 to 1/10 of the transistors. There the ring runs at 40 kHz to 5
+MHz, and its long, starved edges answer fast ripple on the rail far more
+strongly than the slow 10 mV VREF step that sets the pushing coefficient
+shows, which a frequency model cannot carry. At the high-range bottom at tt
+and ff_hot the pushing coefficient itself is near zero (0.016/V and -0.20/V),
+so the ripple that reaches the ring by other paths sets the transistor figure.
+At the other points the rail carries so little ripple, with the LDO's second
+capacitor, that paths outside the rail count, and the model reads 0.34 to 1.44
+times the transistors. The model's ripple figures are therefore an estimate of
+the rail's share only, and the ripple bench's transistor figures stand for the
+ripple row.
 
 Ring supply regulator
 ---------------------
 
 The regulator is a five-transistor error amplifier on a 40 uA tail, a 200 um
 pfet_01v8_lvt pass device and a 1.8 pF Miller capacitor with a 1.9 kohm
-nulling resistor. A 40 uA sink mirrored from NBIAS is its minimum load,
-because at the low-range bottom the ring draws almost nothing. With the 15
-uA divider that makes 95 uA of quiescent current by design. After EN rises,
+nulling resistor, and a second 1.8 pF capacitor on the amplifier's mirror
+node. A 40 uA sink mirrored from NBIAS is its minimum load, because at the
+low-range bottom the ring draws almost nothing. With the 15 uA divider that
+makes 95 uA of quiescent current by design, against 40 uA in the
+architecture's block budget (listed on the pending list). After EN rises,
 the rail stays clamped to VSS until the pass device conducts, so that the
 pass gate's fall does not pull it below ground through the Miller capacitor.
 
@@ -276,104 +352,38 @@ at VTUNE 0.4 V, high range at 1.3 V), which bracket the ring's current. A
 tone is used only where the ring's own lines 1 MHz to either side stay below
 a tenth of its level. The phase margin is the smallest at any unity
 crossing, and the gain margin is read where the phase passes -180 degrees.
-Every run below crossed unity once.
 
-.. list-table:: LDO loop with the ring as load (ldo bench, whole run)
-   :header-rows: 1
+.. include:: tables/ldo.rst
 
-   * - Corner
-     - UGF, low range
-     - Phase margin
-     - Gain margin
-     - UGF, high range
-     - Phase margin
-     - Gain margin
-   * - tt
-     - 22.9 MHz
-     - 91 deg
-     - 31.7 dB
-     - 21.7 MHz
-     - 103 deg
-     - 24.3 dB
-   * - ss_cold
-     - 27.1 MHz
-     - 103 deg
-     - 25.2 dB
-     - 24.9 MHz
-     - 111 deg
-     - 17.5 dB
-   * - ss_hot
-     - 20.7 MHz
-     - 100 deg
-     - 28.6 dB
-     - 16.3 MHz
-     - 103 deg
-     - 25.7 dB
-   * - ff_cold
-     - 31.2 MHz
-     - 92 deg
-     - 27.7 dB
-     - 28.7 MHz
-     - 102 deg
-     - 22.9 dB
-   * - ff_hot
-     - 19.9 MHz
-     - 91 deg
-     - 33.5 dB
-     - 18.1 MHz
-     - 96 deg
-     - 27.4 dB
+.. figure:: loop_gain.png
 
-The supply current at the two ends is 106 uA to 128 uA in the low range and
-271 uA (ss_cold) to 380 uA (ff_hot) in the high range, from the same runs.
+   Loop gain and phase at tt at both range ends (ldo bench, the whole run
+   of the results table), from the tones that stand clear of the ring's own
+   lines. The dotted lines mark 0 dB and -180 degrees.
 
 The ldo_check bench repeats the measurement on the LDO alone with a 2 pF
-and resistive load. Its .ac sweep over loads from 1 uA to 600 uA finds no
-smaller margin between the range ends, and its transient tones agree with
-.ac within 0.56 degree of phase margin at 60 uA and 540 uA.
+and resistive load. Its .ac sweep over loads from 1 uA to 600 uA gives the
+smallest margins below, and its transient tones are compared with .ac at
+60 uA and 540 uA (row ldo_method).
 
-.. list-table:: LDO alone over the load sweep (ldo_check bench, whole run)
-   :header-rows: 1
+.. include:: tables/ldo_sweep.rst
 
-   * - Corner
-     - Smallest phase margin
-     - Smallest gain margin
-   * - tt
-     - 74.0 deg
-     - 17.3 dB
-   * - ss_cold
-     - 86.3 deg
-     - 13.4 dB
-   * - ss_hot
-     - 78.1 deg
-     - 19.1 dB
-   * - ff_cold
-     - 70.9 deg
-     - 17.4 dB
-   * - ff_hot
-     - 70.1 deg
-     - 24.0 dB
+Delay cell and ring core
+------------------------
 
-Supply sensitivity
-------------------
+.. figure:: oliro_cell.png
 
-S is the ring's frequency sensitivity to its rail, (df/f)/(dV/V). It was
-measured once, outside the project's benches, on the ring and the range
-selector alone with an ideal VRING stepped from 1.3 V to 1.313 V, in the high
-range at VTUNE 1.3 V: S = 1.8 at tt and S = 2.85 at ss_cold. At the bottoms
-of the ranges S is far larger. From the ripple bench with the first-cut
-LDO, where VRING carried 1.05 mV of the 15 mV at 1 MHz, it came to about 13
-at ss_cold in both ranges at VTUNE 0.4 V (whole run of the first cut, on the
-schematic). The reshaped LDO lets 0.59 mV through at that point, and the
-deviation there fell from 1.08 % to 0.61 % (one signoff sim run of the ripple
-bench at ss_cold, low range, 0.4 V, on the schematic ring with its wire-load
-estimates). On the extracted core the same point gives 1.26 %,
-above the 1 % limit, while every other ripple point stays at 0.39 % or less
-(ripple bench, whole run). The S figures above were measured on the
-schematic ring.
+   The delay cell oliro_cell as drawn in xschem (xschem/oliro_cell.sch,
+   exported by tools/plot_schematic.tcl). M1 and M2 are the primary pair,
+   M3 and M4 the secondary inputs under the control devices M7 and M8, M5
+   and M6 the latch and M9 the pull-down.
 
-Sign-off figures
-----------------
+Every leaf is drawn the same way in xschem/, and its netlist is written by
+``make netlists``. The ring core oliro_ring is drawn in Magic by
+layout/ring_core.tcl, passes DRC and LVS in the configuration
+signoff/oliro_core.toml, and is simulated from its extraction in every row;
+its floorplan is described on the page Ring core layout (doc/layout.rst).
 
-The rows, their limits and their figures stand in the README, section Results,
-and the pending list (signoff/pending) holds every row that is not met yet.
+.. figure:: ring_core.png
+
+   The ring core as drawn (tools/plot_layout.py).
