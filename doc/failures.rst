@@ -141,8 +141,8 @@ the dummy loads, and the dummies on the other six outputs became the same
 inverters. The push bench then gives 0.006 % and 0.61 % at tt, and 0.11 % at
 ss_cold in the low range at 0.4 V.
 
-Supply ripple at the range bottoms, not fixed
----------------------------------------------
+Supply ripple at the range bottoms
+----------------------------------
 
 At ss_cold the ripple bench gives 1.08 % in the low range at VTUNE 0.4 V and
 0.97 % in the high range at 0.4 V, against the specification's 1 %. VRING
@@ -154,16 +154,16 @@ follow the ripple, gave 1.26 % and 2.31 % and cut the phase margin at 60 uA
 to 79 degrees, so it was dropped. Doubling the error amplifier's tail to 40 uA
 gave 0.61 % in the low range, but the loop gain, which lies near 0 dB from
 25 MHz to 160 MHz at heavy load, then crossed at 224 MHz with 33 degrees of
-phase margin, so it was dropped too. A third attempt has to lower either the
-rail sensitivity of the cell at its bottom or the LDO's ripple at 1 MHz with
-its zero moved, and the row stands on the pending list until then.
+phase margin, so it was dropped too. The third and fourth attempts lowered
+the LDO's ripple at 1 MHz (sections Supply ripple, third attempt, and Supply
+ripple, fourth attempt).
 
 A cascode on VRING for the high-range switch (lvt, gate from an inverter on
 VRING) was tried against the 0.61 % push in the high range at 0.4 V (tt). It
 gave 1.75 % and 1.00 % of ripple at ss_cold, and was dropped.
 
-Supply pushing at the high-range bottom, not fixed
---------------------------------------------------
+Supply pushing at the high-range bottom
+---------------------------------------
 
 In the high range at VTUNE 0.4 V the mirror gives SB almost no current, so
 the ring runs on its primary path against a strong latch, slowly (3.6 MHz at
@@ -183,9 +183,9 @@ none was kept:
 - a second inverter stage in each converter input gave 0.61 % at ss_hot but
   1.65 % at ss_cold, and at ff_cold CLK_OUT gave 11 pulses in 10 ring cycles.
 
-The row stands on the pending list. A fix is likely to need a floor under the
-high-range secondary current, sized together with the overlap at ff_hot,
-where the ratio is only 1.59.
+A floor under the high-range secondary current, sized together with the
+overlap at ff_hot, where the ratio was only 1.59, fixed it (section Supply
+pushing at the high-range bottom, fixed by a floor).
 
 CLK_OUT pulse at enable
 -----------------------
@@ -447,16 +447,16 @@ high range at VTUNE 1.3 V at tt it read 0.51 % with the first-cut LDO and
 last cycles of that window. The window now ends where the ramp starts, and
 the same two runs give 0.27 % and 0.26 %.
 
-Ripple at the low-range bottom on the drawn core, not fixed
------------------------------------------------------------
+Ripple at the low-range bottom on the drawn core
+------------------------------------------------
 
 After the third ripple attempt the schematic ring with its 3 fF wire-load
 estimates gave 0.61 % at ss_cold in the low range at VTUNE 0.4 V. With every
 row on the extracted core, whose phase nodes carry 17 fF to 22 fF of wiring,
 the same point gives 1.26 % in the whole run of make check, and 1.26 % in one
 signoff sim run. The slow, starved ring at 40 kHz is more sensitive to its
-rail with the heavier nodes. No fourth attempt has been run, and the row
-stands on the pending list.
+rail with the heavier nodes. The fourth attempt (section Supply ripple,
+fourth attempt) brought the point to 0.16 %.
 
 Low-range bottom at the fs crossing
 -----------------------------------
