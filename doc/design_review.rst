@@ -274,6 +274,9 @@ on the extracted ring core unless they name the schematic.
        44.3 ns). Single push points in the high range at VTUNE 0.4 V moved
        by up to 0.09 points, the spread of one ten-cycle window there
        (123.44 MHz to 123.55 MHz at tt in that run).
+       With the model bench and its fault added, the whole run of
+       .ci/run on commit 9f6aa14 took 161.2 CPU minutes and 27.7 minutes
+       on 8 cores, inside the budget of 180.
      - user and system time of make check in the README
 
 Changes to the plan
