@@ -75,9 +75,10 @@ Findings of the plan review
      - Model at ss_cold, low range: evenly spaced fit points miss the
        midpoint near 0.46 V by 7 % to 11 %.
      - blocks model
-     - Fit points crowd towards 0.4 V.
-     - row model (the model is not built yet and stands in
-       signoff/pending)
+     - Fit points crowd towards 0.4 V. The built model then met a second
+       bend near 0.65 V to 0.72 V (see Changes to the plan), and the row
+       stands on the pending list after three recorded attempts.
+     - row model at every corner
    * - 8
      - Only the primary wrap-around pair crossed: the secondary drive has
        the wrong sign and the ring latches.
@@ -134,9 +135,10 @@ from the findings of the review of the first cut.
      - A planted fault checked only against a fixed model table cannot
        show that circuit slips reach the model.
      - risks model
-     - The model's fault is to be planted in a circuit leaf and the table
-       regenerated from it.
-     - stands in signoff/pending with the model
+     - The model's fault is planted in a circuit leaf (the SB diode drawn
+       four times too wide), and the model bench refits from it.
+     - fault sb_diode_wide turns model_top from met to failed (218 MHz in
+       the whole run of commit 9f6aa14)
 
 Review of the first cut
 -----------------------

@@ -737,6 +737,13 @@ coefficient comes from a 10 mV VREF step, a slow change of the rail, and at
 the slow range bottoms the ring answers fast supply ripple far more strongly
 than that. The path is not found yet, and the model is not mended.
 
+These figures come from the sweep before the LDO's second capacitor. In the
+sweep after it (make ripple-sweep on commit 92c9ed5) every transistor figure
+at 1 MHz is 0.163 % or less, the model and the transistors differ by more
+than a fifth at 15 of the 20 points, and the fitted rejection lies within
+0.04 dB of the LDO copy's .ac at every corner. The datasheet (section Supply
+sensitivity) gives the ratios and their reading.
+
 Supply ripple, fourth attempt
 -----------------------------
 
