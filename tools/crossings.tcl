@@ -127,7 +127,10 @@ if {$figures == 0} {error "no bench printed a figure; see $dir/*.log"}
 
 append rst "\nRows\n----\n\n"
 append rst "Every row that a bench above judges, as signoff sim printed it. A row\n"
-append rst "that is not met here is a finding of this run, listed plainly.\n\n"
+append rst "that is not met here is a finding of this run, listed plainly. signoff sim\n"
+append rst "judges high_top and low_bottom over every osc point that the run is given,\n"
+append rst "both ranges and both ends, so those two verdicts take the other range's\n"
+append rst "points too, and the osc figures in the table above are the ones to read.\n\n"
 set misses 0
 foreach entry $lines {
     if {[lindex $entry 0] ne "row"} continue

@@ -69,7 +69,10 @@ circuit faults are caught: the secondary wrap-around pairs left uncrossed
 turn function_tt from met to failed, and the SB diode drawn four times too
 wide drops the model's high-range top to 218 MHz, failing model_top. The
 planted layout fault (one secondary pair drawn uncrossed) turns lvs of
-oliro_core from pass to fail. signoff/pending lists every item still open.
+oliro_core from pass to fail. signoff/pending lists every item still open. `make crossings`, run once outside the check on the
+circuit of that commit, found every block working at the twelve crossings
+of the specification's ranges (doc/crossings.rst), with the stretch row duty
+missed there as at ff_hot.
 
 That whole run took 27.7 minutes on 8 cores and 161.2 CPU minutes (user
 160.7, system 0.5, as bash's `time` reports them for `.ci/run`, which adds
