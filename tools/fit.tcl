@@ -101,27 +101,13 @@ proc fit::Levy {frequencies reals imaginaries order iterations} {
 
 # clock edges
 
-# rising crossings of LEVEL, linearly interpolated
-proc fit::rises {times values level} {
-    set result {}
-    set t0 {}
-    foreach t $times v $values {
-        if {$t0 ne "" && $v0 < $level && $v >= $level} {
-            lappend result [expr {$t0 + double($level - $v0) / ($v - $v0) * ($t - $t0)}]
-        }
-        set t0 $t
-        set v0 $v
-    }
-    return $result
-}
-
 # Frequency in Hz over the last CYCLES whole cycles of rising edges through
 # LEVEL, or over all of them where fewer are seen, at least LEAST.
 proc fit::clock_frequency {times values level cycles {least 3}} {
     Numbers time $times
     Numbers value $values
     if {[llength $times] != [llength $values]} { error "clock: [llength $times] times and [llength $values] values" }
-    set edges [rises $times $values $level]
+    set edges [extract::rises $times $values $level]
     set count [expr {min([llength $edges] - 1, $cycles)}]
     if {$count < $least} {
         error "clock: [expr {max($count, 0)}] whole cycles through $level V, $least or more needed"

@@ -163,7 +163,7 @@ proc collect {item} {
         # CLK_OUT swings with VDDA, so its edges are taken at half of VDDA
         # itself; a fixed level would add the ripple's amplitude modulation
         set difference [lmap c [extract::vector $raw clk] v [extract::vector $raw vdda] { expr {$c - 0.5 * $v} }]
-        set edges [fit::rises [extract::vector $raw time] $difference 0.0]
+        set edges [extract::rises [extract::vector $raw time] $difference 0.0]
         set edges [lmap t $edges { if {$t < $settle} continue; set t }]
         lappend values [fit::ripple_deviation $edges $ripple]
         file delete $folder/ripple$index.raw
