@@ -278,7 +278,8 @@ on the extracted ring core unless they name the schematic.
        (123.44 MHz to 123.55 MHz at tt in that run).
        With the model bench and its fault added, the whole run of
        .ci/run on commit 9f6aa14 took 161.2 CPU minutes and 27.7 minutes
-       on 8 cores, inside the budget of 180.
+       on 8 cores, and the last, on commit 145be5f with the same figures,
+       154.1 CPU minutes and 26.6 minutes, inside the budget of 180.
      - user and system time of make check in the README
 
 Changes to the plan
