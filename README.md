@@ -77,8 +77,8 @@ missed there as at ff_hot.
 That whole run took 27.7 minutes on 8 cores and 161.2 CPU minutes (user
 160.7, system 0.5, as bash's `time` reports them for `.ci/run`, which adds
 only the package step to `make check`). The last whole run, on a clean clone
-of commit 145be5f, which changes only documents and two helper procedures of
-the fits after it, gave the same value for every row and took 26.6 minutes
+of commit 145be5f, which differs from 9f6aa14 only in documents and in two
+helper procedures of the fits, gave the same value for every row and took 26.6 minutes
 and 154.1 CPU minutes (user 153.6, system 0.5), inside the budget of 180 CPU
 minutes and 30 minutes. By the wall time of their one-core runs summed, the costliest
 benches were ripple (26.8 minutes over 20 runs), ldo (18.4 over 5), the
