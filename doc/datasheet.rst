@@ -88,7 +88,8 @@ Operating conditions
    * - Condition
      - Range
    * - VDDA
-     - 1.62 V to 1.98 V, with 30 mVpp of ripple up to 10 MHz
+     - 1.62 V to 1.98 V, with 30 mVpp of ripple (judged at 1 MHz on the
+       transistors, and from 10 kHz to 10 MHz on the model)
    * - Junction temperature
      - -40 C to 105 C
    * - Process
