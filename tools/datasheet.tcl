@@ -259,12 +259,13 @@ proc transistor_points {corner} {
 # frequency is the slope of the model's phase
 proc model_curves {corner folder} {
     set run $::spec/model/$corner
+    set vnom [dict get [card $corner] vnom]
     set deck [open $folder/ramp.sp w]
     puts $deck "model ramp at $corner
 .include $run/oliro_fit.mod
 n1 vdda 0 en range vtune vref ibias clk oliro_fit
-vvdda vdda 0 [dict get [card $corner] vnom]
-ven en 0 [dict get [card $corner] vnom]
+vvdda vdda 0 $vnom
+ven en 0 $vnom
 vrange range 0 0
 vvtune vtune 0 pwl(0 0.4 1u 0.4 3u 1.3)
 vvref vref 0 1.2
@@ -273,7 +274,7 @@ rbias ibias 0 100k
 cload clk 0 50f
 .control
 pre_osdi $run/oliro.osdi
-foreach level 0 [dict get [card $corner] vnom]
+foreach level 0 $vnom
   alter vrange dc = \$level
   tran 1n 3u uic
   let f = deriv(v(n1#phase))
@@ -285,7 +286,7 @@ end
     close $deck
     exec ngspice -b $folder/ramp.sp >$folder/ramp.log 2>@1
     set curves {}
-    foreach level [list 0 [dict get [card $corner] vnom]] {
+    foreach level [list 0 $vnom] {
         set curve {}
         foreach line [split [slurp $folder/ramp_$level.dat] \n] {
             lassign $line time vtune - f
