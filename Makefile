@@ -1,7 +1,7 @@
 CELLS := oliro_cell oliro_ring oliro_tune oliro_ldo oliro_bias oliro_d2s oliro_kick
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONFIGS := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 LAYOUT := build/layout/oliro_ring.gds
 
 RANGE ?= 1
@@ -74,9 +74,19 @@ JOBS ?= 4
 test: netlists
 	tclsh tests/run.tcl
 
+# the configurations run side by side, because each one adds its longest
+# run and its own drc, lvs and extraction to the wall time; the first one
+# prints as it goes, the others' logs follow it
 check: netlists $(LAYOUT)
 	@status=0; \
 	$(MAKE) --no-print-directory test || status=1; \
-	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	set -- $(CONFIGS); first=$$1; shift; pids=""; \
+	for config in "$$@"; do \
+	    log=build/check_$$(basename $$config .toml).log; \
+	    signoff run $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	signoff run $$first || status=1; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in "$$@"; do cat build/check_$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status

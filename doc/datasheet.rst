@@ -341,8 +341,8 @@ pfet_01v8_lvt pass device and a 1.8 pF Miller capacitor with a 1.9 kohm
 nulling resistor, and a second 1.8 pF capacitor on the amplifier's mirror
 node. A 40 uA sink mirrored from NBIAS is its minimum load, because at the
 low-range bottom the ring draws almost nothing. With the 15 uA divider that
-makes 95 uA of quiescent current by design, against 40 uA in the
-architecture's block budget (listed on the pending list). After EN rises,
+makes 95 uA of quiescent current by design, inside the 100 uA of the
+architecture's block budget. After EN rises,
 the rail stays clamped to VSS until the pass device conducts, so that the
 pass gate's fall does not pull it below ground through the Miller capacitor.
 
