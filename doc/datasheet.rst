@@ -388,3 +388,13 @@ its floorplan is described on the page Ring core layout (doc/layout.rst).
 .. figure:: ring_core.png
 
    The ring core as drawn (tools/plot_layout.py).
+
+The eight phases should lie 45 degrees apart. At the high-range top the
+wiring of the drawn core sets their error, so the phase error is stated
+there, on the extracted core. Elsewhere in the range the error is the
+circuit's own, because the secondary path and the starved pull-down shift
+the crossings differently as the cell's current changes with the same
+wiring. The table gives the high range's bottom beside the top for that
+reason.
+
+.. include:: tables/phase.rst

@@ -177,6 +177,23 @@ proc ldo_sweep_table {} {
         {Corner {Smallest phase margin} {Smallest gain margin}} $rows
 }
 
+# phase error at the high-range top, where the core's wiring sets it
+proc phase_table {} {
+    set rows {}
+    foreach corner $::corners {
+        set row [list $corner]
+        foreach vtune {1.3 0.4} {
+            set logs [glob -nocomplain $::spec/osc/${corner}_range_1*_vtune_$vtune/post.log]
+            if {[llength $logs] != 1} { error "osc at $corner, high range, $vtune V: [llength $logs] run folders" }
+            set log [lindex $logs 0]
+            lappend row "[number [figure $log freq_mhz]] MHz" "[format %.1f [figure $log phase_err_deg]] deg"
+        }
+        lappend rows $row
+    }
+    table "Largest phase error of the eight ring outputs from 45 degrees, high range (osc bench, extracted core, $::label)" \
+        {Corner {Frequency at 1.3 V} {Phase error at 1.3 V} {Frequency at 0.4 V} {Phase error at 0.4 V}} $rows
+}
+
 proc model_table {} {
     set rows {}
     foreach corner $::corners {
@@ -404,6 +421,7 @@ emit $root/doc/tables/startup.rst "$banner\n[startup_table]"
 emit $root/doc/tables/ldo.rst "$banner\n[ldo_table]"
 emit $root/doc/tables/ldo_sweep.rst "$banner\n[ldo_sweep_table]"
 emit $root/doc/tables/model.rst "$banner\n[model_table]"
+emit $root/doc/tables/phase.rst "$banner\n[phase_table]"
 tuning_plot $root/doc/tuning.png
 startup_plot $root/doc/startup.png
 loop_plot $root/doc/loop_gain.png
