@@ -4,11 +4,5 @@
 * push.sp.
 let fguess = 50e6 + 2.2e8*(vnow - 0.4)
 if rnow < 0.5
-  let fguess = 1e6*exp(10.7*(vnow - 0.4))
-  if vnow > 0.7
-    let fguess = 25e6*exp(2.9*(vnow - 0.7))
-  end
-  if vnow > 1.0
-    let fguess = 60e6*exp(vnow - 1.0)
-  end
+  let fguess = 1.5e6 + 2e8*(vnow - 0.4)^2
 end
