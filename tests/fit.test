@@ -80,6 +80,75 @@ test biquad-short-fails {four points are too few} -body {
     fit::biquad [lrange $frequencies 0 3] [lrange $reals 0 3] [lrange $imaginaries 0 3]
 } -returnCodes error -result {biquad: 4 points, 5 or more needed}
 
+# VCO gain spread
+
+# a staircase from 0.4 V in 0.1 V steps, starting at FIRST MHz and rising by
+# each of RISES in MHz; returns VTUNE and frequency in Hz
+proc rising {first rises} {
+    set vtunes {0.4}
+    set frequencies [list [expr {$first * 1e6}]]
+    set k 0
+    foreach rise $rises {
+        incr k
+        lappend vtunes [expr {0.4 + 0.1 * $k}]
+        lappend frequencies [expr {[lindex $frequencies end] + $rise * 1e6}]
+    }
+    list $vtunes $frequencies
+}
+
+proc spread {vtunes frequencies {low 20e6} {high 250e6}} {
+    set gain [fit::vco_gain $vtunes $frequencies $low $high]
+    lmap name {peak flat spread} { format %.4f [dict get $gain $name] }
+}
+
+test gain-known {gains of 100, 200 and 600 MHz/V about a mean of 300 MHz/V} -body {
+    set gain [fit::vco_gain {0.4 0.7 1.0 1.3} {10e6 40e6 100e6 280e6} 20e6 300e6]
+    list [format %.1f [expr {[dict get $gain mean] / 1e6}]] {*}[spread {0.4 0.7 1.0 1.3} {10e6 40e6 100e6 280e6} 20e6 300e6] \
+        [dict get $gain peak_step] [dict get $gain flat_step]
+} -result {300.0 2.0000 1.5000 2.0000 {1.0 1.3} {0.7 1.0}}
+
+test gain-linear {a straight line has a spread of 1} -body {
+    spread {*}[rising 30 [lrepeat 9 20]]
+} -result {1.0000 1.0000 1.0000}
+
+test gain-spike {one step at twice the mean gain reads as 2} -body {
+    spread {*}[rising 30 {17.5 17.5 17.5 17.5 40 17.5 17.5 17.5 17.5}]
+} -result {2.0000 1.1429 2.0000}
+
+test gain-worst-flat {a flat step sets the spread where it is worse than the peak} -body {
+    spread {0.4 0.7 1.0 1.3} {10e6 40e6 60e6 280e6} 20e6 300e6
+} -result {2.4444 4.5000 4.5000}
+
+test gain-flat-inside {a step at a quarter of the others inside the span is caught} -body {
+    spread {*}[rising 30 {20 20 20 5 20 20 20 20 20}]
+} -result {1.0909 3.6667 3.6667}
+
+test gain-flat-outside {the same step below 20 MHz is left out of flat} -body {
+    spread {*}[rising 2 {5 20 20 20 20 20 20 20 20}]
+} -result {1.0909 0.9167 1.0909}
+
+test gain-unequal-fails {a frequency missing fails} -body {
+    lassign [rising 30 [lrepeat 9 20]] vtunes frequencies
+    fit::vco_gain $vtunes [lrange $frequencies 1 end] 20e6 250e6
+} -returnCodes error -result {vco gain: 10 VTUNE points and 9 frequencies}
+
+test gain-vtune-order-fails {VTUNE out of order fails} -body {
+    lassign [rising 30 [lrepeat 9 20]] vtunes frequencies
+    fit::vco_gain [lreplace $vtunes 3 4 0.8 0.7] $frequencies 20e6 250e6
+} -returnCodes error -result {vco gain: VTUNE does not rise from 0.8 V to 0.7 V}
+
+test gain-falling-fails {a frequency that falls between two points fails} -body {
+    fit::vco_gain {0.4 0.7 1.0 1.3} {10e6 40e6 35e6 280e6} 20e6 300e6
+} -returnCodes error -match glob -result {vco gain: the frequency does not rise from 0.7 V to 1.0 V*}
+
+test gain-empty-span-fails {a span that holds no whole step fails} -body {
+    fit::vco_gain {0.4 0.7 1.0 1.3} {10e6 40e6 100e6 280e6} 45e6 90e6
+} -returnCodes error -result {vco gain: no step lies from 4.5e+07 Hz to 9e+07 Hz}
+
+test gain-garbled-fails {a word in place of a frequency fails} -body {
+    fit::vco_gain {0.4 0.7 1.0 1.3} {10e6 40e6 fast 280e6} 20e6 300e6
+} -returnCodes error -match glob -result {frequency holds "fast"*}
+
 # clock frequency from edges
 
 # a clock at FREQ Hz, 0 V to 1.8 V with 5 % edges, 50 samples a cycle

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
-# Model parameter fits: the rejection biquad, clock frequency from edges and
-# the phase modulation of a clock under supply ripple.
+# Model parameter fits: the rejection biquad, the VCO gain spread of a
+# staircase, clock frequency from edges and the phase modulation of a clock
+# under supply ripple.
 
 source [file join [file dirname [file normalize [info script]]] extract.tcl]
 
@@ -97,6 +98,52 @@ proc fit::Levy {frequencies reals imaginaries order iterations} {
         set coefficients [dict create ra0 $ra0 ra1 $ra1 ra2 $ra2 rb1 $rb1 rb2 $rb2]
     }
     return $coefficients
+}
+
+# VCO gain
+
+# Gain spread of one range's staircase, VTUNES rising with FREQUENCIES in
+# Hz. The mean gain is taken between the staircase's ends. peak is the
+# largest gain between adjacent points over the mean, and flat is the mean
+# over the smallest gain of the steps whose both ends lie from LOW to HIGH
+# Hz. Returns mean, peak, flat, spread (the larger of the two), and the
+# VTUNE pairs of the steps that set peak and flat.
+proc fit::vco_gain {vtunes frequencies low high} {
+    Numbers VTUNE $vtunes
+    Numbers frequency $frequencies
+    Numbers "span end" [list $low $high]
+    set count [llength $vtunes]
+    if {[llength $frequencies] != $count} {
+        error "vco gain: $count VTUNE points and [llength $frequencies] frequencies"
+    }
+    if {$count < 2} { error "vco gain: $count points, 2 or more needed" }
+
+    set gains {}
+    foreach va [lrange $vtunes 0 end-1] vb [lrange $vtunes 1 end] fa [lrange $frequencies 0 end-1] fb [lrange $frequencies 1 end] {
+        if {$vb <= $va} { error "vco gain: VTUNE does not rise from $va V to $vb V" }
+        if {$fb <= $fa} {
+            error "vco gain: the frequency does not rise from $va V to $vb V ([format %.6g $fa] Hz to [format %.6g $fb] Hz)"
+        }
+        lappend gains [expr {($fb - $fa) / ($vb - $va)}]
+    }
+    set mean [expr {([lindex $frequencies end] - [lindex $frequencies 0]) / ([lindex $vtunes end] - [lindex $vtunes 0])}]
+
+    set largest -1
+    set smallest -1
+    for {set index 0} {$index < [llength $gains]} {incr index} {
+        set gain [lindex $gains $index]
+        if {$largest < 0 || $gain > [lindex $gains $largest]} { set largest $index }
+        if {[lindex $frequencies $index] < $low || [lindex $frequencies $index+1] > $high} continue
+        if {$smallest < 0 || $gain < [lindex $gains $smallest]} { set smallest $index }
+    }
+    if {$smallest < 0} {
+        error "vco gain: no step lies from [format %.6g $low] Hz to [format %.6g $high] Hz"
+    }
+
+    set peak [expr {[lindex $gains $largest] / $mean}]
+    set flat [expr {$mean / [lindex $gains $smallest]}]
+    dict create mean $mean peak $peak flat $flat spread [expr {max($peak, $flat)}] \
+        peak_step [lrange $vtunes $largest $largest+1] flat_step [lrange $vtunes $smallest $smallest+1]
 }
 
 # clock edges
