@@ -1,5 +1,6 @@
 # model bench: transistor staircase of both ranges, rejection of the LDO
-# copy, the fitted model card, and the model at the midpoints and range ends
+# copy, the fitted model card, the model at the midpoints and range ends,
+# and the VCO gain spread of each range
 source [file join [file dirname [file normalize [info script]]] post.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] tools fit.tcl]
 
@@ -250,4 +251,21 @@ end
     foreach key {0,lo 0,hi 1,lo 1,hi} name {kr0_lo kr0_hi kr1_lo kr1_hi} { report $name $kr($key) }
     report transistor_top_mhz [expr {[lindex $measured(1) end] / 1e6}]
     report transistor_bottom_mhz [expr {[lindex $measured(0) 0] / 1e6}]
+
+    # VCO gain spread on the transistor staircases, each range over the
+    # span that it alone serves
+    set spans(0) [list 20e6 [lindex $measured(1) 0]]
+    set spans(1) [list [lindex $measured(0) end] 250e6]
+    foreach range {0 1} name {kvco_low kvco_high} {
+        set gain [fit::vco_gain [staircase $points($range)] $measured($range) {*}$spans($range)]
+        set mean [dict get $gain mean]
+        lassign [dict get $gain peak_step] peak_from peak_to
+        lassign [dict get $gain flat_step] flat_from flat_to
+        puts [format "gain       range %d  mean %.2f MHz/V  largest %.2f MHz/V at %.4f V to %.4f V  smallest from %.3f MHz to %.3f MHz %.2f MHz/V at %.4f V to %.4f V" \
+            $range [expr {$mean / 1e6}] [expr {[dict get $gain peak] * $mean / 1e6}] $peak_from $peak_to \
+            {*}[lmap f $spans($range) { expr {$f / 1e6} }] [expr {$mean / [dict get $gain flat] / 1e6}] $flat_from $flat_to]
+        report $name [dict get $gain spread]
+        report ${name}_peak [dict get $gain peak]
+        report ${name}_flat [dict get $gain flat]
+    }
 }
