@@ -1,7 +1,8 @@
 # t_ns: from EN to the first ring cycle after which every cycle swings
 # 90 % of the settled VRING or more on all eight outputs; clk_edges: CLK_OUT
 # edges between EN and the start of that cycle; floor_v: the lowest of VRING
-# and the ring outputs after EN
+# and the ring outputs after EN; vring_peak_pct: the highest VRING after
+# HOLD falls, over the settled VRING
 source [file join [file dirname [file normalize [info script]]] post.tcl]
 
 # peak-to-peak of one output in each cycle between consecutive edges
@@ -71,7 +72,16 @@ post {
         tcl::mathfunc::min {*}[extract::vector $after $name]
     }]]
 
+    # overshoot once hold and the boost let go
+    set releases [extract::falls $times [extract::vector $raw xdut.xcore.hold] $level]
+    if {[llength $releases] == 0} { error "hold never falls" }
+    set released [extract::window $raw [lindex $releases 0] {}]
+    set vring_peak [tcl::mathfunc::max {*}[extract::vector $released vring]]
+
     report vring_v $rail
+    report vring_peak_v $vring_peak
+    report vring_peak_pct [expr {100 * ($vring_peak - $rail) / $rail}]
+    report hold_ns [expr {1e9 * ([lindex $releases 0] - $enable)}]
     report vring_min_v $vring_min
     report ring_min_v $ring_min
     report floor_v [expr {min($vring_min, $ring_min)}]
