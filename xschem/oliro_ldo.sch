@@ -84,6 +84,19 @@ light load} 1510 -126 0 0 0.2 0.2 {}
 T {minimum logic} 1750 36 0 0 0.2 0.2 {}
 T {twice the nfet} 1750 -126 0 0 0.2 0.2 {}
 T {weaker than m16} 1330 -126 0 0 0.2 0.2 {}
+T {mirror preset} 160 -580 0 0 0.3 0.3 {}
+T {switch, as m6} 290 -514 0 0 0.2 0.2 {}
+T {30 ua, three
+nbias units} 290 -424 0 0 0.2 0.2 {}
+T {switch, as m22} 290 -304 0 0 0.2 0.2 {}
+T {matches m23} 290 -214 0 0 0.2 0.2 {}
+T {while hold is asserted, m23 keeps the
+mirror near its working current. c2 would
+otherwise sit at vdda, and the pair would
+need 30 ns to pull it down after fb passes
+vref while the rail overshoots. m25 takes
+the same current from the gate, so the
+pair sees no offset.} 160 -110 0 0 0.2 0.2 {}
 N 720 -790 720 -760 {lab=VDDA}
 N 720 -820 720 -790 {lab=VDDA}
 N 980 -790 980 -760 {lab=VDDA}
@@ -217,6 +230,20 @@ N 1840 -260 1840 -90 {lab=DISCHARGE}
 N 1440 -260 1840 -260 {lab=DISCHARGE}
 N 1440 -260 1440 -160 {lab=DISCHARGE}
 N 1440 -160 1460 -160 {lab=DISCHARGE}
+N 220 -550 220 -530 {lab=MIRROR}
+N 220 -470 220 -440 {lab=PRESET1}
+N 220 -500 250 -500 {lab=VSS}
+N 220 -410 250 -410 {lab=VSS}
+N 220 -380 220 -360 {lab=VSS}
+N 160 -500 180 -500 {lab=HOLD}
+N 160 -410 180 -410 {lab=NBIAS}
+N 220 -340 220 -320 {lab=GATE}
+N 220 -260 220 -230 {lab=PRESET2}
+N 220 -290 250 -290 {lab=VSS}
+N 220 -200 250 -200 {lab=VSS}
+N 220 -170 220 -150 {lab=VSS}
+N 160 -290 180 -290 {lab=HOLD}
+N 160 -200 180 -200 {lab=NBIAS}
 C {iopin.sym} 40 -900 0 1 {name=p_vdda lab=VDDA}
 C {iopin.sym} 40 100 0 1 {name=p_vss lab=VSS}
 C {ipin.sym} 60 -700 0 0 {name=p_en lab=EN}
@@ -305,3 +332,21 @@ C {lab_pin.sym} 1060 0 0 0 {name=l34 lab=NBIAS}
 C {lab_pin.sym} 1260 0 0 0 {name=l35 lab=EN_N}
 C {lab_wire.sym} 1440 -90 0 0 {name=l47 lab=RELEASE}
 C {lab_wire.sym} 1760 -260 0 0 {name=l48 lab=DISCHARGE}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -500 0 0 {name=M22 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -410 0 0 {name=M23 W=6 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -290 0 0 {name=M24 W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -200 0 0 {name=M25 W=6 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 -550 0 0 {name=l50 lab=MIRROR}
+C {lab_wire.sym} 220 -455 0 1 {name=l51 lab=PRESET1}
+C {lab_pin.sym} 250 -500 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 250 -410 0 1 {name=l53 lab=VSS}
+C {lab_pin.sym} 220 -360 0 0 {name=l54 lab=VSS}
+C {lab_pin.sym} 160 -500 0 0 {name=l55 lab=HOLD}
+C {lab_pin.sym} 160 -410 0 0 {name=l56 lab=NBIAS}
+C {lab_pin.sym} 220 -340 0 0 {name=l57 lab=GATE}
+C {lab_wire.sym} 220 -245 0 1 {name=l58 lab=PRESET2}
+C {lab_pin.sym} 250 -290 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 250 -200 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 220 -150 0 0 {name=l61 lab=VSS}
+C {lab_pin.sym} 160 -290 0 0 {name=l62 lab=HOLD}
+C {lab_pin.sym} 160 -200 0 0 {name=l63 lab=NBIAS}
