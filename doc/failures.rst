@@ -960,3 +960,124 @@ that crossing (a copy of the run deck), and with C2 it gives 65.0 degrees,
 22.0 dB and 0.45 degrees (ldo_check, signoff sim at fs_cold_lv with the
 crossing added to a copy of the limits). The five corners give the figures
 of the table LDO loop with C2 in.
+
+VRING overshoot after HOLD release
+----------------------------------
+
+The startup bench showed VRING at 1.40 V to 1.41 V about 25 ns after HOLD
+fell, 5.5 % to 8.4 % over the settled rail, so the first CLK_OUT cycles ran
+fast. While the rail ramps, FB lies far below VREF, M1 carries no current
+and C2 holds the mirror node at VDDA. Once FB passes VREF, M1 must pull C2
+down by about 0.65 V at the tail current before M4 can raise the pass gate,
+which takes about 30 ns at 40 uA, and the rail keeps rising meanwhile. The
+boost is not the cause. On copies of the startup run deck at tt (low range),
+the peak was 1.42 V with no boost, 1.40 V with the boost doubled and 1.44 V
+with the boost left on after release.
+
+A current drawn from the mirror node while HOLD is asserted keeps C2 near
+its working level. On the same copies, drawn alone it shifts the amplifier's balance, so the
+rail settles low while HOLD is asserted. 10 uA left the peak at 1.38 V and
+20 uA gave 1.33 V, but at 40 uA the rail stopped below the rail-good level
+and HOLD was never released, so 20 uA leaves little margin. Drawn only until
+the rail clamp lets go, 40 uA gave 1.37 V, because the clamp lets go about
+20 ns after EN and C2 has by then come down only to about 1.58 V. The kept circuit (M22 to M25) draws the
+same current from the gate as from the mirror node while HOLD is asserted,
+so the pair sees no offset and nothing flows once HOLD is low. At release the
+mirror's copy decays with C2 while the gate's sink stops at once, which
+kicks the pass gate up and dips the rail. Larger presets give a smaller peak
+and a deeper dip. In the low range at ss_cold the rail dips to 1.27 V
+without the preset, to 1.22 V at 30 uA and to 1.18 V at 40 uA, and the dip
+couples P1 below ground as its hold device lets go, which sets rail_floor.
+The preset is 30 uA, three NBIAS units on each side.
+
+.. list-table:: Start-up before and after the mirror preset (startup bench, VTUNE 0.85 V, one signoff sim run of each at the five corners in both ranges)
+   :header-rows: 1
+
+   * - Corner, range
+     - vring_peak_pct before
+     - after
+     - t_ns before
+     - after
+     - floor_v before
+     - after
+   * - tt, low
+     - 8.2
+     - 2.9
+     - 60.8
+     - 56.2
+     - -0.042
+     - -0.042
+   * - tt, high
+     - 8.0
+     - 3.9
+     - 59.9
+     - 54.7
+     - -0.028
+     - -0.026
+   * - ss_cold, low
+     - 7.7
+     - 0.8
+     - 69.0
+     - 65.7
+     - -0.052
+     - -0.081
+   * - ss_cold, high
+     - 7.5
+     - 0.6
+     - 65.1
+     - 59.1
+     - -0.029
+     - -0.033
+   * - ss_hot, low
+     - 7.6
+     - 2.2
+     - 67.8
+     - 61.8
+     - -0.026
+     - -0.025
+   * - ss_hot, high
+     - 7.5
+     - 3.0
+     - 64.7
+     - 58.6
+     - -0.023
+     - -0.024
+   * - ff_cold, low
+     - 8.3
+     - 2.7
+     - 56.4
+     - 52.1
+     - -0.037
+     - -0.039
+   * - ff_cold, high
+     - 8.4
+     - 3.5
+     - 56.4
+     - 51.3
+     - -0.026
+     - -0.026
+   * - ff_hot, low
+     - 6.0
+     - 2.2
+     - 56.2
+     - 52.9
+     - -0.036
+     - -0.043
+   * - ff_hot, high
+     - 5.5
+     - 3.0
+     - 54.3
+     - 51.4
+     - -0.022
+     - -0.022
+
+No CLK_OUT edge came early in either run. The preset also takes about 5 ns
+off the start-up, because the rail turns around sooner. With 20 uA the peak
+reached 6.4 % in the high range at ff_cold, and with 40 uA rail_floor read
+-0.092 V in the low range at ss_cold, so 30 uA is the only one of the three
+that keeps both. The cost is 29 mV of rail_floor's margin at that one point.
+The LDO benches run with HOLD low, where the preset is off. The ldo bench
+with the preset gives 72.4 and 84.6 degrees and 25.1 dB and 24.6 dB at tt,
+84.2 and 91.0 degrees and 31.4 dB and 19.5 dB at ss_cold (low and high
+range), and ldo_check at tt gives 61.8 degrees and 22.9 dB over the load
+sweep and 0.52 degrees between the methods.
