@@ -182,7 +182,10 @@ the converter are off, and HOLD pins P1 low. When EN rises, the bias and the
 LDO start and HOLD switches a 60 uA tail boost into the error amplifier. The
 rail stays clamped to VSS until a small copy of the pass device sees it
 conduct, because the Miller capacitor would otherwise carry the pass gate's
-fall onto the floating rail. A comparator releases HOLD and the boost
+fall onto the floating rail. While HOLD is asserted the amplifier also draws
+30 uA from its mirror node and the same from the pass gate, which keeps the
+mirror's capacitor near its working level while the input pair is steered
+to one side, so the rail turns around as soon as it reaches 1.3 V. A comparator releases HOLD and the boost
 together when VGOOD passes VREF, and a latch keeps them released until EN
 falls, with the comparator switched off. Because cell 1 was held against the
 ring, the release starts a wave around the loop, and the even-stage ring

@@ -146,10 +146,11 @@ proc startup_table {} {
         lappend rows [list $corner \
             "[number [figure $low t_ns]] ns" "[number [figure $high t_ns]] ns" \
             "[format %.0f [expr {1e3 * [figure $low floor_v]}]] mV" \
-            "[format %.0f [expr {1e3 * [figure $high floor_v]}]] mV"]
+            "[format %.0f [expr {1e3 * [figure $high floor_v]}]] mV" \
+            "[format %.1f [figure $low vring_peak_pct]] %" "[format %.1f [figure $high vring_peak_pct]] %"]
     }
     table "Start-up at VTUNE 0.85 V (startup bench, $::label)" \
-        {Corner {EN to full swing, low range} {High range} {Lowest VRING or ring output, low range} {High range}} $rows
+        {Corner {EN to full swing, low range} {High range} {Lowest VRING or ring output, low range} {High range} {Peak VRING after HOLD falls, low range} {High range}} $rows
 }
 
 proc ldo_table {} {
