@@ -4,5 +4,5 @@
 * push.sp.
 let fguess = 50e6 + 2.2e8*(vnow - 0.4)
 if rnow < 0.5
-  let fguess = 1.5e6 + 2e8*(vnow - 0.4)^2
+  let fguess = 6e6 + 2.2e8*(vnow - 0.4)^1.5
 end

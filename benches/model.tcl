@@ -18,11 +18,11 @@ set ncycles 8
 set model_cycles 20
 set model_periods 30
 
-# The low range bends sharply where the secondary path takes over, near
-# 0.65 V at ss_cold and 0.72 V at tt, so the points close in there as well
-# as towards the exponential bottom (set from 0.01 V transistor scans at
-# the five corners, doc/failures.rst)
-set points(0) {0.40 0.48 0.58 0.66 0.68 0.76 0.86 1.30}
+# The low range leaves its floor near 0.45 V to 0.55 V, where the
+# converter turns on, and flattens at the top as the ring saturates, so the
+# points close in from 0.4 V to 0.83 V (placed once for the five corners on
+# 0.025 V transistor scans, doc/failures.rst)
+set points(0) {0.400 0.475 0.575 0.625 0.700 0.775 0.825 1.300}
 set points(1) [lmap k {0 1 2 3 4 5 6 7} { expr {0.4 + 0.9 * $k / 7} }]
 
 # fit points with the midpoints between them
@@ -260,12 +260,19 @@ end
         set gain [fit::vco_gain [staircase $points($range)] $measured($range) {*}$spans($range)]
         set mean [dict get $gain mean]
         lassign [dict get $gain peak_step] peak_from peak_to
-        lassign [dict get $gain flat_step] flat_from flat_to
-        puts [format "gain       range %d  mean %.2f MHz/V  largest %.2f MHz/V at %.4f V to %.4f V  smallest from %.3f MHz to %.3f MHz %.2f MHz/V at %.4f V to %.4f V" \
-            $range [expr {$mean / 1e6}] [expr {[dict get $gain peak] * $mean / 1e6}] $peak_from $peak_to \
-            {*}[lmap f $spans($range) { expr {$f / 1e6} }] [expr {$mean / [dict get $gain flat] / 1e6}] $flat_from $flat_to]
+        set line [format "gain       range %d  mean %.2f MHz/V  largest %.2f MHz/V at %.4f V to %.4f V" \
+            $range [expr {$mean / 1e6}] [expr {[dict get $gain peak] * $mean / 1e6}] $peak_from $peak_to]
+        lassign [lmap f $spans($range) { expr {$f / 1e6} }] low high
+        if {[dict get $gain flat] eq ""} {
+            append line [format "  no span of its own, %.3f MHz to %.3f MHz" $low $high]
+        } else {
+            lassign [dict get $gain flat_step] flat_from flat_to
+            append line [format "  smallest from %.3f MHz to %.3f MHz %.2f MHz/V at %.4f V to %.4f V" \
+                $low $high [expr {$mean / [dict get $gain flat] / 1e6}] $flat_from $flat_to]
+        }
+        puts $line
         report $name [dict get $gain spread]
         report ${name}_peak [dict get $gain peak]
-        report ${name}_flat [dict get $gain flat]
+        if {[dict get $gain flat] ne ""} { report ${name}_flat [dict get $gain flat] }
     }
 }

@@ -105,7 +105,7 @@ test gain-known {gains of 100, 200 and 600 MHz/V about a mean of 300 MHz/V} -bod
     set gain [fit::vco_gain {0.4 0.7 1.0 1.3} {10e6 40e6 100e6 280e6} 20e6 300e6]
     list [format %.1f [expr {[dict get $gain mean] / 1e6}]] {*}[spread {0.4 0.7 1.0 1.3} {10e6 40e6 100e6 280e6} 20e6 300e6] \
         [dict get $gain peak_step] [dict get $gain flat_step]
-} -result {300.0 2.0000 1.5000 2.0000 {1.0 1.3} {0.7 1.0}}
+} -result {300.0 2.0000 3.0000 3.0000 {1.0 1.3} {0.4 0.7}}
 
 test gain-linear {a straight line has a spread of 1} -body {
     spread {*}[rising 30 [lrepeat 9 20]]
@@ -141,9 +141,18 @@ test gain-falling-fails {a frequency that falls between two points fails} -body 
     fit::vco_gain {0.4 0.7 1.0 1.3} {10e6 40e6 35e6 280e6} 20e6 300e6
 } -returnCodes error -match glob -result {vco gain: the frequency does not rise from 0.7 V to 1.0 V*}
 
-test gain-empty-span-fails {a span that holds no whole step fails} -body {
-    fit::vco_gain {0.4 0.7 1.0 1.3} {10e6 40e6 100e6 280e6} 45e6 90e6
-} -returnCodes error -result {vco gain: no step lies from 4.5e+07 Hz to 9e+07 Hz}
+test gain-span-inside-step {a span inside one step takes that step} -body {
+    spread {0.4 0.7 1.0 1.3} {10e6 40e6 100e6 280e6} 45e6 90e6
+} -result {2.0000 1.5000 2.0000}
+
+test gain-empty-span {a range that alone serves no span is judged on its peak} -body {
+    set gain [fit::vco_gain {0.4 0.7 1.0 1.3} {10e6 40e6 100e6 280e6} 260e6 250e6]
+    list [format %.4f [dict get $gain spread]] [dict get $gain flat] [dict get $gain flat_step]
+} -result {2.0000 {} {}}
+
+test gain-span-beyond-fails {a span that no step reaches fails} -body {
+    fit::vco_gain {0.4 0.7 1.0 1.3} {10e6 40e6 100e6 280e6} 300e6 400e6
+} -returnCodes error -result {vco gain: no step reaches from 3e+08 Hz to 4e+08 Hz}
 
 test gain-garbled-fails {a word in place of a frequency fails} -body {
     fit::vco_gain {0.4 0.7 1.0 1.3} {10e6 40e6 fast 280e6} 20e6 300e6

@@ -105,9 +105,11 @@ proc fit::Levy {frequencies reals imaginaries order iterations} {
 # Gain spread of one range's staircase, VTUNES rising with FREQUENCIES in
 # Hz. The mean gain is taken between the staircase's ends. peak is the
 # largest gain between adjacent points over the mean, and flat is the mean
-# over the smallest gain of the steps whose both ends lie from LOW to HIGH
-# Hz. Returns mean, peak, flat, spread (the larger of the two), and the
-# VTUNE pairs of the steps that set peak and flat.
+# over the smallest gain of the steps that reach into the span from LOW to
+# HIGH Hz. Where LOW is at or above HIGH the range alone serves no span,
+# flat is empty and the spread is peak alone. Returns mean, peak, flat,
+# spread (the larger of the two), and the VTUNE pairs of the steps that set
+# peak and flat.
 proc fit::vco_gain {vtunes frequencies low high} {
     Numbers VTUNE $vtunes
     Numbers frequency $frequencies
@@ -133,14 +135,17 @@ proc fit::vco_gain {vtunes frequencies low high} {
     for {set index 0} {$index < [llength $gains]} {incr index} {
         set gain [lindex $gains $index]
         if {$largest < 0 || $gain > [lindex $gains $largest]} { set largest $index }
-        if {[lindex $frequencies $index] < $low || [lindex $frequencies $index+1] > $high} continue
+        if {[lindex $frequencies $index+1] <= $low || [lindex $frequencies $index] >= $high} continue
         if {$smallest < 0 || $gain < [lindex $gains $smallest]} { set smallest $index }
     }
-    if {$smallest < 0} {
-        error "vco gain: no step lies from [format %.6g $low] Hz to [format %.6g $high] Hz"
-    }
-
     set peak [expr {[lindex $gains $largest] / $mean}]
+    if {$low >= $high} {
+        return [dict create mean $mean peak $peak flat {} spread $peak \
+            peak_step [lrange $vtunes $largest $largest+1] flat_step {}]
+    }
+    if {$smallest < 0} {
+        error "vco gain: no step reaches from [format %.6g $low] Hz to [format %.6g $high] Hz"
+    }
     set flat [expr {$mean / [lindex $gains $smallest]}]
     dict create mean $mean peak $peak flat $flat spread [expr {max($peak, $flat)}] \
         peak_step [lrange $vtunes $largest $largest+1] flat_step [lrange $vtunes $smallest $smallest+1]

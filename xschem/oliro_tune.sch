@@ -78,12 +78,12 @@ T {cascode on vring, holds the
 converter drain as vdda moves} 3690 436 0 0 0.2 0.2 {}
 T {lvt, so the current rises
 from about 0.45 V} 3690 576 0 0 0.2 0.2 {}
-T {about 65 kohm, 7 uA
-to 10 uA at 1.3 V} 3610 696 0 1 0.2 0.2 {}
+T {about 85 kohm, 6 uA
+to 8 uA at 1.3 V} 3610 696 0 1 0.2 0.2 {}
 T {off in the high range
 and while vring is down} 3690 846 0 0 0.2 0.2 {}
-T {floor, about 0.13 uA,
-bottom above 1 MHz} 3990 566 0 0 0.2 0.2 {}
+T {floor, about 0.3 uA, holds
+the bottom near 10 MHz} 3990 566 0 0 0.2 0.2 {}
 T {1/16 of one m9} 4290 576 0 0 0.2 0.2 {}
 N 100 0 320 0 {lab=VDDA}
 N 320 0 320 50 {lab=VDDA}
@@ -386,9 +386,9 @@ C {sky130_fd_pr/nfet_01v8.sym} 3340 700 0 0 {name=MBU W=0.5 L=8 nf=1 model=nfet_
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3640 160 0 0 {name=MA W=16 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3640 320 0 0 {name=MCA W=32 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3640 600 0 0 {name=MV W=2 L=2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/res_high_po.sym} 3660 720 0 0 {name=RV W=0.35 L=60 model=res_high_po spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 3660 720 0 0 {name=RV W=0.35 L=80 model=res_high_po spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3640 860 0 0 {name=MLO W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3940 600 0 0 {name=MFL W=0.42 L=16 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3940 600 0 0 {name=MFL W=0.63 L=16 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4240 160 0 0 {name=MB W=16 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4240 320 0 0 {name=MCB W=32 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4240 600 0 0 {name=MRP W=0.5 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
