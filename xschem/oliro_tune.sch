@@ -69,7 +69,9 @@ T {v-to-i converter, low range} 3300 16 0 0 0.25 0.25 {}
 T {cascode bias, long l so
 the mirror drains sit a
 fixed drop below vdda} 3390 136 0 0 0.2 0.2 {}
-T {nbias unit} 3390 686 0 0 0.2 0.2 {}
+T {eight nbias units, always on,
+so the cascode gates settle
+within 0.1 us of enable} 3390 686 0 0 0.2 0.2 {}
 T {one to one, lvt for
 headroom at 1.62 V} 3690 136 0 0 0.2 0.2 {}
 T {cascode, so neither
@@ -244,8 +246,7 @@ N 3320 160 3300 160 {lab=cas}
 N 3300 160 3300 220 {lab=cas}
 N 3300 220 3360 220 {lab=cas}
 N 3360 700 3400 700 {lab=VSS}
-N 3360 730 3360 800 {lab=foot}
-N 3360 800 3660 800 {lab=foot}
+N 3360 730 3360 960 {lab=VSS}
 N 3660 800 3960 800 {lab=foot}
 N 3660 190 3660 240 {lab=top_in}
 N 3660 240 3660 290 {lab=top_in}
@@ -381,8 +382,8 @@ C {lab_wire.sym} 1980 240 0 1 {name=l_up lab=up}
 C {lab_pin.sym} 1940 320 0 0 {name=l_mcas_gate lab=VRING}
 C {lab_pin.sym} 2020 320 0 1 {name=l_mcas_body lab=VRING}
 C {lab_pin.sym} 3300 100 0 0 {name=l_conv_vdda lab=VDDA}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3340 160 0 0 {name=MCD W=0.42 L=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3340 700 0 0 {name=MBU W=0.5 L=8 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3340 160 0 0 {name=MCD W=3.36 L=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3340 700 0 0 {name=MBU W=4 L=8 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3640 160 0 0 {name=MA W=16 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3640 320 0 0 {name=MCA W=32 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3640 600 0 0 {name=MV W=2 L=2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
@@ -393,7 +394,7 @@ C {sky130_fd_pr/pfet_01v8_lvt.sym} 4240 160 0 0 {name=MB W=16 L=1 nf=1 model=pfe
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4240 320 0 0 {name=MCB W=32 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4240 600 0 0 {name=MRP W=0.5 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_wire.sym} 3360 220 0 1 {name=l_cas lab=cas}
-C {lab_wire.sym} 3500 800 0 0 {name=l_foot lab=foot}
+C {lab_wire.sym} 3800 800 0 0 {name=l_foot lab=foot}
 C {lab_wire.sym} 3660 240 0 1 {name=l_top_in lab=top_in}
 C {lab_wire.sym} 3660 390 0 1 {name=l_nin lab=nin}
 C {lab_wire.sym} 3800 530 0 0 {name=l_casn lab=casn}
