@@ -46,7 +46,7 @@ rloadn vringn 0 2.6k
 vrailn railn 0 dc 1.3 ac 1
 vrangen rangen 0 {vdd}
 vtunen tunen 0 1.0
-xtunen vdda_src railn 0 enn rangen tunen nbiasn pdn sbn oliro_tune
+xtunen vdda_src railn 0 enn rangen tunen nbiasn holdn pdn sbn oliro_tune
 
 .control
 let bisect_range = 1

@@ -87,6 +87,9 @@ and while vring is down} 3690 846 0 0 0.2 0.2 {}
 T {floor, about 0.3 uA, holds
 the bottom near 10 MHz} 3990 566 0 0 0.2 0.2 {}
 T {1/16 of one m9} 4290 576 0 0 0.2 0.2 {}
+T {lifts pd to the ring rail while
+hold is asserted, so the ring
+starts at once when hold falls} 4490 366 0 0 0.2 0.2 {}
 N 100 0 320 0 {lab=VDDA}
 N 320 0 320 50 {lab=VDDA}
 N 100 -40 680 -40 {lab=VRING}
@@ -282,6 +285,7 @@ C {ipin.sym} 980 500 0 0 {name=p_en lab=EN}
 C {ipin.sym} 100 140 0 0 {name=p_range lab=RANGE}
 C {ipin.sym} 980 750 0 0 {name=p_vtune lab=VTUNE}
 C {ipin.sym} 980 840 0 0 {name=p_nbias lab=NBIAS}
+C {ipin.sym} 980 900 0 0 {name=p_hold lab=HOLD}
 C {opin.sym} 3100 150 0 0 {name=p_pd lab=PD}
 C {opin.sym} 3100 440 0 0 {name=p_sb lab=SB}
 C {sky130_fd_pr/pfet_01v8.sym} 300 80 0 0 {name=MI1 W=1 L=0.15 nf=1 model=pfet_01v8 spiceprefix=X}
@@ -423,3 +427,9 @@ C {lab_pin.sym} 4300 160 0 1 {name=l_mb_body lab=VDDA}
 C {lab_pin.sym} 4220 320 0 0 {name=l_mcb_gate lab=cas}
 C {lab_pin.sym} 4300 320 0 1 {name=l_mcb_body lab=VDDA}
 C {lab_pin.sym} 4300 600 0 1 {name=l_mrp_body lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 4440 450 0 0 {name=MPH W=1 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4460 420 0 1 {name=l_mph_drain lab=VRING}
+C {lab_pin.sym} 4420 450 0 0 {name=l_mph_gate lab=HOLD}
+C {lab_pin.sym} 4460 480 0 1 {name=l_mph_source lab=pdlow}
+N 4460 450 4500 450 {lab=VSS}
+C {lab_pin.sym} 4500 450 0 1 {name=l_mph_body lab=VSS}

@@ -31,6 +31,9 @@ T {VTUNE} -75 34 0 0 0.15 0.15 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=NBIAS dir=in}
 L 4 -100 60 -80 60 {}
 T {NBIAS} -75 54 0 0 0.15 0.15 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=HOLD dir=in}
+L 4 -100 80 -80 80 {}
+T {HOLD} -75 74 0 0 0.15 0.15 {}
 B 5 97.5 57.5 102.5 62.5 {name=PD dir=out}
 L 4 80 60 100 60 {}
 T {PD} 75 54 0 1 0.15 0.15 {}
