@@ -39,6 +39,7 @@ set runs {
     overlap   {}                                    {range selector, both ranges}
     ldo_check {}                                    {LDO loop on a resistive load}
     disabled  {}                                    {bias, power-down}
+    push      {--at range=0 --at vtune=0.4,1.3}     {V-to-I converter, low range}
 }
 
 proc slurp {path} {
@@ -100,6 +101,13 @@ append rst "resistance and capacitance. The crossings below take the other\n"
 append rst "combinations that its ranges allow, and each block's shortest bench is\n"
 append rst "run once at each of them, without mismatch, on the extracted ring core with\n"
 append rst "the other leaves from their schematics.\n\n"
+append rst "The low range now takes its current from the V-to-I converter in\n"
+append rst "oliro_tune, with a floor from NBIAS, where PD followed VTUNE before. Its\n"
+append rst "bottom moved from tens of kHz to about 10 MHz, and its top and the\n"
+append rst "overlap follow the converter's resistor and threshold. push runs at both\n"
+append rst "ends of the low range, because the converter's mirror hangs from VDDA.\n"
+append rst "In the run before the converter (commit 1c0449f) the overlap was 1.119\n"
+append rst "at sf_cold_lv and 1.167 to 1.196 at the cold crossings.\n\n"
 append rst ".. list-table::\n   :header-rows: 1\n\n"
 append rst "   * - Crossing\n     - Process\n     - Temperature (C)\n     - VDDA (V)\n     - R and C\n"
 foreach {name process temp vdd rc} $crossings {

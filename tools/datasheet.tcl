@@ -209,12 +209,20 @@ proc model_table {} {
                 }
             }
         }
+        set mean(0) ""
+        set mean(1) ""
+        foreach line [split [slurp $log] \n] {
+            regexp {^gain\s+range (\d)\s+mean (\S+) MHz/V} $line -> range mean($range)
+        }
+        if {$mean(0) eq "" || $mean(1) eq ""} { error "$log: no gain line for each range" }
         lappend rows [list $corner "[format %.2f [figure $log err_pct]] %" $where \
             "[number [figure $log top_mhz]] MHz" "[number [figure $log bottom_mhz]] MHz" \
-            [format %.3f [figure $log overlap]] "[format %.2f [figure $log fit_db]] dB"]
+            [format %.3f [figure $log overlap]] "[format %.2f [figure $log fit_db]] dB" \
+            "[number $mean(0)] MHz/V" [format %.2f [figure $log kvco_low]] \
+            "[number $mean(1)] MHz/V" [format %.2f [figure $log kvco_high]]]
     }
-    table "Model against the transistors (model bench, $::label)" \
-        {Corner err_pct {Worst midpoint} {Model high-range top} {Model low-range bottom} {Model overlap} {Rejection fit error}} $rows
+    table "Model against the transistors, and the VCO gain of the transistor staircases (model bench, $::label)" \
+        {Corner err_pct {Worst midpoint} {Model high-range top} {Model low-range bottom} {Model overlap} {Rejection fit error} {Low-range mean gain} kvco_low {High-range mean gain} kvco_high} $rows
 }
 
 # plots
