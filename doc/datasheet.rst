@@ -140,25 +140,35 @@ In the high range the range selector parks PD at VRING, so every pull-down is
 fully on, and an NMOS-to-PMOS mirror turns VTUNE into SB. A higher VTUNE lowers
 SB, strengthens the secondary path and raises the frequency. A floor current
 from NBIAS flows beside the mirror, so the bottom of the high range runs on a
-real secondary current rather than on leakage. In the low range PD follows
-VTUNE through a low-threshold transmission gate and starves every cell, while
-SB carries a weak bias. The weak bias flows through a replica of the
-pull-down (gate on VTUNE) in series with a mirror of IBIAS, so each secondary
-branch stays below its cell's pull-down current at the bottom of the range
-and is capped by the mirror higher up. The low range at 1.3 V and the high
-range at 0.4 V are the same ring with PD at VRING, differing only in SB
-current. The weak bias and the floor are five and two units of one NBIAS
-mirror, so the overlap follows their ratio at every corner. The switches
-above both currents take their gates from the ring rail, so the mirror
-drains do not follow VDDA.
+real secondary current rather than on leakage.
+
+In the low range a V-to-I converter turns VTUNE into a current I_T. A
+degenerated nfet_01v8_lvt (85 kohm of res_high_po) draws I_T through a
+cascode on VRING from a cascoded pfet_01v8_lvt mirror on VDDA. The mirror's
+cascode gates hang a fixed drop below VDDA on a long diode, so neither the
+converter's drain nor the mirror's output follows VDDA. The mirror feeds I_T
+into a diode-connected 1/16 replica of the pull-down, whose gate voltage is
+PD, so every pull-down carries 16 times I_T, and a device four times the
+replica's width on the same gate draws the weak SB bias. The tail and the
+secondary path of each cell therefore grow together, and the frequency
+follows I_T. A floor of about 0.3 uA from NBIAS beside the converter holds
+the bottom near 10 MHz at every corner. The converter turns on between about
+0.45 V and 0.55 V and reaches 6 uA to 8 uA at 1.3 V. The low range's top and
+the high range's bottom come from different currents, the converter's
+resistor and threshold against an NBIAS floor, so their ratio (overlap)
+spreads with the corner and is held by its row at the corners and
+crossings. At tt and ff_cold the low range alone reaches 250 MHz. The
+switches above the high range's currents take their gates from the ring
+rail, so the mirror drains do not follow VDDA.
 
 At the bottom of the low range a control PMOS of the cell, with its gate at
 SB and SB close to VRING, can leak more than the starved pull-down sinks
 where the low-threshold PMOS is the fast device (process fs at 105 C), and
 the ring then swings only part of the rail. The range selector therefore
 compares an off low-threshold PMOS on the ring rail (MLR), which leaks as a
-control PMOS does, with a replica of the pull-down (MLK, gate on VTUNE), and
-mirrors only the excess leak one to one from VDDA into SB through a cascode
+control PMOS does, with a replica of the pull-down (MLK, gate on PD), and
+mirrors only the excess leak, one to four because the SB diode is as wide as
+four control PMOS devices, from VDDA into SB through a cascode
 with its gate and well on VRING (MCAS). A clamp (MC) holds the lift to about
 90 mV above VRING, and a switch turns the group off in the high range. At the
 five sign-off corners the replica outweighs the leak and nothing reaches SB.
@@ -189,7 +199,11 @@ to one side, so the rail turns around as soon as it reaches 1.3 V. A comparator 
 together when VGOOD passes VREF, and a latch keeps them released until EN
 falls, with the comparator switched off. Because cell 1 was held against the
 ring, the release starts a wave around the loop, and the even-stage ring
-cannot stay latched.
+cannot stay latched. In the low range the converter's current arrives only
+once VRING and NBIAS are up, so PD is lifted to VRING while HOLD is asserted,
+and when HOLD falls the replica diode pulls it to its level within a few
+nanoseconds. The ring therefore starts at once in both ranges, and VTUNE
+stays a gate load.
 
 .. include:: tables/startup.rst
 
@@ -238,15 +252,15 @@ Tuning
    are the fitted model with VTUNE ramped through the range. Dashed lines are
    the low range. The dotted lines mark 20 MHz and 250 MHz.
 
-In the low range the pull-down is starved and the frequency rises
-exponentially with VTUNE, from its bottom (low_bottom in the results table)
-to a bend between 0.65 V and 0.8 V, above which the capped weak bias holds
-the secondary path back and the curve flattens. At the cold corners and at tt
-the bend is sharp: the VCO gain peaks at 0.77 GHz/V to 1.4 GHz/V over
-about 20 mV (tt near 0.71 V, ss_cold near 0.66 V, ff_cold near 0.67 V, in
-0.01 V transistor scans of the low range run outside the check, see the
-design failures), several times its value elsewhere in the range, and a PLL
-loop must be stable with that gain. The
+In the low range the frequency stays near its floor up to about 0.45 V,
+rises with the converter's current above and flattens a little at the top,
+where the ring's frequency per unit current falls. Between adjacent points of
+the model bench's staircase the VCO gain stays within a factor of 3 of the
+range's mean gain, (f(1.3 V) - f(0.4 V)) / 0.9 V, and so does the smallest
+step that reaches into the span that the range alone serves (rows kvco_low
+and kvco_high, table below). The largest low-range step lies where the
+converter has turned on, and the smallest reaching 20 MHz lies where the
+bottom leaves its floor. The
 high range rises smoothly from the floor at 0.4 V to its top (high_top).
 
 Verilog-A model
@@ -288,10 +302,11 @@ first-order fit, since the second order came out unstable at every corner).
 It then writes the model card oliro_fit.mod in its run folder, compiles the
 model, runs it at the fourteen midpoints and reports the worst error as
 err_pct. The high-range points are evenly spaced. The low-range points are
-0.40, 0.48, 0.58, 0.66, 0.68, 0.76, 0.86 and 1.30 V, placed at the
-exponential bottom and around the bend. Eight points cannot follow the sharp
-bend of the cold corners within 3 %, so the row model misses there and stands
-on the pending list after three recorded attempts (doc/failures.rst).
+0.400, 0.475, 0.575, 0.625, 0.700, 0.775, 0.825 and 1.300 V, close together
+where the bottom leaves its floor and the converter turns on, and placed
+once for the five corners on transistor scans of the low range in 0.025 V
+steps (doc/failures.rst). The same staircases give the VCO gain rows
+kvco_low and kvco_high.
 
 .. include:: tables/model.rst
 

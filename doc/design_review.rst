@@ -336,3 +336,155 @@ checked the same way, by the case that it fixes and the row that holds it.
        high range. The crossing runs at 1.38 MHz with 99.2 % swing.
      - osc at the twelve crossings, once outside the check; rows push,
        ripple and low_bottom_swing at every corner
+
+Review of the low-range tuning law
+----------------------------------
+
+The low range's first law, PD following VTUNE, was read again at a review
+with the model bench's staircases, the 0.01 V scans of the design failures
+(Model fit points, second and third attempts) and the tuning plot, and the
+plan to replace it was reviewed before it was built. Findings 25 to 29 are
+faults of that plan. The figures with the fixes come from signoff sim runs
+of single benches on the circuit as built, named with each, and the whole
+run of make check gives them again in the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - Low range at ss_cold, tt and ff_cold with PD following VTUNE: M9
+       stays in weak inversion up to tens of MHz, and the gain f/(n Vt)
+       peaks at 0.77 GHz/V to 1.41 GHz/V over about 20 mV near 0.66 V to
+       0.72 V, 4.1 to 5.5 times the range's mean gain between adjacent
+       staircase points. The model misses 3 % there, and no loop filter
+       suits the whole range.
+     - blocks model; the PLL's loop
+     - A V-to-I converter on VTUNE drives a diode-connected 1/16 replica
+       of M9 that sets PD, and the weak SB bias is four times the replica's
+       current, so tail and secondary path grow together. A floor from
+       NBIAS holds the bottom near 10 MHz. The model bench gives 1.89 % to
+       2.16 % and a largest step gain of 1.68 to 2.15 times the mean
+       (kvco_low 2.61 at ff_hot, from the step that leaves the floor).
+     - rows kvco_low, kvco_high, model, overlap and push at every corner
+   * - 20
+     - Drawn ring core: eight full-length metal-4 tracks put 17 fF to
+       22 fF of wire on each phase, so the high-range top falls by a third
+       from the schematic (390 MHz to 266 MHz at ss_hot, 6.3 % over
+       250 MHz) and the phases sit 11 to 12 degrees off 45.
+     - risks high_top_core
+     - The core is to be redrawn as a 2 x 2 quad in ring order, each phase
+       routed only to its loads. Not built yet, it stands on the pending
+       list.
+     - high_top_core at every corner; phase_err_deg at the high-range
+       top
+   * - 21
+     - Phase noise at tt: the SB diode (W 1 um) feeds eight control
+       devices of W 4 um, a ratio of 1:32 that multiplies the noise of the
+       diode and its current at every cell. The SB part is -96.4 dBc/Hz of
+       the -95.2 dBc/Hz estimate.
+     - stretch row
+     - The diode is 4 um wide (1:8) and its currents four times larger. The
+       estimate is -98.8 dBc/Hz, its SB part -102.1 dBc/Hz (pnoise at tt,
+       one signoff sim run). No filter on SB, because a pole below 1 MHz
+       slows a 0.25 V tuning step beyond tune_settle's 200 ns.
+     - stretch row phase_noise with its parts
+   * - 22
+     - Duty cycle 58.4 % at ff_hot, low range, VTUNE 0.4 V, 4 of 20 points
+       outside 47 % to 53 %.
+     - stretch row
+     - One attempt on oliro_d2s, recorded in the design failures.
+     - stretch row duty at every corner
+   * - 23
+     - Start-up: VRING reaches 1.40 V to 1.41 V, 8 % over 1.3 V, after HOLD
+       is released, at every corner but ff_hot, so the first CLK_OUT cycles
+       run fast.
+     - quality
+     - The amplifier's mirror node is preset while HOLD is asserted. The
+       peak is 0.6 % to 3.9 % over the settled rail (startup at the five
+       corners in both ranges).
+     - startup prints the peak VRING after release; datasheet, section
+       Start-up
+   * - 24
+     - oliro_ldo draws 95 uA against the 40 uA of the first block table.
+     - plan
+     - The block table budgets 100 uA.
+     - row power at tt
+   * - 25
+     - Converter mirror on VRING at VTUNE 1.3 V: the NMOS stays saturated
+       only while the PMOS diode's source-gate voltage is below its
+       threshold. The trial gave 146.8 MHz at 1.15 V and 150.0 MHz at
+       1.3 V at ss_cold (0.13 times the mean gain) and an overlap of 1.09.
+     - blocks overlap
+     - The mirror hangs from VDDA through a cascode whose gate is a long
+       diode from VDDA, and a second cascode on VRING holds the converter's
+       drain. Push in the low range is 0.39 % to 0.48 % at ss_cold and
+       ff_cold before the resistor was raised (push, one signoff sim run
+       each).
+     - rows push and overlap at every corner; push and overlap at the
+       crossings (make crossings)
+   * - 26
+     - SB diode at 1:8 with the SB lift unchanged: the diode is the lift's
+       load, so SB rises only about 11 mV over VRING, and at fs, 105 C,
+       1.98 V the low-range bottom swings 92.4 %.
+     - risks low_bottom_swing
+     - The lift's mirror and cascode are four times wider with the diode.
+     - osc at fs_hot_hv (make crossings); row push at ff_hot, low range,
+       0.4 V
+   * - 27
+     - The planted fault sb_diode_wide drew the diode at 4 um, which is
+       the 1:8 sizing itself, so the patch no longer applied.
+     - blocks the fault check
+     - The fault draws the diode at 16 um, four times its new width.
+     - fault sb_diode_wide against model_top at tt
+   * - 28
+     - Run time: a bottom of 18 kHz at ss_cold would lengthen every run at
+       VTUNE 0.4 V, and make check ran its configurations one after
+       another, about 37 minutes against 30.
+     - blocks the 30-minute aim
+     - The floor holds the bottom near 10 MHz, and make check runs its
+       configurations side by side.
+     - CPU and wall time of make check in the README
+   * - 29
+     - The 3 degree phase target is missed at the high range's bottom
+       (18 to 34 degrees), where the wiring is not the cause.
+     - quality
+     - The phase error is stated at the high-range top, where the wiring
+       sets it.
+     - phase_err_deg at the high-range top, datasheet
+
+Changes to the plan for the converter
+-------------------------------------
+
+The converter's first build was run through make crossings and the
+start-up benches, which found the two cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 34 26
+
+   * - Failing case
+     - Severity
+     - Change
+     - Covered by
+   * - Low range at VTUNE 1.3 V, ss_hot: the mirror's cascode gates settle
+       about 1 us after enable on one NBIAS unit, so osc measured the ring
+       at 242 MHz while it settled to 190 MHz.
+     - risks every low-range row
+     - The cascode bias runs on eight NBIAS units and stays on in both
+       ranges.
+     - osc and the model bench's staircase agree at every corner
+   * - Low range at VTUNE 0.85 V, every crossing: the converter's current
+       arrives 50 ns to 100 ns after HOLD falls, the held ring waits on
+       the floor current, and CLK_OUT gives two edges before the first
+       full-swing cycle.
+     - blocks clk_clean_start
+     - PD is lifted to VRING while HOLD is asserted, and the replica diode
+       pulls it to its level when HOLD falls. VTUNE stays a gate load.
+     - rows clk_clean_start and startup at every corner, both ranges;
+       startup at the crossings

@@ -1081,3 +1081,97 @@ with the preset gives 72.4 and 84.6 degrees and 25.1 dB and 24.6 dB at tt,
 84.2 and 91.0 degrees and 31.4 dB and 19.5 dB at ss_cold (low and high
 range), and ldo_check at tt gives 61.8 degrees and 22.9 dB over the load
 sweep and 0.52 degrees between the methods.
+
+Low-range converter on the ring rail
+------------------------------------
+
+The first trial of the V-to-I converter hung its PMOS mirror from VRING. At
+VTUNE 1.3 V, equal to VRING, the converter's NMOS stays saturated only while
+the mirror diode's source-gate voltage is below the NMOS threshold, so the
+low range flattened at the top (146.8 MHz at 1.15 V and 150.0 MHz at 1.3 V
+at ss_cold, overlap 1.09). The mirror now hangs from VDDA through a cascode
+whose gate is a long pfet_01v8_lvt diode from VDDA on an NBIAS unit, and a
+cascode on VRING holds the converter's drain, so neither drain follows VDDA.
+With it push in the low range gave 0.46 % and -0.39 % at ss_cold and
+0.48 % and 0.08 % at ff_cold at VTUNE 0.4 V and 1.3 V, and 0.30 % at ff_hot
+at 0.4 V (push, one signoff sim run each, converter resistor 65 kohm).
+
+Model error at the converter's turn-on
+--------------------------------------
+
+With a 65 kohm converter resistor and a 0.2 uA floor the model bench gave
+err_pct 5.27 % at ss_cold and 5.40 % at ss_hot with the low-range points
+every 0.1 V from 0.4 V to 1.0 V (one signoff sim run at each corner). The
+kvco rows held (1.80 and 2.20). A staircase in 0.025 V steps at the five
+corners showed why. The converter's nfet_01v8_lvt (W 2 um, L 2 um) turns on
+between 0.45 V and 0.6 V over a square-law stretch before the resistor
+takes over, and below about 1.5 uA the ring's frequency per unit current
+still rises (30 MHz/uA at 0.5 uA to 47 MHz/uA at 1.6 uA at ff_cold), so ln
+f bends up and then down within 0.2 V. The best eight points on those scans
+gave 2.74 %.
+
+A DC sweep of the converter alone at each corner, mapped through each
+corner's measured frequency against current, gave the model error of other
+sizings in seconds. A wider converter device sharpened the turn-on but
+raised the hot bottoms (30 MHz at ff_hot for W 20 um). A larger floor
+softened the turn-on in ln f (2.06 % at twice the floor, bottom 15.9 MHz at
+ff_hot, and 1.50 % at three times, bottom 19.4 MHz), and a larger resistor
+kept the top of the low range out of the ring's saturation. The kept
+sizing is 85 kohm (L 80 um) and a floor of 1.5 times (MFL W 0.63 um), with
+the points 0.400, 0.475, 0.575, 0.625, 0.700, 0.775, 0.825 and 1.300 V
+from an exhaustive search on the predicted curves. The model bench then gave
+err_pct 2.09 % at tt, 1.93 % at ss_cold, 1.89 % at ss_hot, 2.16 % at
+ff_cold and 2.11 % at ff_hot (one signoff sim run at each corner on commit
+82dbe69).
+
+SB mirror ratio, one attempt on the phase noise
+-----------------------------------------------
+
+The SB diode MD now is 4 um wide, as wide as one control device, so it feeds
+the eight control devices at 1:8 instead of 1:32. The VTUNE mirror, its
+switches, the high-range floor and the SB lift's mirror and cascode are four
+times wider with it, so SB sits where it did. The phase-noise estimate at
+tt went from -95.2 dBc/Hz to -98.8 dBc/Hz (pnoise, one signoff sim run at
+VTUNE 0.858 V, 246 MHz): the SB part from -96.4 dBc/Hz to -102.1 dBc/Hz
+(21.3 nV/rtHz through -522 MHz/V), the rail part -102.3 dBc/Hz and the
+cell's own -109.4 dBc/Hz. The stretch goal of -100 dBc/Hz is still missed,
+now by the rail and SB parts together. Halving both again needs four times
+the SB current once more and a quieter LDO, which is not taken. The planted
+fault sb_diode_wide moved to 16 um, four times the new width.
+
+Slow start of the converter's cascode bias
+------------------------------------------
+
+In the low range at VTUNE 1.3 V and ss_hot, osc read 242 MHz where the model
+bench's staircase read 190 MHz. A staircase started at 1.3 V showed the
+cause: its first window, 0.30 us to 0.35 us after the start, ran at
+241 MHz and every later window at 190.9 MHz. The cascode gates of the
+converter's mirror (two pfet_01v8_lvt of W 32 um) were biased by one NBIAS
+unit of about 0.3 uA through a switch that only closed in the low range
+once VRING was up, so after enable they took about 1 us to come down from
+VDDA, and osc measured the ring while the converter's current was still
+settling. The bias now runs on eight NBIAS units with the diode eight times
+wider, and it stays on in both ranges, so a range switch finds it settled.
+osc then reads 190.6 MHz at ss_hot and 228.2 MHz at tt at 1.3 V (one
+signoff sim run each).
+
+Clock edges before the low range runs
+-------------------------------------
+
+make crossings on the converter found clk_clean_start missed at 9 of the 24
+start-up points, every one in the low range: CLK_OUT rose when HOLD fell
+and fell again some 50 ns later, before the first full-swing ring cycle,
+and the start-up took 118 ns to 145 ns against 62 ns to 70 ns in the high
+range. The startup runs at ss_cold and tt showed the same (t_ns 146.9 and
+130.3, two CLK_OUT edges). The converter's current needs VRING, which gates
+its switch and its NMOS cascode, and NBIAS, which biases the mirror's
+cascode, so it arrived 50 ns to 100 ns after HOLD fell. Until then PD sat
+at 0.29 V on the floor alone, the held ring stayed with P4 and N4 near
+0.9 V, and the converter turned their small difference into a clock edge. A
+precharge of PD from VTUNE would load the tuning input, which must stay a
+gate load. An nfet_01v8 switch now lifts PD to the ring rail while HOLD is
+asserted (in the high range PD is there anyway), and when HOLD falls the
+replica diode pulls PD down to its level within a few nanoseconds. The
+startup bench then gives t_ns 76.0 ns at ss_cold, 68.5 ns at tt and
+65.7 ns at ff_hot with no early edge in the low range, and tune_settle
+(66.3 ns) and range_switch hold at ss_cold (one signoff sim run each).

@@ -24,8 +24,9 @@ secondary inputs driven from two stages back through control PMOS devices
 biased by SB, a cross-coupled PMOS latch and a series nfet_01v8_lvt pull-down
 (gate PD). In the high range PD sits at VRING and VTUNE sets SB through an
 NMOS-to-PMOS mirror, beside a floor current mirrored from NBIAS. In the low
-range PD follows VTUNE and starves every cell, while SB holds a weak bias
-from the same NBIAS mirror, in a 5:2 ratio to the floor. The datasheet gives
+range a V-to-I converter turns VTUNE into a current that sets PD through a
+replica of the pull-down and, scaled, the weak SB bias, so the frequency
+follows a current that rises linearly with VTUNE. The datasheet gives
 the ports, the operation and the figures, and doc/layout.rst the drawn ring
 core.
 
