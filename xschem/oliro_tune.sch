@@ -60,7 +60,8 @@ below vring, about 90 mV over
 vring at fs, 105 C} 2260 466 0 0 0.2 0.2 {}
 T {passes vring fully} 2310 96 0 1 0.2 0.2 {}
 T {pd is gate load only} 2650 96 0 0 0.2 0.2 {}
-T {lvt for the same reason} 2290 272 0 1 0.2 0.2 {}
+T {lvt for the same reason,
+wells on vring keep vdda off pd} 2290 266 0 1 0.2 0.2 {}
 T {lvt, a standard gate is nearly
 off near 0.9 V at ss_cold} 2650 266 0 0 0.2 0.2 {}
 T {pd follows the m9 replica in the low
@@ -74,10 +75,13 @@ so the cascode gates settle
 within 0.1 us of enable} 3390 686 0 0 0.2 0.2 {}
 T {one to one, lvt for
 headroom at 1.62 V} 3690 136 0 0 0.2 0.2 {}
-T {cascode, so neither
-mirror drain follows vdda} 3690 296 0 0 0.2 0.2 {}
-T {cascode on vring, holds the
-converter drain as vdda moves} 3690 436 0 0 0.2 0.2 {}
+T {cascode, so neither mirror drain
+follows vdda, narrow for a small
+drain on pd} 3690 290 0 0 0.2 0.2 {}
+T {cascode on vring, holds the converter
+drain as vdda moves, narrow because its
+drain loads the mirror gate, which must
+follow vdda ripple at 1 MHz} 3690 420 0 0 0.2 0.2 {}
 T {lvt, so the current rises
 from about 0.45 V} 3690 576 0 0 0.2 0.2 {}
 T {about 85 kohm, 6 uA
@@ -344,9 +348,9 @@ C {lab_pin.sym} 1640 750 0 1 {name=l_mf1_body lab=VSS}
 C {lab_pin.sym} 1840 750 0 1 {name=l_mf2_body lab=VSS}
 C {lab_pin.sym} 2120 630 0 1 {name=l_mrl_body lab=VSS}
 C {lab_pin.sym} 2120 750 0 1 {name=l_mw_body lab=VSS}
-C {lab_pin.sym} 2400 80 0 1 {name=l_mp4_body lab=VDDA}
+C {lab_pin.sym} 2400 80 0 1 {name=l_mp4_body lab=VRING}
 C {lab_pin.sym} 2560 80 0 0 {name=l_mp3_body lab=VSS}
-C {lab_pin.sym} 2400 250 0 1 {name=l_mp2_body lab=VDDA}
+C {lab_pin.sym} 2400 250 0 1 {name=l_mp2_body lab=VRING}
 C {lab_pin.sym} 2560 250 0 0 {name=l_mp1_body lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 160 0 0 {name=MLR W=1 L=0.35 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1260 280 0 0 {name=MLN1 W=1 L=1 nf=1 model=nfet_01v8 spiceprefix=X}
@@ -389,20 +393,20 @@ C {lab_pin.sym} 3300 100 0 0 {name=l_conv_vdda lab=VDDA}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3340 160 0 0 {name=MCD W=3.36 L=8 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3340 700 0 0 {name=MBU W=4 L=8 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3640 160 0 0 {name=MA W=16 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3640 320 0 0 {name=MCA W=32 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3640 320 0 0 {name=MCA W=4 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3640 600 0 0 {name=MV W=2 L=2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/res_high_po.sym} 3660 720 0 0 {name=RV W=0.35 L=80 model=res_high_po spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3640 860 0 0 {name=MLO W=2 L=0.15 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 3940 600 0 0 {name=MFL W=0.63 L=16 nf=1 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4240 160 0 0 {name=MB W=16 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 4240 320 0 0 {name=MCB W=32 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4240 320 0 0 {name=MCB W=4 L=1 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 4240 600 0 0 {name=MRP W=0.5 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_wire.sym} 3360 220 0 1 {name=l_cas lab=cas}
 C {lab_wire.sym} 3800 800 0 0 {name=l_foot lab=foot}
 C {lab_wire.sym} 3660 240 0 1 {name=l_top_in lab=top_in}
 C {lab_wire.sym} 3660 390 0 1 {name=l_nin lab=nin}
 C {lab_wire.sym} 3800 530 0 0 {name=l_casn lab=casn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3640 450 0 0 {name=MVC W=64 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 3640 450 0 0 {name=MVC W=8 L=1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3620 450 0 0 {name=l_mvc_gate lab=VRING}
 C {lab_pin.sym} 3700 450 0 1 {name=l_mvc_body lab=VSS}
 C {lab_wire.sym} 3660 660 0 1 {name=l_source lab=source}
