@@ -170,9 +170,11 @@ capacitor, loads the amplifier's mirror node, so that the mirror supplies the
 ripple current that the Miller capacitor needs while the pass gate follows
 VDDA and the rail does not have to err for it. Its feedback divider (res_high_po) sets
 1.3 V from VREF and has a second tap, VGOOD, that crosses VREF at 95 % of
-1.3 V. The converter takes P4 and N4 through inverters on VRING (the other six
-outputs carry equal dummy inverters), then a self-biased complementary
-amplifier and an output inverter on VDDA drive CLK_OUT.
+1.3 V. The converter takes P4 and N4 into a pair of cross-coupled NAND gates
+on VRING, whose input devices match the dummy inverters on the other six
+outputs, then a self-biased complementary amplifier and an output inverter on
+VDDA drive CLK_OUT. The NAND pair holds its state while P4 and N4 are both
+high, so CLK_OUT does not widen by that overlap at the slow low-range bottom.
 
 Enable and start-up
 -------------------
