@@ -1081,3 +1081,91 @@ with the preset gives 72.4 and 84.6 degrees and 25.1 dB and 24.6 dB at tt,
 84.2 and 91.0 degrees and 31.4 dB and 19.5 dB at ss_cold (low and high
 range), and ldo_check at tt gives 61.8 degrees and 22.9 dB over the load
 sweep and 0.52 degrees between the methods.
+
+Duty cycle at the low-range bottom
+----------------------------------
+
+At ff_hot in the low range at VTUNE 0.4 V (13.2 MHz) CLK_OUT ran at 54.4 %,
+although P4 and N4 cross each other at 50.1 % of the period. There the two
+phases cross at 0.9 V, above the 0.73 V threshold of the converter's input
+inverters, so for about 3.6 ns at each crossing both phases are high and both
+inverter outputs low. The complementary pair drives amp high in that state, so
+CLK_OUT rose and fell with P4 alone, at the inverter's threshold on P4's slow
+edges.
+
+The input inverters became a pair of cross-coupled NAND gates on VRING. The
+input devices keep their sizes, so P4 and N4 still carry the same load as the
+dummies on the other six outputs. While both phases are high the pair holds,
+and CLK_OUT follows the phase that falls. While both are low, as at the
+high-range bottom, both NAND outputs are high and the amplifier holds on its
+slower bias side, so the falling edge of CLK_OUT comes late there.
+
+That late edge is needed, because at the high-range bottom the ring's own
+crossings are off 50 %. Between the crossings of P4 and N4 the extracted core
+gives 45.8 % at ss_hot, 46.3 % at tt and 46.9 % at ff_hot, whereas the
+schematic ring gives 50.0 % at ss_hot. The phase bus puts P4 beside N1 but has
+no N4 beside P1, and the missing 5.6 fF from N4 to P1, added to the extracted
+netlist, brought the ss_hot point to 50.4 %. A converter that follows the
+crossings more closely (the same NAND pair with the amplifier's inputs swapped
+and an inverter after it) gave 45.2 % to 46.9 % at four of the five high-range
+bottoms, 47.6 % at the fifth and 48.6 % to 50.5 % at the other points. The
+feedback devices set the balance between the two ends of the high range at
+ss_hot: with both at W 1 um the pair gave 47.1 % at VTUNE 0.4 V and 53.9 % at
+1.3 V, and a wider pfet tail in the amplifier moves both ends up together.
+These trials are ngspice runs of the osc deck that signoff sim wrote, with the
+converter or the core netlist changed.
+
+The table gives every point of the row (signoff sim, osc at each corner, range
+and VTUNE on commit fed6be1), with the same runs on the parent commit 7b34d19
+in brackets.
+
+.. list-table:: CLK_OUT duty cycle in %, osc bench
+   :header-rows: 1
+
+   * - Corner
+     - Low range, 0.4 V
+     - Low range, 1.3 V
+     - High range, 0.4 V
+     - High range, 1.3 V
+   * - tt
+     - 49.7 (49.6)
+     - 51.7 (51.1)
+     - 47.8 (48.0)
+     - 52.3 (50.9)
+   * - ss_cold
+     - 48.9 (48.9)
+     - 52.6 (52.3)
+     - 50.6 (50.8)
+     - 52.8 (51.4)
+   * - ss_hot
+     - 50.0 (50.5)
+     - 52.4 (50.5)
+     - 47.0 (47.2)
+     - 52.8 (50.8)
+   * - ff_cold
+     - 49.3 (49.3)
+     - 51.7 (51.6)
+     - 49.2 (49.3)
+     - 52.5 (51.4)
+   * - ff_hot
+     - 50.3 (54.4)
+     - 51.5 (50.6)
+     - 47.9 (48.0)
+     - 52.5 (51.2)
+
+The row is met at every point and leaves the pending list, but with little
+room at both ends of the high range: 47.03 % at ss_hot at VTUNE 0.4 V, and
+52.81 % and 52.80 % at 1.3 V at ss_hot and ss_cold. At the twenty points the
+frequency stays within 0.5 % of the parent's and every swing above 99 %. A
+phase bus that is symmetric under the swap of P and N would bring the
+high-range bottom back to about 50 % and leave room at the top.
+
+On the same commit func gives 6 rises at every corner, power at tt reads
+0.559 mW against 0.553 mW on the parent, and startup reads 53 ns to 62 ns in
+the high range and 126 ns to 230 ns in the low range. In the low range
+clk_clean_start counts 2 CLK_OUT edges at tt, ss_cold and ss_hot and none at
+ff_cold and ff_hot. The parent commit already gives 2 at tt (signoff sim,
+startup at tt, low range), so the converter does not cause them. The ripple
+row at ss_cold in the low range at VTUNE 0.4 V reads 3.02 % on this commit and
+3.10 % on the parent (signoff sim, ripple), so it misses its 1 % apart from
+this change.
