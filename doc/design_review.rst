@@ -488,3 +488,10 @@ start-up benches, which found the two cases below.
        pulls it to its level when HOLD falls. VTUNE stays a gate load.
      - rows clk_clean_start and startup at every corner, both ranges;
        startup at the crossings
+   * - Low range at VTUNE 0.4 V, 1 MHz on VDDA: the converter's mirror
+       gate, on 0.24 uA, lags VDDA through the NMOS cascode's drain
+       capacitance, and the ripple row reads 3.20 % at ss_cold.
+     - blocks ripple
+     - Narrow cascodes (NMOS W 8 um, PMOS W 4 um) and the transmission
+       gates' wells on VRING.
+     - row ripple at every corner; make ripple-sweep
