@@ -17,7 +17,7 @@ compose point_range values 0 0 0 0 1 1 1 1
 compose point_vtune values 0.4 0.7 1.0 1.3 0.4 0.7 1.0 1.3
 let start_range = 0
 let start_vtune = 0.4
-let tstep = 200n
+let tstep = 100n
 let tsettle = 0.3u
 let tspan = 0
 let ncycles = 14

@@ -13,16 +13,16 @@ set vdd $env(SIGNOFF_VDD)
 # its final frequency 0.12 us after each of them, the VREF steps included.
 set tfirst 0.3e-6
 set tsettle 0.12e-6
-set ncycles 8
+set ncycles 5
 # model runs: cycles counted, and the run's length in expected periods
 set model_cycles 20
 set model_periods 30
 
 # The low range leaves its floor near 0.45 V to 0.55 V, where the
 # converter turns on, and flattens at the top as the ring saturates, so the
-# points close in from 0.4 V to 0.83 V (placed once for the five corners on
+# points close in from 0.4 V to 0.88 V (placed once for the five corners on
 # 0.025 V transistor scans, doc/failures.rst)
-set points(0) {0.400 0.475 0.575 0.625 0.700 0.775 0.825 1.300}
+set points(0) {0.400 0.475 0.575 0.625 0.675 0.775 0.875 1.300}
 set points(1) [lmap k {0 1 2 3 4 5 6 7} { expr {0.4 + 0.9 * $k / 7} }]
 
 # fit points with the midpoints between them

@@ -16,7 +16,7 @@ let point_range = rangec
 let point_vtune = vtunec
 let start_range = rangec
 let start_vtune = vtunec
-let tstep = 200n
+let tstep = 100n
 let tsettle = 0.3u
 let tspan = 0
 let ncycles = 14

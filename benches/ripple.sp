@@ -20,7 +20,7 @@ let point_range = rangec
 let point_vtune = vtunec
 let start_range = rangec
 let start_vtune = vtunec
-let tstep = 200n
+let tstep = 100n
 let tsettle = 0.3u
 let tspan = 2.05u
 set span_cycles = 2

@@ -18,7 +18,7 @@ let start_vtune = 0.7
 compose point_range values $&rangec $&rangec $&rangec
 compose point_vtune values 0.95 1.2 0.95
 let tstep = 0.2u
-let tsettle = 0.5u
+let tsettle = 0.4u
 let tspan = 0
 let ncycles = 14
 set extra_vectors = ( v(xdut.xcore.pd) v(xdut.xcore.sb) )

@@ -18,7 +18,7 @@ let start_vtune = 0.4
 compose point_range values 1 0 0 1 0
 compose point_vtune values 0.4 0.4 1.3 1.3 1.3
 let tstep = 0.2u
-let tsettle = 0.5u
+let tsettle = 0.4u
 let tspan = 0
 let ncycles = 14
 .endc

@@ -304,7 +304,7 @@ first-order fit, since the second order came out unstable at every corner).
 It then writes the model card oliro_fit.mod in its run folder, compiles the
 model, runs it at the fourteen midpoints and reports the worst error as
 err_pct. The high-range points are evenly spaced. The low-range points are
-0.400, 0.475, 0.575, 0.625, 0.700, 0.775, 0.825 and 1.300 V, close together
+0.400, 0.475, 0.575, 0.625, 0.675, 0.775, 0.875 and 1.300 V, close together
 where the bottom leaves its floor and the converter turns on, and placed
 once for the five corners on transistor scans of the low range in 0.025 V
 steps (doc/failures.rst). The same staircases give the VCO gain rows
@@ -367,12 +367,17 @@ the rail stays clamped to VSS until the pass device conducts, so that the
 pass gate's fall does not pull it below ground through the Miller capacitor.
 
 The loop gain is measured in transient with the ring running (ldo bench).
-Twenty-eight 2 mV tones from 1 MHz to 738 MHz are injected in series between
+Twenty-eight tones from 1 MHz to 738 MHz (2 mV up to 44 MHz and 8 mV from
+53 MHz, where the rail's answer is small) are injected in series between
 VRING and the top of the feedback divider, at the two range ends (low range
 at VTUNE 0.4 V, high range at 1.3 V), which bracket the ring's current. A
 tone is used only where the ring's own lines 1 MHz to either side stay below
-a tenth of its level. The phase margin is the smallest at any unity
-crossing, and the gain margin is read where the phase passes -180 degrees.
+a tenth of its level. At the low-range bottom the ring runs near 10 MHz, and
+its lines, modulated by the low tones, mask 2 mV tones above about 50 MHz at
+the cold corners. The phase margin is the smallest at any unity crossing,
+and the gain margin is read where the phase passes -180 degrees, or at the
+top clear tone, which must lie 10 dB or more below unity, where it does
+not.
 
 .. include:: tables/ldo.rst
 

@@ -1284,3 +1284,54 @@ transmission gates' wells on VRING to 0.25, with 2 % less current at
 the low range at 0.4 V, push 0.34 % and 0.20 % at ss_cold at 0.4 V and
 1.3 V, and the overlap 1.33 at ss_cold and 1.31 at ff_cold (osc, one
 signoff sim run each).
+
+LDO loop gain hidden by the ring's lines
+----------------------------------------
+
+The whole run of make check on commit 092dfba gave no ldo_pm or ldo_gm at
+ss_cold and ff_cold: in the low range at VTUNE 0.4 V the loop gain was still
+within 10 dB of unity at 53 MHz, the top tone clear of the ring's lines.
+With the converter the ring runs near 10 MHz there, where it ran at tens of
+kHz before, and the low tones modulate it, so its lines fill the spectrum
+between its harmonics. Above 53 MHz the rail's answer to a 2 mV tone is
+about 0.3 mV and the lines 1 MHz away reach 0.05 mV to 0.2 mV. Tones from
+53 MHz up are now 8 mV. Run again from the same decks, the low-range end
+gave 16 clear tones up to 197 MHz (-15.4 dB) at ss_cold, with the unity
+crossing at 20.4 MHz and 85.4 degrees as with 2 mV (20.3 MHz, 85.6
+degrees), and at ff_cold 16 tones up to 135 MHz (-16.3 dB), 23.9 MHz and
+77.6 degrees.
+
+Model fit points after the ripple repair
+----------------------------------------
+
+The narrow cascodes of the ripple repair and the new converter front end
+moved the low range's top at ff_hot, and the whole run of make check on
+commit 092dfba gave err_pct 3.33 % there, at the midpoint 1.0625 V of the
+widest interval (1.96 % at tt, 1.40 % at ss_cold, 2.06 % at ss_hot and
+2.32 % at ff_cold). New 0.025 V staircases of the low range at the five
+corners, run from that whole run's model decks, put the best eight points
+at 2.09 % over the five corners (an exhaustive search with the model's own
+monotone cubic, the midpoints off the scan's grid interpolated). The points
+are now 0.400, 0.475, 0.575, 0.625, 0.675, 0.775, 0.875 and 1.300 V, which
+the same scans put at 2.09 % worst (ff_cold at 0.4375 V) and 2.00 % in the
+top interval (ss_cold).
+
+Run time of the whole check
+---------------------------
+
+The whole run on commit 092dfba took 192 CPU minutes against the budget of
+180. The converter's low range runs faster than the old one over most of its
+span (about 10 MHz at 0.4 V against tens of kHz at the cold corners, and up to
+270 MHz at 1.3 V), so every low-range run takes more ring cycles' worth of
+time steps: by the summed run times ripple went from 26.8 to 36.8 minutes,
+the ldo bench from 18.4 to 24.5, the model bench from 18.1 to 23.6 and osc
+from 13.2 to 16.7. Run length was cut without dropping a row, corner or
+sample. osc, ripple and func apply their point 100 ns after the start instead
+of 200 ns (the ring runs about 80 ns after EN, and the window still opens
+0.3 us after the point), settle and switch open their windows 0.4 us after
+a step instead of 0.5 us (PD and SB settle within 70 ns), and the model's
+staircase counts five cycles a window instead of eight after its 0.12 us of
+settling. Single runs after the cuts gave the same figures within the
+ripple fit's own spread: ripple 0.600 % against 0.633 % at ss_cold in the
+low range at 0.4 V, osc 8.64 MHz at tt there, func 6 rises at tt,
+range_switch 5 and tune_settle 25.8 ns at ss_cold.
