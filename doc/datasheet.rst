@@ -121,7 +121,11 @@ printed with their best figure.
 .. include:: tables/results.rst
 
 The stretch rows duty and phase_noise gate nothing and are reported as
-measured. The phase noise is an estimate from .noise (ngspice has no
+measured. duty is met at every point, with 47.0 % at ss_hot at the high
+range's bottom, where the drawn core's phase bus sets the ring's own
+crossings off 50 %. phase_noise is missed (-98.8 dBc/Hz against -100
+dBc/Hz), after one attempt on the SB mirror's ratio (design failures,
+section SB mirror ratio). The phase noise is an estimate from .noise (ngspice has no
 periodic noise analysis), made of the cell's own noise, the LDO's output
 noise and the SB path's noise at 1 MHz from 250 MHz.
 
@@ -157,7 +161,7 @@ the bottom near 10 MHz at every corner. The converter turns on between about
 the high range's bottom come from different currents, the converter's
 resistor and threshold against an NBIAS floor, so their ratio (overlap)
 spreads with the corner and is held by its row at the corners and
-crossings. At tt and ff_cold the low range alone reaches 250 MHz. The
+crossings. At ff_cold the low range alone reaches 250 MHz. The
 switches above the high range's currents take their gates from the ring
 rail, so the mirror drains do not follow VDDA.
 
@@ -205,7 +209,11 @@ cannot stay latched. In the low range the converter's current arrives only
 once VRING and NBIAS are up, so PD is lifted to VRING while HOLD is asserted,
 and when HOLD falls the replica diode pulls it to its level within a few
 nanoseconds. The ring therefore starts at once in both ranges, and VTUNE
-stays a gate load.
+stays a gate load. The table gives the peak of VRING after HOLD falls over
+the settled rail, which the design holds to 5 % or less. It reaches 5.2 % in
+the low range at ff_cold, where the lifted PD lets the ring draw more than
+its settled current for the first nanoseconds, and lies between 0.6 % and
+4.5 % elsewhere.
 
 .. include:: tables/startup.rst
 
@@ -260,10 +268,16 @@ where the ring's frequency per unit current falls. Between adjacent points of
 the model bench's staircase the VCO gain stays within a factor of 3 of the
 range's mean gain, (f(1.3 V) - f(0.4 V)) / 0.9 V, and so does the smallest
 step that reaches into the span that the range alone serves (rows kvco_low
-and kvco_high, table below). The largest low-range step lies where the
-converter has turned on, and the smallest reaching 20 MHz lies where the
-bottom leaves its floor. The
-high range rises smoothly from the floor at 0.4 V to its top (high_top).
+and kvco_high, in the model table under Verilog-A model). Over the corners
+the mean gain is 143 MHz/V to 280 MHz/V in the low range and 199 MHz/V to
+289 MHz/V in the high range, and kvco_low is 1.72 to 2.62 and kvco_high
+1.54 to 1.68 (whole run of the results table). The largest low-range step
+lies where the converter has turned on, and at ff_hot the smallest step
+reaching 20 MHz lies where the bottom leaves its floor, which sets
+kvco_low's 2.62 there. The high range rises smoothly from the floor at 0.4 V
+to its top (high_top). At ff_cold the low range alone reaches 250 MHz, so
+the high range serves no span of its own there and kvco_high is its largest
+step alone.
 
 Verilog-A model
 ---------------

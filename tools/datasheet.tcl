@@ -212,7 +212,7 @@ proc model_table {} {
         set mean(0) ""
         set mean(1) ""
         foreach line [split [slurp $log] \n] {
-            regexp {^gain\s+range (\d)\s+mean (\S+) MHz/V} $line -> range mean($range)
+            if {[regexp {^gain\s+range (\d)\s+mean (\S+) MHz/V} $line -> range value]} { set mean($range) $value }
         }
         if {$mean(0) eq "" || $mean(1) eq ""} { error "$log: no gain line for each range" }
         lappend rows [list $corner "[format %.2f [figure $log err_pct]] %" $where \

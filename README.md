@@ -36,63 +36,64 @@ The datasheet (doc/datasheet.rst) is the IP's reference manual. Its results
 table gives every row with its limit, least, typical and greatest figure
 over the corners, the case that sets it and the netlist that made it, all
 from one whole run of `.ci/run` (`make check`) on a clean clone of commit
-9f6aa14 on 2026-12-26. Every row simulates the ring core as drawn and
+4551ad1 on 2026-12-26. Every row simulates the ring core as drawn and
 extracted (layout/ring_core.tcl, capacitance only) with the other leaves
 from their schematics, in ngspice at the five corners of the limits file
 and, where a row asks for it, eight fixed-seed mismatch samples at tt. The
-row model compares the Verilog-A model (model/oliro.va) with the same
-transistors. The run ended in SIGNOFF OPEN for signoff/oliro.toml, where only
-the row model fails, and in SIGNOFF PASS for signoff/oliro_core.toml. Only
-SIGNOFF PASS is signed off.
+rows model, model_top, kvco_low and kvco_high come from the model bench,
+which compares the Verilog-A model (model/oliro.va) with the same
+transistors. The run ended in SIGNOFF PASS for signoff/oliro.toml and for
+signoff/oliro_core.toml. Only SIGNOFF PASS is signed off.
 
 | Row | Limit | Worst figure in that run | Status |
 |---|---|---|---|
 | function_tt, function | 6 rises | 6 at every corner | met |
-| high_top, high_top_core | 250 MHz min | 266 MHz (ss_hot) | met |
-| low_bottom, low_bottom_swing | 20 MHz max, 90 % min | 4.93 MHz, 99.5 % (ff_hot) | met |
-| overlap | 1.1 min | 1.17 (ss_cold) | met |
-| push | 1 % max | 0.391 % (ss_hot, high range, 1.3 V) | met |
-| ripple | 1 % max | 0.163 % (ss_cold, low range, 0.4 V) | met |
-| ldo_pm | 50 deg min | 72.7 deg (tt) | met |
-| startup | 500 ns max | 69.0 ns (ss_cold, low range) | met |
-| power | 1.5 mW max | 0.522 mW (tt) | met |
-| model | 3 % max | 5.14 % (ss_cold, low range, 0.44 V) | missed, pending after three recorded attempts |
-| duty (stretch) | 47 % to 53 % | 58.4 % (ff_hot, low range, 0.4 V) | missed, gates nothing |
-| phase_noise (stretch) | -100 dBc/Hz max | -95.2 dBc/Hz (tt), an estimate from .noise | missed, gates nothing |
+| high_top, high_top_core | 250 MHz min | 268 MHz (ss_hot) | met |
+| low_bottom, low_bottom_swing | 20 MHz max, 90 % min | 14.2 MHz (ff_hot), 100 % | met |
+| overlap | 1.1 min | 1.31 (ff_cold) | met |
+| push | 1 % max | 0.522 % (ff_cold, low range, 0.4 V) | met |
+| ripple | 1 % max | 0.600 % (ss_cold, low range, 0.4 V) | met |
+| ldo_pm | 50 deg min | 75.6 deg (ff_cold) | met |
+| startup | 500 ns max | 76.3 ns (ss_cold, low range) | met |
+| power | 1.5 mW max | 0.565 mW (tt) | met |
+| model | 3 % max | 2.20 % (ss_hot, low range, 0.725 V) | met |
+| kvco_low, kvco_high (project rows) | 3 max | 2.62 (ff_hot), 1.68 (ss_hot) | met |
+| duty (stretch) | 47 % to 53 % | 47.0 % (ss_hot, high range, 0.4 V) | met, gates nothing |
+| phase_noise (stretch) | -100 dBc/Hz max | -98.8 dBc/Hz (tt), an estimate from .noise | missed, gates nothing |
 
-The mismatch rows and the project's own rows (range_switch, tune_settle,
+The low range takes its current from a V-to-I converter, so its VCO gain
+stays within a factor of 2.62 of its mean gain (143 MHz/V to 280 MHz/V over
+the corners) between adjacent points of the model bench's staircase. The
+mismatch rows and the project's other rows (range_switch, tune_settle,
 clk_clean_start, rail_floor, ldo_gm, ldo_method, ldo_sweep_pm, ldo_sweep_gm
-and model_top) are met, with their figures in the datasheet. The model
-misses 3 % only at the cold corners (4.09 % at ff_cold, 1.33 % to 1.51 % at
-the other three), where the low range bends within 20 mV near 0.66 V, which
-eight fit points cannot follow (see the design failures). Both planted
+and model_top) are met, with their figures in the datasheet. Both planted
 circuit faults are caught: the secondary wrap-around pairs left uncrossed
 turn function_tt from met to failed, and the SB diode drawn four times too
-wide drops the model's high-range top to 218 MHz, failing model_top. The
+wide drops the model's high-range top below 250 MHz, failing model_top. The
 planted layout fault (one secondary pair drawn uncrossed) turns lvs of
-oliro_core from pass to fail. signoff/pending lists every item still open. `make crossings`, run once outside the check on the
-circuit of that commit, found every block working at the twelve crossings
-of the specification's ranges (doc/crossings.rst), with the stretch row duty
-missed there as at ff_hot.
+oliro_core from pass to fail. signoff/pending lists every item still open:
+the stretch row phase_noise, the model's ripple answer at the range bottoms,
+the quad redraw of the ring core and the layouts of the other leaves. `make
+crossings`, run once outside the check on the circuit of commit 3c9bdb2
+(the converter with its start-up lift, before the ripple repair), found
+every block working at the twelve crossings of the specification's ranges
+(doc/crossings.rst), with the overlap at 1.17 at ff_cold_highrc, where the
+converter's resistor is high, and the stretch row duty missed there before
+the converter's NAND pair.
 
-That whole run took 27.7 minutes on 8 cores and 161.2 CPU minutes (user
-160.7, system 0.5, as bash's `time` reports them for `.ci/run`, which adds
-only the package step to `make check`). The last whole run, on a clean clone
-of commit 145be5f, which differs from 9f6aa14 only in documents and in two
-helper procedures of the fits, gave the same value for every row and took 26.6 minutes
-and 154.1 CPU minutes (user 153.6, system 0.5), inside the budget of 180 CPU
-minutes and 30 minutes. By the wall time of their one-core runs summed, the costliest
-benches were ripple (26.8 minutes over 20 runs), ldo (18.4 over 5), the
-model bench (18.1 over 5 corners, each running its two staircases at once),
-push (14.8 over 20), settle and osc (13.2 each), switch (12.2) and func
-(12.0), and the two planted circuit faults took 8.3 minutes (func at tt) and
-2.7 minutes (the model bench at tt). Run length was cut without dropping a
-row, corner or sample: push steps VDDA once within one run, ripple fits two
-ripple periods and two ring cycles, the ldo bench runs at the two range ends
-without searches, every window opens 0.3 us after EN or a step (0.12 us in
-the model's staircase), because the ring, PD and SB settle within 0.15 us,
-and startup alone runs at ngspice's default tolerance (see the design
-failures, section Loose tolerance on the frequency benches).
+That whole run took 25.4 minutes on 8 cores and 165.6 CPU minutes (user
+164.6, system 1.0, as /usr/bin/time reports them for `.ci/run`, which adds
+only the package step to `make check`), inside the budget of 180 CPU
+minutes and 30 minutes. The run before it, on commit 092dfba, took 192.2
+CPU minutes, because the converter's low range runs faster than the old one
+over most of its span, and run length was cut without dropping a row,
+corner or sample: osc, ripple and func apply their point 100 ns after the
+start, settle and switch open their windows 0.4 us after a step, and the
+model's staircase counts five cycles a window after 0.12 us of settling
+(see the design failures, section Run time of the whole check). Push steps
+VDDA once within one run, ripple fits two ripple periods and two ring
+cycles, the ldo bench runs at the two range ends without searches, and
+startup alone runs at ngspice's default tolerance.
 
 ## Use
 
