@@ -368,9 +368,10 @@ run of make check gives them again in the datasheet.
      - A V-to-I converter on VTUNE drives a diode-connected 1/16 replica
        of M9 that sets PD, and the weak SB bias is four times the replica's
        current, so tail and secondary path grow together. A floor from
-       NBIAS holds the bottom near 10 MHz. The model bench gives 1.89 % to
-       2.16 % and a largest step gain of 1.68 to 2.15 times the mean
-       (kvco_low 2.61 at ff_hot, from the step that leaves the floor).
+       NBIAS holds the bottom near 10 MHz. The whole run of make check on
+       commit 4551ad1 gives err_pct 1.52 % to 2.20 %, kvco_low 1.72 to
+       2.62 (ff_hot, from the step that leaves the floor) and kvco_high
+       1.54 to 1.68.
      - rows kvco_low, kvco_high, model, overlap and push at every corner
    * - 20
      - Drawn ring core: eight full-length metal-4 tracks put 17 fF to
@@ -407,7 +408,9 @@ run of make check gives them again in the datasheet.
      - quality
      - The amplifier's mirror node is preset while HOLD is asserted. The
        peak is 0.6 % to 3.9 % over the settled rail (startup at the five
-       corners in both ranges).
+       corners in both ranges), and 0.6 % to 5.2 % with the low range's PD
+       lift in the whole run on commit 4551ad1 (5.2 % at ff_cold in the low
+       range, over the 5 % target).
      - startup prints the peak VRING after release; datasheet, section
        Start-up
    * - 24
@@ -423,9 +426,9 @@ run of make check gives them again in the datasheet.
      - blocks overlap
      - The mirror hangs from VDDA through a cascode whose gate is a long
        diode from VDDA, and a second cascode on VRING holds the converter's
-       drain. Push in the low range is 0.39 % to 0.48 % at ss_cold and
-       ff_cold before the resistor was raised (push, one signoff sim run
-       each).
+       drain. Push is 0.522 % at most (ff_cold, low range, 0.4 V) and the
+       overlap 1.31 at least (ff_cold) in the whole run on commit
+       4551ad1.
      - rows push and overlap at every corner; push and overlap at the
        crossings (make crossings)
    * - 26

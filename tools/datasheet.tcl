@@ -201,18 +201,17 @@ proc model_table {} {
         set log $::spec/model/$corner/command.log
         set worst 0
         set where ""
+        set mean(0) ""
+        set mean(1) ""
         foreach line [split [slurp $log] \n] {
             if {[regexp {^mid\s+range (\d)\s+VTUNE (\S+) V.*\s(\S+) %$} $line -> range vtune error]} {
                 if {abs($error) > abs($worst)} {
                     set worst $error
                     set where "[expr {$range ? {high} : {low}}] range, [format %.3g $vtune] V"
                 }
+            } elseif {[regexp {^gain\s+range (\d)\s+mean (\S+) MHz/V} $line -> range value]} {
+                set mean($range) $value
             }
-        }
-        set mean(0) ""
-        set mean(1) ""
-        foreach line [split [slurp $log] \n] {
-            if {[regexp {^gain\s+range (\d)\s+mean (\S+) MHz/V} $line -> range value]} { set mean($range) $value }
         }
         if {$mean(0) eq "" || $mean(1) eq ""} { error "$log: no gain line for each range" }
         lappend rows [list $corner "[format %.2f [figure $log err_pct]] %" $where \
