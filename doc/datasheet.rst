@@ -336,11 +336,16 @@ Supply sensitivity
 
 The push and ripple rows in the results table give the transistors' answer to
 a VDDA step from 1.62 V to 1.98 V and to 30 mVpp at 1 MHz on VDDA through
-1 ohm, at both ends of each range. Nearly all of the ripple reaches the ring
-through VRING: with VRING held by an ideal source the deviation at ss_cold,
-low range, VTUNE 0.4 V fell from 1.26 % to 0.010 % (a diagnostic copy of the
-ripple bench before the LDO's second capacitor, outside the check). The
-capacitor on the mirror node brought that point to 0.16 %.
+1 ohm, at both ends of each range. Before the converter nearly all of the
+ripple reached the ring through VRING: with VRING held by an ideal source the
+deviation at ss_cold, low range, VTUNE 0.4 V fell from 1.26 % to 0.010 % (a
+diagnostic copy of the ripple bench before the LDO's second capacitor,
+outside the check), and the capacitor on the LDO's mirror node brought that
+point to 0.16 %. With the converter the low-range bottom takes its current
+from a mirror on VDDA that carries only the floor there, so VDDA ripple
+reaches the ring through the mirror's gate. Narrow cascodes keep that gate on
+VDDA at 1 MHz, which brought ss_cold there from 3.20 % to 0.60 % (design
+failures, section Supply ripple through the converter's mirror).
 
 .. figure:: ripple_sweep.png
 
@@ -353,19 +358,16 @@ The model's ripple response is the LDO's fitted rejection times the pushing
 coefficient, so it rises with ripple frequency up to the LDO's loop bandwidth.
 The fit itself holds: it lies within 0.04 dB of the LDO copy's .ac response at
 every corner. Against the ripple bench at 1 MHz the model differs by more than
-a fifth at 15 of the 20 points, where every transistor figure is 0.163 % or
-less (make ripple-sweep on commit 92c9ed5). At the low-range bottom the model
-reads 1/185 to 1/10 of the transistors. There the ring runs at 40 kHz to 5
-MHz, and its long, starved edges answer fast ripple on the rail far more
-strongly than the slow 10 mV VREF step that sets the pushing coefficient
-shows, which a frequency model cannot carry. At the high-range bottom at tt
-and ff_hot the pushing coefficient itself is near zero (0.016/V and -0.20/V),
-so the ripple that reaches the ring by other paths sets the transistor figure.
-At the other points the rail carries so little ripple, with the LDO's second
-capacitor, that paths outside the rail count, and the model reads 0.34 to 1.44
-times the transistors. The model's ripple figures are therefore an estimate of
-the rail's share only, and the ripple bench's transistor figures stand for the
-ripple row.
+a fifth at 16 of the 20 points (make ripple-sweep on commit 4551ad1). At the
+low-range bottom the model reads 1/81 to 1/30 of the transistors (0.0012 %
+to 0.020 % against 0.095 % to 0.60 %). There the converter's mirror, which
+hangs from VDDA, carries only the floor current, and VDDA ripple reaches the
+ring's current through it directly, while the model carries only the rail's
+path, set by a slow 10 mV VREF step. At the other points that differ the
+transistor figures are 0.037 % or less, paths outside the rail count, and the
+model reads 0.17 to 1.21 times the transistors. The model's ripple figures
+are therefore an estimate of the rail's share only, and the ripple bench's
+transistor figures stand for the ripple row.
 
 Ring supply regulator
 ---------------------
