@@ -72,14 +72,15 @@ turn function_tt from met to failed, and the SB diode drawn four times too
 wide drops the model's high-range top below 250 MHz, failing model_top. The
 planted layout fault (one secondary pair drawn uncrossed) turns lvs of
 oliro_core from pass to fail. signoff/pending lists every item still open:
-the stretch row phase_noise, the model's ripple answer at the range bottoms,
-the quad redraw of the ring core and the layouts of the other leaves. `make
-crossings`, run once outside the check on the circuit of commit 3c9bdb2
-(the converter with its start-up lift, before the ripple repair), found
-every block working at the twelve crossings of the specification's ranges
-(doc/crossings.rst), with the overlap at 1.17 at ff_cold_highrc, where the
-converter's resistor is high, and the stretch row duty missed there before
-the converter's NAND pair.
+the stretch row phase_noise, the model's ripple answer, which misses the
+converter's path at the low-range bottom, the quad redraw of the ring core
+and the layouts of the other leaves. `make
+crossings`, run once outside the check on the circuit of commit 4551ad1,
+found every block working at the twelve crossings of the specification's
+ranges (doc/crossings.rst). The overlap there is 1.16 at ff_cold_highrc,
+where the converter's resistor is high, against 1.1 and the architecture's
+target of 1.25, and the stretch row duty is missed at five of its 48 points
+(46.5 % to 53.9 %).
 
 That whole run took 25.4 minutes on 8 cores and 165.6 CPU minutes (user
 164.6, system 1.0, as /usr/bin/time reports them for `.ci/run`, which adds
