@@ -161,7 +161,10 @@ the bottom near 10 MHz at every corner. The converter turns on between about
 the high range's bottom come from different currents, the converter's
 resistor and threshold against an NBIAS floor, so their ratio (overlap)
 spreads with the corner and is held by its row at the corners and
-crossings. At ff_cold the low range alone reaches 250 MHz. The
+crossings: 1.31 at ff_cold in the results table, and 1.16 at the crossing
+ff_cold_highrc (doc/crossings.rst), where the resistor is high, against the
+architecture's target of 1.25. At ff_cold the low range alone reaches
+250 MHz. The
 switches above the high range's currents take their gates from the ring
 rail, so the mirror drains do not follow VDDA.
 
