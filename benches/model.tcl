@@ -263,16 +263,17 @@ end
         set line [format "gain       range %d  mean %.2f MHz/V  largest %.2f MHz/V at %.4f V to %.4f V" \
             $range [expr {$mean / 1e6}] [expr {[dict get $gain peak] * $mean / 1e6}] $peak_from $peak_to]
         lassign [lmap f $spans($range) { expr {$f / 1e6} }] low high
-        if {[dict get $gain flat] eq ""} {
+        set flat [dict get $gain flat]
+        if {$flat eq ""} {
             append line [format "  no span of its own, %.3f MHz to %.3f MHz" $low $high]
         } else {
             lassign [dict get $gain flat_step] flat_from flat_to
             append line [format "  smallest from %.3f MHz to %.3f MHz %.2f MHz/V at %.4f V to %.4f V" \
-                $low $high [expr {$mean / [dict get $gain flat] / 1e6}] $flat_from $flat_to]
+                $low $high [expr {$mean / $flat / 1e6}] $flat_from $flat_to]
         }
         puts $line
         report $name [dict get $gain spread]
         report ${name}_peak [dict get $gain peak]
-        if {[dict get $gain flat] ne ""} { report ${name}_flat [dict get $gain flat] }
+        if {$flat ne ""} { report ${name}_flat $flat }
     }
 }

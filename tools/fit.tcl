@@ -139,16 +139,19 @@ proc fit::vco_gain {vtunes frequencies low high} {
         if {$smallest < 0 || $gain < [lindex $gains $smallest]} { set smallest $index }
     }
     set peak [expr {[lindex $gains $largest] / $mean}]
-    if {$low >= $high} {
-        return [dict create mean $mean peak $peak flat {} spread $peak \
-            peak_step [lrange $vtunes $largest $largest+1] flat_step {}]
+    set flat {}
+    set flat_step {}
+    set spread $peak
+    if {$low < $high} {
+        if {$smallest < 0} {
+            error "vco gain: no step reaches from [format %.6g $low] Hz to [format %.6g $high] Hz"
+        }
+        set flat [expr {$mean / [lindex $gains $smallest]}]
+        set flat_step [lrange $vtunes $smallest $smallest+1]
+        set spread [expr {max($peak, $flat)}]
     }
-    if {$smallest < 0} {
-        error "vco gain: no step reaches from [format %.6g $low] Hz to [format %.6g $high] Hz"
-    }
-    set flat [expr {$mean / [lindex $gains $smallest]}]
-    dict create mean $mean peak $peak flat $flat spread [expr {max($peak, $flat)}] \
-        peak_step [lrange $vtunes $largest $largest+1] flat_step [lrange $vtunes $smallest $smallest+1]
+    dict create mean $mean peak $peak flat $flat spread $spread \
+        peak_step [lrange $vtunes $largest $largest+1] flat_step $flat_step
 }
 
 # clock edges
