@@ -86,10 +86,10 @@ That whole run took 25.4 minutes on 8 cores and 165.6 CPU minutes (user
 164.6, system 1.0, as /usr/bin/time reports them for `.ci/run`, which adds
 only the package step to `make check`), inside the budget of 180 CPU
 minutes and 30 minutes. A last whole run on a clean clone of commit
-4fb3e4e, which differs from 4551ad1 only in documents, the text of two
-pending rows and the datasheet generator, ended in SIGNOFF PASS for both
-configurations as well, in 24.6 minutes and 160.9 CPU minutes (user 159.9,
-system 1.0). The run before 4551ad1, on commit 092dfba, took 192.2
+b00c478, which differs from 4551ad1 in documents, the text of two pending
+rows, the datasheet generator and a rewrite of fit::vco_gain with the same
+results, ended in SIGNOFF PASS for both configurations as well, in 24.8
+minutes and 156.5 CPU minutes (user 155.5, system 0.9). The run before 4551ad1, on commit 092dfba, took 192.2
 CPU minutes, because the converter's low range runs faster than the old one
 over most of its span, and run length was cut without dropping a row,
 corner or sample: osc, ripple and func apply their point 100 ns after the
