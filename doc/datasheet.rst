@@ -73,7 +73,9 @@ leaf netlists that ``make netlists`` writes.
    * - IBIAS
      - input
      - 10 uA into the pin
-     - bias current, sunk by an NMOS diode
+     - bias current, sunk by an NMOS diode through a switch driven by EN;
+       at ss, -40 C and VDDA 1.62 V the pin rises above VDDA to take
+       10 uA, so the source must drive it above VDDA there
    * - CLK_OUT
      - output
      - CMOS on VDDA
@@ -96,7 +98,17 @@ Operating conditions
      - tt, ss and ff, with the kit's high resistance and capacitance at ss
        and low at ff
    * - VREF, IBIAS
-     - 1.2 V and 10 uA, each through 1 kohm or its own compliance
+     - 1.2 V and 10 uA, each through 1 kohm or its own compliance. At ss,
+       -40 C and VDDA 1.62 V the pin rises above VDDA to take 10 uA (2.30 V
+       from an ideal 10 uA source, in an .op of oliro_bias alone at that
+       corner, run once outside the check), so the source must drive it
+       above VDDA there. From a source on VDDA the bias falls short at that
+       corner, and push at the low range's bottom fails: with IBIAS from a
+       pfet_01v8 mirror on VDDA (W 4 um, L 2 um, 10 uA reference) in place
+       of the fixture's source, push in the low range at VTUNE 0.4 V is
+       21.8 % at ss_cold and 0.43 % to 0.88 % at the other four corners
+       (signoff sim of the push bench, one run a corner, outside the check,
+       on the circuit of commit c333108).
    * - VTUNE
      - 0.4 V to 1.3 V through 1 kohm
    * - CLK_OUT load
@@ -121,9 +133,10 @@ printed with their best figure.
 .. include:: tables/results.rst
 
 The stretch rows duty and phase_noise gate nothing and are reported as
-measured. duty is met at every point, with 47.0 % at ss_hot at the high
-range's bottom, where the drawn core's phase bus sets the ring's own
-crossings off 50 %. phase_noise is missed (-98.8 dBc/Hz against -100
+measured. duty is met at the five sign-off corners, with 47.0 % at ss_hot
+at the high range's bottom, where the drawn core's phase bus sets the
+ring's own crossings off 50 %, and missed at five of the 48 points of the
+crossings (46.5 % to 53.9 %, page Crossings). phase_noise is missed (-98.8 dBc/Hz against -100
 dBc/Hz), after one attempt on the SB mirror's ratio (design failures,
 section SB mirror ratio). The phase noise is an estimate from .noise (ngspice has no
 periodic noise analysis), made of the cell's own noise, the LDO's output

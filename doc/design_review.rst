@@ -460,6 +460,12 @@ run of make check gives them again in the datasheet.
      - The phase error is stated at the high-range top, where the wiring
        sets it.
      - phase_err_deg at the high-range top, datasheet
+   * - 30
+     - IBIAS at ss_cold needs the pin above VDDA; a source on VDDA fails
+       push at the low range's bottom.
+     - integration
+     - Datasheet: the source must drive the pin above VDDA.
+     - none; the fixture's source is ideal
 
 Changes to the plan for the converter
 -------------------------------------

@@ -58,7 +58,7 @@ signoff/oliro_core.toml. Only SIGNOFF PASS is signed off.
 | power | 1.5 mW max | 0.565 mW (tt) | met |
 | model | 3 % max | 2.20 % (ss_hot, low range, 0.725 V) | met |
 | kvco_low, kvco_high (project rows) | 3 max | 2.62 (ff_hot), 1.68 (ss_hot) | met |
-| duty (stretch) | 47 % to 53 % | 47.0 % (ss_hot, high range, 0.4 V) | met, gates nothing |
+| duty (stretch) | 47 % to 53 % | 47.0 % (ss_hot, high range, 0.4 V) | met at the five corners, missed at 5 of the 48 points of the crossings; gates nothing |
 | phase_noise (stretch) | -100 dBc/Hz max | -98.8 dBc/Hz (tt), an estimate from .noise | missed, gates nothing |
 
 The low range takes its current from a V-to-I converter, so its VCO gain
@@ -72,7 +72,8 @@ turn function_tt from met to failed, and the SB diode drawn four times too
 wide drops the model's high-range top below 250 MHz, failing model_top. The
 planted layout fault (one secondary pair drawn uncrossed) turns lvs of
 oliro_core from pass to fail. signoff/pending lists every item still open:
-the stretch row phase_noise, the model's ripple answer, which misses the
+the stretch rows phase_noise and duty (at the crossings), the model's
+ripple answer, which misses the
 converter's path at the low-range bottom, the quad redraw of the ring core
 and the layouts of the other leaves. `make
 crossings`, run once outside the check on the circuit of commit 4551ad1,
