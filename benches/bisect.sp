@@ -22,8 +22,8 @@ while done = 0
   tran $&tmax $&tstop 0 $&tmax
   let probe_a = -1
   let probe_b = -1
-  meas tran probe_a when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=2 td=$&tsettle
-  meas tran probe_b when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=12 td=$&tsettle
+  meas tran probe_a when v(xdut.p4)=v(xdut.n4) rise=2 td=$&tsettle
+  meas tran probe_b when v(xdut.p4)=v(xdut.n4) rise=12 td=$&tsettle
   set runplot = "$curplot"
   set value_a = "$&probe_a"
   set value_b = "$&probe_b"

@@ -17,6 +17,6 @@ dclamp ibias vdda_src dcompliance
 cload clk_out 0 50f
 
 .save v(vdda_src) v(vdda) v(clk_out) v(en) v(range) v(vtune)
-.save v(xdut.xcore.p1) v(xdut.xcore.n1) v(xdut.xcore.p2) v(xdut.xcore.n2)
-.save v(xdut.xcore.p3) v(xdut.xcore.n3) v(xdut.xcore.p4) v(xdut.xcore.n4)
-.save v(xdut.xcore.vring) v(xdut.xcore.hold)
+.save v(xdut.p1) v(xdut.n1) v(xdut.p2) v(xdut.n2)
+.save v(xdut.p3) v(xdut.n3) v(xdut.p4) v(xdut.n4)
+.save v(xdut.vring) v(xdut.hold)

@@ -17,7 +17,7 @@ vvtune vtune_src 0 pwl(0 0.85)
 * the ring is simulated from its layout, which holds no cell subcircuit, so
 * the copies below take the cell from its schematic
 .include build/netlist/oliro_cell.spice
-.save v(xdut.xcore.sb) v(cp) v(kp) v(vringn) v(sbn) onoise_spectrum
+.save v(xdut.sb) v(cp) v(kp) v(vringn) v(sbn) onoise_spectrum
 
 * cell at its switching point: inputs and outputs at mid-rail, the outputs
 * held through noiseless 1 ohm resistors, so the voltage across each is
@@ -60,11 +60,11 @@ let tsettle = 0.4u
 * waveform of the last run: fastest edge of an output, settled rail and SB
 setplot $runplot
 let tfrom = tstop - 10/ftarget
-meas tran vring_mean avg v(xdut.xcore.vring) from=$&tfrom to=$&tstop
-meas tran sb_mean avg v(xdut.xcore.sb) from=$&tfrom to=$&tstop
-meas tran p1_high max v(xdut.xcore.p1) from=$&tfrom to=$&tstop
-meas tran p1_low min v(xdut.xcore.p1) from=$&tfrom to=$&tstop
-let slope = vecmax(abs(deriv(v(xdut.xcore.p1))))
+meas tran vring_mean avg v(xdut.vring) from=$&tfrom to=$&tstop
+meas tran sb_mean avg v(xdut.sb) from=$&tfrom to=$&tstop
+meas tran p1_high max v(xdut.p1) from=$&tfrom to=$&tstop
+meas tran p1_low min v(xdut.p1) from=$&tfrom to=$&tstop
+let slope = vecmax(abs(deriv(v(xdut.p1))))
 let swing = p1_high - p1_low
 let middle = vring_mean/2
 
@@ -88,9 +88,9 @@ set tfrom = "$&tfrom"
 alter vvref dc = 1.21
 alter @vvtune[pwl] = [ 0 $&vtune_found ]
 tran $&tmax $&tstop 0 $&tmax
-meas tran rail_a when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=2 td=$&tsettle
-meas tran rail_b when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=12 td=$&tsettle
-meas tran rail_up avg v(xdut.xcore.vring) from=$tfrom to=$&tstop
+meas tran rail_a when v(xdut.p4)=v(xdut.n4) rise=2 td=$&tsettle
+meas tran rail_b when v(xdut.p4)=v(xdut.n4) rise=12 td=$&tsettle
+meas tran rail_up avg v(xdut.vring) from=$tfrom to=$&tstop
 let kvring = (10/(rail_b - rail_a) - $frequency)/(rail_up - $rail)
 set kvring = "$&kvring"
 alter vvref dc = 1.2
@@ -99,9 +99,9 @@ alter vvref dc = 1.2
 let vtune_up = $vtune + 0.01
 alter @vvtune[pwl] = [ 0 $&vtune_up ]
 tran $&tmax $&tstop 0 $&tmax
-meas tran sb_a when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=2 td=$&tsettle
-meas tran sb_b when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=12 td=$&tsettle
-meas tran sb_up avg v(xdut.xcore.sb) from=$tfrom to=$&tstop
+meas tran sb_a when v(xdut.p4)=v(xdut.n4) rise=2 td=$&tsettle
+meas tran sb_b when v(xdut.p4)=v(xdut.n4) rise=12 td=$&tsettle
+meas tran sb_up avg v(xdut.sb) from=$tfrom to=$&tstop
 let ksb = (10/(sb_b - sb_a) - $frequency)/(sb_up - $sb)
 set ksb = "$&ksb"
 

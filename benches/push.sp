@@ -47,10 +47,10 @@ while found = 0
   let probe_b = -1
   let probe_last = -1
   let probe_split = -1
-  meas tran probe_a when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=1 td=$&tsettle
-  meas tran probe_b when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=2 td=$&tsettle
-  meas tran probe_last when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=$&nlast td=$&tsettle
-  meas tran probe_split when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=$&nlast td=$&tafter
+  meas tran probe_a when v(xdut.p4)=v(xdut.n4) rise=1 td=$&tsettle
+  meas tran probe_b when v(xdut.p4)=v(xdut.n4) rise=2 td=$&tsettle
+  meas tran probe_last when v(xdut.p4)=v(xdut.n4) rise=$&nlast td=$&tsettle
+  meas tran probe_split when v(xdut.p4)=v(xdut.n4) rise=$&nlast td=$&tafter
   set runplot = "$curplot"
   set value_a = "$&probe_a"
   set value_b = "$&probe_b"
@@ -78,15 +78,15 @@ end
 
 * named vectors for tools/extract.tcl
 setplot $runplot
-let p1 = v(xdut.xcore.p1)
-let n1 = v(xdut.xcore.n1)
-let p2 = v(xdut.xcore.p2)
-let n2 = v(xdut.xcore.n2)
-let p3 = v(xdut.xcore.p3)
-let n3 = v(xdut.xcore.n3)
-let p4 = v(xdut.xcore.p4)
-let n4 = v(xdut.xcore.n4)
-let vring = v(xdut.xcore.vring)
+let p1 = v(xdut.p1)
+let n1 = v(xdut.n1)
+let p2 = v(xdut.p2)
+let n2 = v(xdut.n2)
+let p3 = v(xdut.p3)
+let n3 = v(xdut.n3)
+let p4 = v(xdut.p4)
+let n4 = v(xdut.n4)
+let vring = v(xdut.vring)
 let clk = v(clk_out)
 let vdda = v(vdda)
 let en = v(en)

@@ -10,7 +10,7 @@ vrange range_src 0 pwl(0 0)
 vvtune vtune_src 0 pwl(0 0.7)
 .include spice/oliro.spice
 .include benches/fixture.sp
-.save v(xdut.xcore.pd) v(xdut.xcore.sb)
+.save v(xdut.pd) v(xdut.sb)
 
 .control
 let start_range = rangec
@@ -21,7 +21,7 @@ let tstep = 0.2u
 let tsettle = 0.4u
 let tspan = 0
 let ncycles = 14
-set extra_vectors = ( v(xdut.xcore.pd) v(xdut.xcore.sb) )
+set extra_vectors = ( v(xdut.pd) v(xdut.sb) )
 .endc
 .include benches/points.sp
 .end

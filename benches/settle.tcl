@@ -40,7 +40,7 @@ post {
         set ring [ring_edges $raw $step]
         set period [expr {([lindex $ring end] - [lindex $ring 0]) / ([llength $ring] - 1)}]
 
-        foreach node {xdut.xcore.pd xdut.xcore.sb} {
+        foreach node {xdut.pd xdut.sb} {
             set level [smooth $times [extract::vector $raw $node] $period]
             set final [lindex $level end]
             set initial [lindex $level [lsearch -bisect -real $times $step]]

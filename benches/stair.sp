@@ -38,9 +38,9 @@ while k < count
     let probe_a = -1
     let probe_b = -1
     let probe_last = -1
-    meas tran probe_a when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=1 td=$&tfrom
-    meas tran probe_b when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=2 td=$&tfrom
-    meas tran probe_last when v(xdut.xcore.p4)=v(xdut.xcore.n4) rise=$&nlast td=$&tfrom
+    meas tran probe_a when v(xdut.p4)=v(xdut.n4) rise=1 td=$&tfrom
+    meas tran probe_b when v(xdut.p4)=v(xdut.n4) rise=2 td=$&tfrom
+    meas tran probe_last when v(xdut.p4)=v(xdut.n4) rise=$&nlast td=$&tfrom
     if probe_last > 0
       let found = 1
     else
@@ -82,9 +82,9 @@ while k < count
   end
 end
 
-let p4 = v(xdut.xcore.p4)
-let n4 = v(xdut.xcore.n4)
-let vring = v(xdut.xcore.vring)
+let p4 = v(xdut.p4)
+let n4 = v(xdut.n4)
+let vring = v(xdut.vring)
 let clk = v(clk_out)
 let vdda = v(vdda)
 let vtune = v(vtune)

@@ -23,7 +23,7 @@ let tstep = 300n
 let tsettle = 0.6u
 let tspan = 0.4u
 let ncycles = 14
-set extra_vectors = ( v(xdut.xcore.hold) )
+set extra_vectors = ( v(xdut.hold) )
 .endc
 .include benches/points.sp
 .end

@@ -73,7 +73,7 @@ post {
     }]]
 
     # overshoot once hold and the boost let go
-    set releases [extract::falls $times [extract::vector $raw xdut.xcore.hold] $level]
+    set releases [extract::falls $times [extract::vector $raw xdut.hold] $level]
     if {[llength $releases] == 0} { error "hold never falls" }
     set released [extract::window $raw [lindex $releases 0] {}]
     set vring_peak [tcl::mathfunc::max {*}[extract::vector $released vring]]

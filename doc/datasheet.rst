@@ -398,7 +398,10 @@ architecture's block budget. After EN rises,
 the rail stays clamped to VSS until the pass device conducts, so that the
 pass gate's fall does not pull it below ground through the Miller capacitor.
 
-The loop gain is measured in transient with the ring running (ldo bench).
+The loop gain is measured in transient with the ring running (ldo bench),
+on the bench's copy of the top level, which holds the same leaves as oliro
+with the divider's top on a net of its own; in oliro the divider's top is
+VRING.
 Twenty-eight tones from 1 MHz to 738 MHz (2 mV up to 44 MHz and 8 mV from
 53 MHz, where the rail's answer is small) are injected in series between
 VRING and the top of the feedback divider, at the two range ends (low range

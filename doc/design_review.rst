@@ -466,6 +466,12 @@ run of make check gives them again in the datasheet.
      - integration
      - Datasheet: the source must drive the pin above VDDA.
      - none; the fixture's source is ideal
+   * - 31
+     - oliro held a zero-volt source between VRING and the divider's top,
+       for the ldo bench.
+     - specification
+     - oliro holds the leaves alone; the ldo bench opens its own copy.
+     - netlist test, with a planted source
 
 Changes to the plan for the converter
 -------------------------------------

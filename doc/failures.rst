@@ -1335,3 +1335,19 @@ settling. Single runs after the cuts gave the same figures within the
 ripple fit's own spread: ripple 0.600 % against 0.633 % at ss_cold in the
 low range at 0.4 V, osc 8.64 MHz at tt there, func 6 rises at tt,
 range_switch 5 and tune_settle 25.8 ns at ss_cold.
+
+Ideal source in the top level
+-----------------------------
+
+The product netlist oliro was built from a wrapper that held a zero-volt
+source between the LDO's output VRING and the top of its feedback divider,
+so that the ldo bench could open the loop there. Electrically it was a wire,
+but it was an ideal source inside the delivered netlist, which the
+specification rules out, and a drawn top level would hold one net where the
+netlist held two. No check read the product netlist for ideal elements.
+
+oliro now holds the leaves alone, with the divider's top on VRING. The ldo
+bench builds its own copy of the top level with the divider's top on a net
+of its own and the tones between it and VRING, and the netlist test reads
+oliro down to its leaves for any source, controlled source, behavioural
+element or switch, and holds the bench's copy to oliro.

@@ -138,10 +138,12 @@ run's build folder.
 | netgen, KLayout | LVS and the kit's DRC deck, through signoff; KLayout's Python module also draws doc/ring_core.png (tools/plot_layout.py) |
 | tclsh (tcltest) | the extractor, the bench scripts, the fits, the datasheet generator and the tests |
 | gnuplot | the plots of the datasheet and of the ripple sweep, outside the check |
+| patch | plants the netlist test's case in a copy of the top level |
 | make | the targets above |
 
-The SKY130 kit is read from $PDK_ROOT (sky130A). `.ci/run` installs make and
-Tcl from Debian's packages and expects the EDA tools and the kit on the
+The SKY130 kit is read from $PDK_ROOT (sky130A). `.ci/run` installs make,
+Tcl and patch (which the netlist test uses to plant its case) from Debian's
+packages and expects the EDA tools and the kit on the
 machine.
 
 ## Repository
@@ -155,5 +157,5 @@ machine.
 | layout | ring_core.tcl, the Magic script of the ring core |
 | tools | extract.tcl (period, phase and deviation extractor), fit.tcl (the model's fits), crossings.tcl, ripple_sweep.tcl, datasheet.tcl, plot_schematic.tcl, plot_layout.py |
 | signoff | oliro.toml, oliro_core.toml (the extracted ring core), the locked limits files, pending |
-| tests | extractor, fit, model and symbol tests; cases holds inputs written here, faults the planted faults |
+| tests | extractor, fit, model, symbol and netlist tests (the netlist test reads oliro down to its leaves for ideal elements and holds the ldo bench's loop-opened copy to it); cases holds inputs written here and the netlist test's planted case, faults the planted faults of the sign-off |
 | doc | datasheet.rst (with tables/, written by tools/datasheet.tcl), design_review.rst, failures.rst, layout.rst, crossings.rst and ripple_sweep.rst (each written by its script), and the plots |
