@@ -285,9 +285,9 @@ the model bench's staircase the VCO gain stays within a factor of 3 of the
 range's mean gain, (f(1.3 V) - f(0.4 V)) / 0.9 V, and so does the smallest
 step that reaches into the span that the range alone serves (rows kvco_low
 and kvco_high, in the model table under Verilog-A model). Over the corners
-the mean gain is 143 MHz/V to 280 MHz/V in the low range and 199 MHz/V to
-289 MHz/V in the high range, and kvco_low is 1.72 to 2.62 and kvco_high
-1.54 to 1.68 (whole run of the results table). The largest low-range step
+the mean gain is 199 MHz/V to 289 MHz/V in the low range and 143 MHz/V to
+280 MHz/V in the high range, and kvco_low is 1.72 to 2.62 and kvco_high
+1.53 to 1.68 (whole run of the results table). The largest low-range step
 lies where the converter has turned on, and at ff_hot the smallest step
 reaching 20 MHz lies where the bottom leaves its floor, which sets
 kvco_low's 2.62 there. The high range rises smoothly from the floor at 0.4 V
@@ -360,8 +360,19 @@ outside the check), and the capacitor on the LDO's mirror node brought that
 point to 0.16 %. With the converter the low-range bottom takes its current
 from a mirror on VDDA that carries only the floor there, so VDDA ripple
 reaches the ring through the mirror's gate. Narrow cascodes keep that gate on
-VDDA at 1 MHz, which brought ss_cold there from 3.20 % to 0.60 % (design
-failures, section Supply ripple through the converter's mirror).
+VDDA at 1 MHz, which brought ss_cold there from 3.20 % to about 0.6 %
+(design failures, section Supply ripple through the converter's mirror).
+
+The figures at the low-range bottom depend on ngspice's tolerance. At the
+reltol of 1e-4 that the check uses, ripple at ss_cold, low range, VTUNE
+0.4 V reads 0.438 % in the whole run of the results table and 0.600 % on
+the top-level netlist of commit c333108, which differs only by a
+zero-volt source in series with the divider's top, and push at ff_cold at
+the same point reads 0.473 % and 0.522 %. At reltol 1e-5 both netlists
+read 0.619 % and 0.381 % (signoff sim of each bench at that point with the
+tolerance changed, one run each, outside the check), so the ripple row
+reads about 0.62 % at that point and push about 0.38 %. The other points
+were not run at reltol 1e-5.
 
 .. figure:: ripple_sweep.png
 
