@@ -103,15 +103,16 @@ proc source_of {row} {
 }
 
 # a stretch row's misses at the crossings, as make crossings wrote them on
-# doc/crossings.rst; signoff's status holds the five corners alone
-proc crossings_miss {row} {
+# doc/crossings.rst, in the row's unit; signoff's status holds the five
+# corners alone
+proc crossings_miss {row unit} {
     set path $::root/doc/crossings.rst
     if {![file exists $path]} { error "$path not found" }
-    set pattern "^- $row: (met|missed) on the schematic: .*; (\\d+) values from (\\S+) to (\\S+)(, (\\d+) outside)?$"
+    set pattern "^- $row: (met|missed) on the schematic: .*; (\\d+) values from (\\S+) to (\\S+)(?:, (\\d+) outside)?$"
     foreach line [split [slurp $path] \n] {
-        if {![regexp $pattern $line -> verdict count least greatest -> outside]} continue
+        if {![regexp $pattern $line -> verdict count least greatest outside]} continue
         if {$verdict eq "met"} { return "" }
-        return "; missed at $outside of $count points of the crossings ([number $least] to [number $greatest] %, page Crossings)"
+        return "; missed at $outside of $count points of the crossings ([number $least] to [number $greatest] $unit, page Crossings)"
     }
     error "$path has no line for the row $row"
 }
@@ -142,7 +143,7 @@ proc results {} {
                 if {[set $name] ne ""} { set $name [number [set $name]] }
             }
             regsub { on the schematic} $status {} status
-            if {$row eq "duty"} { append status [crossings_miss $row] }
+            if {$row eq "duty"} { append status [crossings_miss $row $unit] }
             if {[dict exists $::pending "$config:spec:$row"]} { append status ", pending" }
             lappend rows [list "$row ($about)" [string trim "$limit $unit"] $least $typical $greatest $worst $where [source_of $row] $status]
         }
