@@ -100,15 +100,17 @@ Operating conditions
    * - VREF, IBIAS
      - 1.2 V and 10 uA, each through 1 kohm or its own compliance. At ss,
        -40 C and VDDA 1.62 V the pin rises above VDDA to take 10 uA (2.30 V
-       from an ideal 10 uA source, in an .op of oliro_bias alone at that
-       corner, run once outside the check), so the source must drive it
+       from an ideal 10 uA source, in an .op of oliro_bias alone from its
+       schematic at that corner, run once outside the check), so the source
+       must drive it
        above VDDA there. From a source on VDDA the bias falls short at that
        corner, and push at the low range's bottom fails: with IBIAS from a
        pfet_01v8 mirror on VDDA (W 4 um, L 2 um, 10 uA reference) in place
        of the fixture's source, push in the low range at VTUNE 0.4 V is
        21.8 % at ss_cold and 0.43 % to 0.88 % at the other four corners
-       (signoff sim of the push bench, one run a corner, outside the check,
-       on the circuit of commit c333108).
+       (signoff sim of the push bench on the extracted ring core with the
+       other leaves from their schematics, one run a corner, outside the
+       check, on the circuit of commit c333108).
    * - VTUNE
      - 0.4 V to 1.3 V through 1 kohm
    * - CLK_OUT load
@@ -369,8 +371,9 @@ reltol of 1e-4 that the check uses, ripple at ss_cold, low range, VTUNE
 the top-level netlist of commit c333108, which differs only by a
 zero-volt source in series with the divider's top, and push at ff_cold at
 the same point reads 0.473 % and 0.522 %. At reltol 1e-5 both netlists
-read 0.619 % and 0.381 % (signoff sim of each bench at that point with the
-tolerance changed, one run each, outside the check), so the ripple row
+read 0.619 % and 0.381 % (signoff sim of each bench on the extracted ring
+core at that point with the tolerance changed, one run each, outside the
+check), so the ripple row
 reads about 0.62 % at that point and push about 0.38 %. The other points
 were not run at reltol 1e-5.
 

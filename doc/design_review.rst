@@ -465,7 +465,7 @@ run of make check gives them again in the datasheet.
        push at the low range's bottom.
      - integration
      - Datasheet: the source must drive the pin above VDDA.
-     - none; the fixture's source is ideal
+     - push with a VDDA mirror, signoff sim outside the check
    * - 31
      - oliro held a zero-volt source between VRING and the divider's top,
        for the ldo bench.

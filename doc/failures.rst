@@ -1351,3 +1351,16 @@ bench builds its own copy of the top level with the divider's top on a net
 of its own and the tones between it and VRING, and the netlist test reads
 oliro down to its leaves for any source, controlled source, behavioural
 element or switch, and holds the bench's copy to oliro.
+
+IBIAS pin above VDDA at the slow cold corner
+--------------------------------------------
+
+In oliro_bias the IBIAS diode returns through an nfet_01v8_lvt switch whose
+gate is EN, at VDDA, and whose source is NBIAS, near 0.83 V at ss, -40 C.
+With its body effect that switch has almost no gate drive at VDDA 1.62 V,
+so 10 uA flows only with the pin at 2.30 V (an .op of oliro_bias alone).
+The fixture's ideal source went there, so every bench passed; from a
+pfet_01v8 mirror on VDDA, push in the low range at VTUNE 0.4 V is 21.8 % at
+ss_cold (signoff sim of push with that mirror in the fixture, outside the
+check). The circuit is not changed: the datasheet asks the source to drive
+the pin above VDDA at that corner.

@@ -51,8 +51,8 @@ signoff/oliro_core.toml. Only SIGNOFF PASS is signed off.
 | high_top, high_top_core | 250 MHz min | 268 MHz (ss_hot) | met |
 | low_bottom, low_bottom_swing | 20 MHz max, 90 % min | 14.2 MHz (ff_hot), 100 % | met |
 | overlap | 1.1 min | 1.31 (ff_cold) | met |
-| push | 1 % max | 0.473 % (ff_cold, low range, 0.4 V); 0.381 % at reltol 1e-5 | met |
-| ripple | 1 % max | 0.438 % (ss_cold, low range, 0.4 V); 0.619 % at reltol 1e-5 | met |
+| push | 1 % max | 0.473 % (ff_cold, low range, 0.4 V); 0.381 % at reltol 1e-5 (signoff sim, outside the check) | met |
+| ripple | 1 % max | 0.438 % (ss_cold, low range, 0.4 V); 0.619 % at reltol 1e-5 (signoff sim, outside the check) | met |
 | ldo_pm | 50 deg min | 75.6 deg (ff_cold) | met |
 | startup | 500 ns max | 76.3 ns (ss_cold, low range) | met |
 | power | 1.5 mW max | 0.565 mW (tt) | met |
