@@ -89,13 +89,21 @@ tolerance: at reltol 1e-5 the worst points read 0.619 % and 0.381 %
 
 That whole run took 27.8 minutes on 8 cores and 185.6 CPU minutes (user
 184.4, system 1.2, as /usr/bin/time reports them for `.ci/run`, which adds
-only the package step to `make check`), inside the architecture's budget
-of 190 CPU minutes and 30 minutes. The same run on commit 4551ad1 took
-165.6 CPU minutes; the longest ripple point (ff_cold, high range, 1.3 V)
-took 199 s on 9a69c12 and 203 s on c333108, run side by side outside the
-check, which points to the machine's speed in that run rather than to
-the change. Run length was cut once, without dropping a row, corner
-or sample, when the converter's faster low range took the check to 192.2
+only the package step to `make check`); it ran without ../shared beside
+the clone, so its lock check had nothing to compare. The last whole run,
+on a clean clone of commit 15b1559 with ../shared beside it (the same
+circuit, benches and tests, with the locked limits of the drawn LDO and
+range selector copied), ended in SIGNOFF PASS for both configurations
+with the lock check passed and the same results table, in 31.0 minutes
+and 204.2 CPU minutes (user 203.0, system 1.2). That is over the
+architecture's budget of 190 CPU minutes and 30 minutes, and the check is
+not yet cut back inside it. The same check took 165.6 CPU minutes on
+commit 4551ad1 earlier on 2026-12-26. The longest ripple point (ff_cold,
+high range, 1.3 V) took 203 s on c333108 and 199 s on 9a69c12, run side
+by side outside the check, against 166 s in the run on c333108 that the
+architecture times, so the rise points to the machine's speed on that day
+rather than to the netlist. Run length was cut once, without dropping a
+row, corner or sample, when the converter's faster low range took the check to 192.2
 CPU minutes: osc, ripple and func apply their point 100 ns after the
 start, settle and switch open their windows 0.4 us after a step, and the
 model's staircase counts five cycles a window after 0.12 us of settling
